@@ -1,0 +1,98 @@
+psdm_clkgen non-overlap, P1A length and power
+
+.param period=976.5625n
+* Change the duty with --at, for example signoff sim signoff/psdm.toml clockgen --at duty=0.45,0.55
+.param duty=0.5
+.param tdelay=100n
+.param edge=2n
+.param half={vdd/2}
+.param rise2={tdelay + 2*period}
+.param fall2={tdelay + 2*period + duty*period}
+.param tstop={tdelay + 3*period}
+
+* SUPPLIES
+* The bench's own supply feeds every load so that VDUT carries the generator's current alone.
+VDUT vdd_dut 0 {vdd}
+VLOAD vdd_load 0 {vdd}
+VMID mid 0 {vdd/2}
+
+* CLOCK
+VCLK clk_source 0 pulse(0 {vdd} {tdelay} {edge} {edge} {duty*period - edge} {period})
+RCLK clk_source clk 1k
+
+XDUT clk p1 p1_n p1a p1a_n p1b p1b_n p2 p2_n vdd_dut 0 psdm_clkgen
+
+* LINE LOADS
+XP1_N1 mid p1 mid 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP1_P1 mid p1_n mid vdd_load sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP1A_N1 mid p1a mid 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP1A_P1 mid p1a_n mid vdd_load sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP1B_N1 mid p1b mid 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP1B_P1 mid p1b_n mid vdd_load sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP2_N1 mid p2 mid 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP2_N2 mid p2 mid 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP2_N3 mid p2 mid 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP2_P1 mid p2_n mid vdd_load sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP2_P2 mid p2_n mid vdd_load sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP2_P3 mid p2_n mid vdd_load sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* COMPARATOR CLOCK ON P1B
+* Foot device and four reset devices, about 15 fF of gate
+XCMP_FOOT mid p1b 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCMP_R1 mid p1b vdd_load vdd_load sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCMP_R2 mid p1b vdd_load vdd_load sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCMP_R3 mid p1b vdd_load vdd_load sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCMP_R4 mid p1b vdd_load vdd_load sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* LINE WIRES
+* Wire load estimates, 10 fF on the P2 lines that reach three switches
+CW1 p1 0 5f
+CW2 p1_n 0 5f
+CW3 p1a 0 5f
+CW4 p1a_n 0 5f
+CW5 p1b 0 5f
+CW6 p1b_n 0 5f
+CW7 p2 0 10f
+CW8 p2_n 0 10f
+
+.save v(p1) v(p1_n) v(p1a) v(p1a_n) v(p1b) v(p1b_n) v(p2) v(p2_n) i(VDUT)
+.tran 0.1n {tstop} 0 1n
+
+* EDGES AFTER THE RISING CLOCK
+.meas tran p2_end_t when v(p2)={half} fall=1 td={rise2}
+.meas tran p2_end_c when v(p2_n)={half} rise=1 td={rise2}
+.meas tran p1_start_t when v(p1)={half} rise=1 td={rise2}
+.meas tran p1_start_c when v(p1_n)={half} fall=1 td={rise2}
+.meas tran p1a_start_t when v(p1a)={half} rise=1 td={rise2}
+.meas tran p1a_start_c when v(p1a_n)={half} fall=1 td={rise2}
+.meas tran p1a_end_t when v(p1a)={half} fall=1 td={rise2}
+.meas tran p1a_end_c when v(p1a_n)={half} rise=1 td={rise2}
+.meas tran p1b_start_t when v(p1b)={half} rise=1 td={rise2}
+.meas tran p1b_start_c when v(p1b_n)={half} fall=1 td={rise2}
+
+* EDGES AFTER THE FALLING CLOCK
+.meas tran p1_end_t when v(p1)={half} fall=1 td={fall2}
+.meas tran p1_end_c when v(p1_n)={half} rise=1 td={fall2}
+.meas tran p1b_end_t when v(p1b)={half} fall=1 td={fall2}
+.meas tran p1b_end_c when v(p1b_n)={half} rise=1 td={fall2}
+.meas tran p2_start_t when v(p2)={half} rise=1 td={fall2}
+.meas tran p2_start_c when v(p2_n)={half} fall=1 td={fall2}
+
+* GAPS
+* ngspice can return the other argument of min() or max() when a measure has failed,
+* so every expression adds zero times the sum of its inputs to fail with them.
+.meas tran gap_p2_p1 param='(min(p1_start_t, p1_start_c) - max(p2_end_t, p2_end_c))*1e9 + 0*(p1_start_t + p1_start_c + p2_end_t + p2_end_c)'
+.meas tran gap_p2_p1a param='(min(p1a_start_t, p1a_start_c) - max(p2_end_t, p2_end_c))*1e9 + 0*(p1a_start_t + p1a_start_c + p2_end_t + p2_end_c)'
+.meas tran gap_p2_p1b param='(min(p1b_start_t, p1b_start_c) - max(p2_end_t, p2_end_c))*1e9 + 0*(p1b_start_t + p1b_start_c + p2_end_t + p2_end_c)'
+.meas tran gap_p1a_p1b param='(min(p1b_start_t, p1b_start_c) - max(p1a_end_t, p1a_end_c))*1e9 + 0*(p1b_start_t + p1b_start_c + p1a_end_t + p1a_end_c)'
+.meas tran gap_p1_p2 param='(min(p2_start_t, p2_start_c) - max(p1_end_t, p1_end_c))*1e9 + 0*(p2_start_t + p2_start_c + p1_end_t + p1_end_c)'
+.meas tran gap_p1a_p2 param='(min(p2_start_t, p2_start_c) - max(p1a_end_t, p1a_end_c))*1e9 + 0*(p2_start_t + p2_start_c + p1a_end_t + p1a_end_c)'
+.meas tran gap_p1b_p2 param='(min(p2_start_t, p2_start_c) - max(p1b_end_t, p1b_end_c))*1e9 + 0*(p2_start_t + p2_start_c + p1b_end_t + p1b_end_c)'
+.meas tran gap_ns param='min(min(min(gap_p2_p1, gap_p2_p1a), min(gap_p2_p1b, gap_p1a_p1b)), min(min(gap_p1_p2, gap_p1a_p2), gap_p1b_p2)) + 0*(gap_p2_p1 + gap_p2_p1a + gap_p2_p1b + gap_p1a_p1b + gap_p1_p2 + gap_p1a_p2 + gap_p1b_p2)'
+
+* P1A LENGTH AND POWER
+.meas tran p1a_ns param='(p1a_end_t - p1a_start_t)*1e9 + 0*(p1a_end_t + p1a_start_t)'
+.meas tran idd avg i(VDUT) from={rise2 - 20n} to={rise2 + period - 20n}
+.meas tran power_uw param='-idd*vdd*1e6 + 0*idd'
+
+.end

@@ -1,0 +1,70 @@
+# psdm_clkgen design notes
+
+## Design
+
+CLK enters a minimum inverter (clk_b) and a second one (clk_buf). Each phase has its own NOR2 followed by two delaying inverters with L = 2.5 um and two minimum inverters that restore the edge. The NOR2 of P1 takes clk_b and the NOR2 of P2 takes clk_buf, so P1 is high while CLK is high and P2 while CLK is low.
+
+The cross-feedback is taken late in each chain:
+- The P1 NOR2 takes p2_int, the node that drives the P2_N driver, so no P1 line starts until P2 and P2_N have both let go.
+- The P2 NOR2 takes p1_any, a NAND2 of p1_int_n and p1b_int_n. It stays high until P1 and the gated P1B have both ended, so P2 waits for every line derived from P1.
+
+The gap between phases is then the NOR2 and the two L = 2.5 um stages, about 2.7 ns at ff_hot and 5.7 ns at ss_cold.
+
+P1 is split by a ramp. Two pfet_01v8 (W = 0.42 um, L = 12.5 um) in series with their gates at VSS charge the ramp node with about 0.43 uA at tt (at 0.9 V, from an operating point in a private run). A minimum PMOS on p1_int_n switches them from the supply side, and a minimum NMOS clears the ramp early in P2. An inverter with L = 2 um detects the ramp near mid-supply, and P1A ends on its output. The same output passes through two more L = 2 um inverters before P1B is allowed to start, which sets the P1A to P1B gap. Both are gated with p1_int in NAND2 gates, so P1A and P1B end with P1 whatever state the ramp is in.
+
+We chose long-L MOS over a poly RC. A 60 ns RC on a 20 fF node needs about 4 MOhm, which is thousands of squares of even the highest-value poly. With MOS current the delay falls with supply and temperature while the detector threshold falls with supply, and P1A spreads only from 49.6 to 112.8 ns over the four corners. Two measures keep the crowbar current of the slow ramp small:
+- The detector has L = 2 um, so its through current stays low while the ramp crosses its threshold.
+- The ramp is cleared by a minimum NMOS, so the edge at the start of P2 is fast.
+
+Every line and its complement has its own minimum inverter. The true line is driven from the active-low node and the complement from the active-high node one stage later. Internal nets carry 1 fF wire load estimates.
+
+| Line | High during | Drives in the loop |
+|---|---|---|
+| P1, P1_N | CLK high | input plate to VIN |
+| P1A, P1A_N | first 50 to 113 ns of P1 | R2 plate to V2 |
+| P1B, P1B_N | rest of P1, after the gap | feedback plate to FB, comparator foot and reset |
+| P2, P2_N | CLK low | input, feedback and R2 plates to V1 |
+
+## Bench
+
+benches/clockgen.sp drives CLK from a 2 ns pulse through 1 kOhm at 1.024 MHz. The generator's supply (VDUT) is kept apart from the supply that feeds the loads, so that power_uw is the VDD pin alone. The loads on each line are listed below:
+- every true line has one nfet_01v8_lvt (W = 1 um) per switch that it drives, and every complementary line one pfet_01v8 (W = 2 um), with source and drain on a node held at VDD/2
+- P1B also drives a foot NMOS and four reset PMOS, about 15 fF of gate
+- line wires are estimated at 5 fF, or 10 fF on P2 and P2_N
+
+Two periods are allowed for start-up, and every figure is taken in the third period. A gap runs from the end of one line's conduction to the start of the other's. A line conducts while its true line is above VDD/2 or its complementary line is below VDD/2. The bench prints each pair under its own name, gap_ns as the least of them, p1a_ns and power_uw. The duty is a .param and is changed with `--at duty=0.45,0.55`.
+
+ngspice can return the other argument of min() or max() when one of its measures has failed. Every expression therefore adds zero times the sum of its inputs, so a missing crossing leaves gap_ns failed instead of carrying a value. We checked this by pointing one crossing at a net that never switches, in a private copy of the deck, for a true line, a complementary line and a P1A edge.
+
+## Results
+
+All figures are for the schematic (not extracted). Each comes from `signoff sim -j 2 signoff/psdm.toml clockgen --corner CORNER`, with `--at duty=0.45,0.55` for the duty rows and `--at temp=...` for the two crossings.
+
+| Corner | Duty | gap_ns | Least pair | p1a_ns | power_uw |
+|---|---|---|---|---|---|
+| tt | 0.50 | 3.449 | P2 to P1A | 62.35 | 1.033 |
+| ss_cold | 0.50 | 5.654 | P2 to P1A | 110.77 | 0.624 |
+| ss_cold | 0.45 | 5.654 | P2 to P1A | 112.77 | 0.625 |
+| ss_cold | 0.55 | 5.654 | P2 to P1A | 109.77 | 0.622 |
+| ff_hot | 0.50 | 2.749 | P2 to P1A | 49.59 | 1.586 |
+| ff_hot | 0.45 | 2.749 | P2 to P1A | 49.59 | 1.586 |
+| ff_hot | 0.55 | 2.749 | P2 to P1A | 49.43 | 1.599 |
+| ff_hot_low | 0.50 | 4.245 | P2 to P1A | 84.89 | 0.774 |
+| ff_hot at -40 C | 0.50 | 2.144 | P2 to P1A | 40.59 | 1.311 |
+| ss_cold at 85 C | 0.50 | 6.640 | P1B to P2 | 109.83 | 0.668 |
+
+P2 to P1 is within 0.01 ns of P2 to P1A in every row, because both follow the same slow edge of p1_int_n. The P1A to P1B gap is 3.1 ns at ff_hot (0.55 duty) and 2.4 ns at ff, 1.98 V and -40 C. At ss_cold and 0.45 duty, P1A end to P2 start is 328.2 ns, which leaves P1B about 314 ns of the 439 ns P1.
+
+## Design failures
+
+- **Ramp jumped in 0.5 ns.** The long PMOS was placed between the switch and the ramp, so its inverted channel sat at VDD and dumped its charge onto the ramp when the switch closed. We moved the switch to the supply side. The channel now fills from the supply, and the ramp rises at the device current. This was seen in a private ngspice run of the delay alone.
+- **P1A to P1B gap was negative (-0.06 ns at tt, -0.04 ns at ff_hot).** P1B was delayed from P1A by a single L = 1 um inverter, and the P1A_N driver, one stage behind P1A, used up that margin. P1B is now taken from the detector output through two L = 2 um inverters in series, which gives 2.4 to 9.9 ns in the runs listed under Results. The failure was seen in private runs.
+- **Phase gaps of 0.7 to 0.9 ns at ff_hot.** With L = 1 um delaying inverters, the gap met the 0.5 ns row but not the 2 ns design target. We raised L to 2.5 um, which gives 2.7 ns at ff_hot and 2.1 ns at ff, 1.98 V and -40 C, and together with the gap stages this costs about 0.2 uW at tt. This was seen in private runs.
+- **A failed crossing still gave a gap.** With one crossing made to fail, min() returned its other argument and gap_ns kept a value. The zero-times-inputs term described under Bench fixes this.
+- **P1A of 38.6 ns at ff, 1.98 V and -40 C.** This was with L = 12 um ramp devices, measured with signoff sim. L = 12.5 um gives 40.6 ns there and 112.8 ns at ss_cold and 0.45 duty, inside 40 to 120 ns everywhere we ran.
+
+## Open points
+
+- The figures include 1 fF wire load estimates on internal nets, 5 to 10 fF on the lines, and loads at the large end of the switch sizes. They must be rerun once the loop filter fixes its gate widths, and again on the extracted layout.
+- Power at ff_hot is 1.6 uW, over the 1.5 uW budget for tt. No row binds it there.
+- The bench also prints its crossing times (in seconds) and idd. These are figures that no row reads.
