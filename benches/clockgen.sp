@@ -23,37 +23,38 @@ RCLK clk_source clk 1k
 XDUT clk p1 p1_n p1a p1a_n p1b p1b_n p2 p2_n vdd_dut 0 psdm_clkgen
 
 * LINE LOADS
-XP1_N1 mid p1 mid 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XP1_P1 mid p1_n mid vdd_load sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XP1A_N1 mid p1a mid 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XP1A_P1 mid p1a_n mid vdd_load sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XP1B_N1 mid p1b mid 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XP1B_P1 mid p1b_n mid vdd_load sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XP2_N1 mid p2 mid 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XP2_N2 mid p2 mid 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XP2_N3 mid p2 mid 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XP2_P1 mid p2_n mid vdd_load sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XP2_P2 mid p2_n mid vdd_load sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XP2_P3 mid p2_n mid vdd_load sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The gates of psdm_loopfilter, each with its channel on a node held at mid-supply
+XP1_N1 mid p1 mid 0 sky130_fd_pr__nfet_01v8_lvt L=0.3 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XP1_P1 mid p1_n mid vdd_load sky130_fd_pr__pfet_01v8_lvt L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XP1A_N1 mid p1a mid 0 sky130_fd_pr__nfet_01v8_lvt L=0.3 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP1A_P1 mid p1a_n mid vdd_load sky130_fd_pr__pfet_01v8_lvt L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP1B_N1 mid p1b mid 0 sky130_fd_pr__nfet_01v8_lvt L=0.3 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XP1B_P1 mid p1b_n mid vdd_load sky130_fd_pr__pfet_01v8 L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XP2_N1 mid p2 mid 0 sky130_fd_pr__nfet_01v8_lvt L=0.3 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XP2_N2 mid p2 mid 0 sky130_fd_pr__nfet_01v8_lvt L=0.3 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XP2_N3 mid p2 mid 0 sky130_fd_pr__nfet_01v8_lvt L=0.3 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP2_P1 mid p2_n mid vdd_load sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XP2_P2 mid p2_n mid vdd_load sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XP2_P3 mid p2_n mid vdd_load sky130_fd_pr__pfet_01v8_lvt L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * COMPARATOR CLOCK ON P1B
-* Foot device and four reset devices, about 15 fF of gate
-XCMP_FOOT mid p1b 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XCMP_R1 mid p1b vdd_load vdd_load sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCMP_R2 mid p1b vdd_load vdd_load sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCMP_R3 mid p1b vdd_load vdd_load sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCMP_R4 mid p1b vdd_load vdd_load sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Foot device and four reset devices of psdm_comparator
+XCMP_FOOT mid p1b 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCMP_R1 mid p1b vdd_load vdd_load sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCMP_R2 mid p1b vdd_load vdd_load sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCMP_R3 mid p1b vdd_load vdd_load sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCMP_R4 mid p1b vdd_load vdd_load sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * LINE WIRES
-* Wire load estimates, 10 fF on the P2 lines that reach three switches
-CW1 p1 0 5f
-CW2 p1_n 0 5f
-CW3 p1a 0 5f
-CW4 p1a_n 0 5f
-CW5 p1b 0 5f
-CW6 p1b_n 0 5f
-CW7 p2 0 10f
-CW8 p2_n 0 10f
+* Wire load estimates as in psdm_core
+CW1 p1 0 6f
+CW2 p1_n 0 6f
+CW3 p1a 0 6f
+CW4 p1a_n 0 6f
+CW5 p1b 0 8f
+CW6 p1b_n 0 6f
+CW7 p2 0 8f
+CW8 p2_n 0 8f
 
 .save v(p1) v(p1_n) v(p1a) v(p1a_n) v(p1b) v(p1b_n) v(p2) v(p2_n) i(VDUT)
 .tran 0.1n {tstop} 0 1n

@@ -1,0 +1,84 @@
+Design review
+=============
+
+The plan was reviewed against the specification before any circuit was drawn, by hand calculation
+and with ideal charge-sharing models of the phase sequence. No circuit was simulated in the review.
+Each finding below has the run that covers it. A run marked *not yet run* belongs to a part that is
+not built yet, and the part stands in ``signoff/pending``. Figures come from the schematic unless a
+row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - With the two-phase timing of the reference design a decision reaches V2 two periods later.
+       The ideal loop then limit-cycles over about 17 periods and reaches only 51.5 to 52.8 dB at
+       1.5 V, and 51.2 to 51.6 dB with the other budget lines.
+     - serious
+     - P1 is split into P1A (R2 plate onto V2) and P1B (decision and feedback plate), and the R2
+       plate takes V1 in P2 with the other plates. A decision returns in one period.
+     - nonoverlap row over the new line pairs (run); first 16 decisions of the density bench
+       (run); sndr row on the model and the agreement bench's decisions (not yet run)
+   * - R2
+     - The 256-period window ends with C1 part-way through its swing, which adds up to 0.013 to
+       the density with two-period timing, squeezes density_typical, and makes model_agreement
+       pass only by chance.
+     - serious
+     - One-period timing cuts the term to 0.007, which the density budget now carries, and the
+       systematic offset is held to 3 mV. The agreement bench runs the model noiseless from the
+       transistors' start.
+     - density_typical and density_corners (run); model_agreement (not yet run)
+   * - R3
+     - A comparator that keeps its last bit below 0.5 mV passes both comparator rows and still
+       loses 5 to 7 dB of SNDR. A one-way ramp finds only one edge of a hysteresis band.
+     - serious
+     - The comparator bench ramps up and down, takes the midpoint as the trip point and prints
+       the hysteresis. The model takes the smallest resolved overdrive, decision time and a
+       .noise estimate from block runs, and is run at fractions of the dead zone.
+     - comparator bench, offset_mv and hysteresis_mv (run); model bench comparator parameters
+       and sndr row (not yet run)
+   * - R4
+     - At 45 % duty P1 lasts 437 ns. A comparator that takes most of it passes
+       comparator_resolution but leaves the feedback plate unsettled. DOUT was declared valid
+       too late for a capture on the falling edge.
+     - minor
+     - The comparator is designed for a decision within 20 ns at 1 mV. DOUT changes only inside
+       P1B and is captured on the rising CLK edge.
+     - comparator bench resolve_ns and resolve2_ns (run); clockgen bench and settling bench at
+       45 % duty (run); decimator bench capture (not yet run)
+   * - R5
+     - A clocked header with a NAND SR latch conducts through the reset devices and the long-L
+       pair for the whole reset phase, about 27 uW.
+     - minor
+     - An NMOS foot clocked by P1B with PMOS reset devices to VDD, so no static path exists in
+       either phase.
+     - power row, supply current from the transient (run)
+   * - R6
+     - Settling was budgeted on 1 pF and 488 ns. At the high capacitor corner a plate is 1.12 pF
+       and P1 at 45 % duty is 437 ns, so a 40 kOhm gate settles only 7.8 time constants.
+     - minor
+     - Gates sized from 1.12 pF and 437 ns. The runs showed a further fault, a gate with a
+       standard PMOS that is off near mid-supply at ss_cold, which the lvt PMOS removes
+       (design notes).
+     - density_corners at ss_cold (run); plate_settling row of the settling bench at 45 % duty
+       over VIN from 0.21 to 1.29 V (run)
+   * - R7
+     - The CI estimate left out the reruns of planted faults and a 2-core machine.
+     - minor
+     - Planted faults aim at short rows, and the estimate counts them.
+     - time of ``.ci/run``, recorded in the README (run)
+   * - S1
+     - The SNDR row leaves out switch settling. An input gate that leaves 4 % of VIN - V1
+       unsettled above mid-supply passes density_corners and model_agreement at two DC levels,
+       yet gives a half-wave error on the sine and about 41 dB.
+     - serious
+     - The settling bench measures the charge error of the input and feedback plates on
+       transistors at every corner, over VIN from 0.21 to 1.29 V through 10 kOhm. The model
+       must apply it in its charge steps.
+     - plate_settling row (run); the model's settling term and sndr row (not yet run)

@@ -1,4 +1,4 @@
-# psdm_clkgen design notes
+# psdm_clkgen
 
 ## Design
 
@@ -38,33 +38,23 @@ ngspice can return the other argument of min() or max() when one of its measures
 
 ## Results
 
-All figures are for the schematic (not extracted). Each comes from `signoff sim -j 2 signoff/psdm.toml clockgen --corner CORNER`, with `--at duty=0.45,0.55` for the duty rows and `--at temp=...` for the two crossings.
+All figures are for the schematic (not extracted), with every line loaded by the transistors of the psdm_loopfilter gates it drives and the clock devices of psdm_comparator. They come from one run, `signoff sim -j 2 signoff/psdm.toml clockgen --corner tt,ss_cold,ff_hot,ff_hot_low --at duty=0.45,0.5,0.55`.
 
-| Corner | Duty | gap_ns | Least pair | p1a_ns | power_uw |
-|---|---|---|---|---|---|
-| tt | 0.50 | 3.449 | P2 to P1A | 62.35 | 1.033 |
-| ss_cold | 0.50 | 5.654 | P2 to P1A | 110.77 | 0.624 |
-| ss_cold | 0.45 | 5.654 | P2 to P1A | 112.77 | 0.625 |
-| ss_cold | 0.55 | 5.654 | P2 to P1A | 109.77 | 0.622 |
-| ff_hot | 0.50 | 2.749 | P2 to P1A | 49.59 | 1.586 |
-| ff_hot | 0.45 | 2.749 | P2 to P1A | 49.59 | 1.586 |
-| ff_hot | 0.55 | 2.749 | P2 to P1A | 49.43 | 1.599 |
-| ff_hot_low | 0.50 | 4.245 | P2 to P1A | 84.89 | 0.774 |
-| ff_hot at -40 C | 0.50 | 2.144 | P2 to P1A | 40.59 | 1.311 |
-| ss_cold at 85 C | 0.50 | 6.640 | P1B to P2 | 109.83 | 0.668 |
+| Corner | Duty | gap_ns | p1a_ns | power_uw |
+|---|---|---|---|---|
+| tt | 0.45 | 3.13 | 63.5 | 1.14 |
+| tt | 0.50 | 3.13 | 63.2 | 1.15 |
+| tt | 0.55 | 3.13 | 62.3 | 1.15 |
+| ss_cold | 0.45 | 5.30 | 112.7 | 0.69 |
+| ss_cold | 0.50 | 5.30 | 110.7 | 0.69 |
+| ss_cold | 0.55 | 5.30 | 109.7 | 0.69 |
+| ff_hot | 0.45 | 2.30 | 50.1 | 1.77 |
+| ff_hot | 0.50 | 2.30 | 49.3 | 1.79 |
+| ff_hot | 0.55 | 2.30 | 49.3 | 1.81 |
+| ff_hot_low | 0.45 | 4.32 | 85.4 | 0.86 |
+| ff_hot_low | 0.50 | 4.32 | 84.3 | 0.86 |
+| ff_hot_low | 0.55 | 4.32 | 83.4 | 0.86 |
 
-P2 to P1 is within 0.01 ns of P2 to P1A in every row, because both follow the same slow edge of p1_int_n. The P1A to P1B gap is 3.1 ns at ff_hot (0.55 duty) and 2.4 ns at ff, 1.98 V and -40 C. At ss_cold and 0.45 duty, P1A end to P2 start is 328.2 ns, which leaves P1B about 314 ns of the 439 ns P1.
+The least gap is P2 to P1A, with P2 to P1 within 0.01 ns of it, because both follow the same slow edge of p1_int_n. An earlier run with lighter switch loads (nfet 1/0.15, pfet_01v8 2/0.15) also covered two crossings outside the corners: ff at 1.98 V and -40 C gave a gap of 2.14 ns and P1A of 40.6 ns, and ss_cold at 85 C gave 6.64 ns and 109.8 ns. Those crossings have not been rerun with the final loads. At ss_cold and 0.45 duty P1B lasts about 314 ns of the 439 ns P1.
 
-## Design failures
-
-- **Ramp jumped in 0.5 ns.** The long PMOS was placed between the switch and the ramp, so its inverted channel sat at VDD and dumped its charge onto the ramp when the switch closed. We moved the switch to the supply side. The channel now fills from the supply, and the ramp rises at the device current. This was seen in a private ngspice run of the delay alone.
-- **P1A to P1B gap was negative (-0.06 ns at tt, -0.04 ns at ff_hot).** P1B was delayed from P1A by a single L = 1 um inverter, and the P1A_N driver, one stage behind P1A, used up that margin. P1B is now taken from the detector output through two L = 2 um inverters in series, which gives 2.4 to 9.9 ns in the runs listed under Results. The failure was seen in private runs.
-- **Phase gaps of 0.7 to 0.9 ns at ff_hot.** With L = 1 um delaying inverters, the gap met the 0.5 ns row but not the 2 ns design target. We raised L to 2.5 um, which gives 2.7 ns at ff_hot and 2.1 ns at ff, 1.98 V and -40 C, and together with the gap stages this costs about 0.2 uW at tt. This was seen in private runs.
-- **A failed crossing still gave a gap.** With one crossing made to fail, min() returned its other argument and gap_ns kept a value. The zero-times-inputs term described under Bench fixes this.
-- **P1A of 38.6 ns at ff, 1.98 V and -40 C.** This was with L = 12 um ramp devices, measured with signoff sim. L = 12.5 um gives 40.6 ns there and 112.8 ns at ss_cold and 0.45 duty, inside 40 to 120 ns everywhere we ran.
-
-## Open points
-
-- The figures include 1 fF wire load estimates on internal nets, 5 to 10 fF on the lines, and loads at the large end of the switch sizes. They must be rerun once the loop filter fixes its gate widths, and again on the extracted layout.
-- Power at ff_hot is 1.6 uW, over the 1.5 uW budget for tt. No row binds it there.
-- The bench also prints its crossing times (in seconds) and idd. These are figures that no row reads.
+The generator draws 1.8 uW at ff_hot, above its 1.5 uW share of the power budget at tt. The power row is specified at tt alone.

@@ -1,4 +1,4 @@
-# psdm_comparator design notes
+# psdm_comparator
 
 ## Design
 
@@ -65,12 +65,3 @@ Mismatch from `signoff sim -j 2 signoff/psdm.toml comparator --corner ss_cold --
 The failure path was tested on scratch copies of the deck, which are not kept. With the sign of the 5 mV overdrive reversed, `--samples 2 --at temp=-40` reported resolve_ns with no value while offset_mv still had one. With the 2 mV sign reversed, resolve_ns kept its value (5.01 to 5.10 ns) and resolve2_ns had none.
 
 Not run yet: the 30-sample rows in full, a .noise estimate of the input-referred noise, and power with decisions alternating (the feedback plate's charge is budgeted apart).
-
-## Failures met
-
-- **Latch state leaked into the decision.** With the sense outputs driving the NAND latch directly, the gate capacitance of the NAND inputs depended on the stored bit. In direct ngspice runs at tt the comparator kept its last decision at +-5 mV. Two inverters now sit between each sense output and the latch, and both are in the same state at every evaluation.
-- **Simulator tolerance made false decisions.** In direct ngspice runs at the default reltol, decisions at +-5 mV came out wrong. At 1e-4, the ramps at ff_hot showed 0.8 mV of hysteresis that a 1e-5 reference run did not. The bench sets reltol=3e-5, which agreed with 1e-5 at ff_hot.
-- **Ramps too long for CI.** Single ramps over +-40 mV at 0.2 mV per decision came to 800 periods and 25 to 29 s of CPU per run. A 2 mV coarse ramp followed by 0.1 mV fine ramps over +-5 mV takes about 260 periods and 10 to 15 s of CPU, at finer resolution.
-- **Offset spread from the latch.** The first cut (pair 1.8 / 1.8, latch devices 0.84 / 0.15) gave an offset sigma of 4.0 mV over 8 samples at ss_cold, -40 C. A latch at L = 0.5 took that to 2.5 mV. Doubling the pair width then gave 1.8 mV, while decisions at 1 mV stayed under 4 ns.
-- **DOUT glitched on repeated decisions.** With the wider pair and the longer latch PMOS, both sense outputs fell to about 0.7 V before the latch regenerated. Both buffers then switched, both latch inputs went low, and DOUT dipped to 0.71 V at a 1.5 V supply. The fine ramps took that dip as the trip, and -0.8 mV of hysteresis was read at ff_hot_low. The latch PMOS went to W = 3, and the buffers were skewed with long-L devices (first buffer trips low, second trips high). The bench now counts such edges in `ramp_glitches`. The fix doubled the decision time at 1 mV to 6.8 ns at ss_cold, against the 20 ns budget.
-- **A failed decision voided the whole run.** signoff took `resolve_ns = failed` as a failed measure that other lines use, because the name also appears in the branch that prints it, so offset_mv was lost as well. resolve_ns, resolve2_ns, resolve1_ns and fb_settle_ns are now in may_fail.

@@ -1,0 +1,57 @@
+# Design notes
+
+Each design failure met while building the first cut, with its cause and fix. Runs named "private"
+were direct ngspice runs of one block outside signoff; every figure quoted as a result elsewhere
+comes from `signoff sim` or `signoff run`.
+
+## Loop filter and core
+
+- **Transmission gates off near mid-supply.** The first cut paired nfet_01v8_lvt with a standard
+  pfet_01v8. At ss, 1.5 V and -40 C the body effect lifts the NMOS threshold above the gate drive
+  at 0.8 V while the PMOS is not yet on, so a gate of 0.84/0.15 with 1.68/0.15 measured about
+  1 MOhm between 0.75 and 0.9 V (private DC sweep, 10 nA test current). We changed the PMOS to
+  pfet_01v8_lvt, whose shortest length is 0.35 um, and sized the pair 1.5/0.15 and 3/0.35. The
+  worst on-resistance at ss_cold is then 25 kOhm at 0.75 V, inside the 33 kOhm that the input plate
+  may have.
+- **Off gates leaked a third of the feedback charge at ff, 85 C.** With the pair of the first item on
+  every gate, density_corners read 0.16 at ff_hot and ff_hot_low while tt and ss_cold read 0.005.
+  Whenever FB was high, V1 rose by 30 mV during P1B: the P2 gate of the feedback plate had its
+  lvt PMOS at gate = source = VDD, and a 3/0.35 pfet_01v8_lvt leaks 0.6 uA there (private DC run,
+  ff, 85 C, 0.99 V across). The leakage falls to 60 nA at L = 0.5, 6 nA at L = 1 and 3 pA for a
+  standard pfet_01v8 at L = 0.35, while an lvt NMOS at L = 0.3 has a lower threshold than at
+  0.15 and carries mid-supply at ss_cold. Each gate is now sized for what it passes: the P2 gates
+  5/0.3 lvt NMOS with 4/1 lvt PMOS (50 kOhm worst at ss_cold, 6 nA off), the FB gate, which passes
+  only rails, with a standard 4/0.35 PMOS, the input gate with a 4/0.5 lvt PMOS whose source never
+  sits at VDD, and the R2 gates 2/0.3 with 1/1. density_corners then read 0.0031 at worst.
+- **Sense amplifier stayed balanced at the default tolerance.** The first density run at tt gave
+  densities of 0.43 for both inputs. The sense outputs of the comparator sat at 0.75 V each
+  through P1B and DOUT changed only at reset. With reltol at 1e-3 ngspice holds a node to about
+  1 mV, which is the size of the signal on V2, so the latch never saw its input. At 1e-4 the
+  density error was 0.0086, at 1e-5 it was 0.0008 (private runs of the same deck at tt). The
+  density and settling benches now set reltol to 1e-5, and the comparator bench 3e-5.
+- **SR latch balanced at the operating point.** The operating point left the comparator's NAND
+  latch at 0.8 V, and DOUT only settled at the first reset. The density and settling benches start
+  the latch at zero with .ic, beside the loop capacitors at VREF.
+- **Density runs took 17 minutes.** A transient step of 1 ns also set the largest internal step to
+  1 ns. A step of 10 ns leaves the step to the truncation error and brought the run to 4 minutes
+  at the default tolerance.
+- **Power measures failed after the run.** ngspice evaluated `.meas ... param=` lines that combine
+  other measures a second time after the control block and failed there (insertnumber). The power
+  is now taken with `meas` and `let` inside the control block.
+
+## psdm_comparator
+
+- **Latch state leaked into the decision.** With the sense outputs driving the NAND latch directly, the gate capacitance of the NAND inputs depended on the stored bit. In direct ngspice runs at tt the comparator kept its last decision at +-5 mV. Two inverters now sit between each sense output and the latch, and both are in the same state at every evaluation.
+- **Simulator tolerance made false decisions.** In direct ngspice runs at the default reltol, decisions at +-5 mV came out wrong. At 1e-4, the ramps at ff_hot showed 0.8 mV of hysteresis that a 1e-5 reference run did not. The bench sets reltol=3e-5, which agreed with 1e-5 at ff_hot.
+- **Ramps too long for CI.** Single ramps over +-40 mV at 0.2 mV per decision came to 800 periods and 25 to 29 s of CPU per run. A 2 mV coarse ramp followed by 0.1 mV fine ramps over +-5 mV takes about 260 periods and 10 to 15 s of CPU, at finer resolution.
+- **Offset spread from the latch.** The first cut (pair 1.8 / 1.8, latch devices 0.84 / 0.15) gave an offset sigma of 4.0 mV over 8 samples at ss_cold, -40 C. A latch at L = 0.5 took that to 2.5 mV. Doubling the pair width then gave 1.8 mV, while decisions at 1 mV stayed under 4 ns.
+- **DOUT glitched on repeated decisions.** With the wider pair and the longer latch PMOS, both sense outputs fell to about 0.7 V before the latch regenerated. Both buffers then switched, both latch inputs went low, and DOUT dipped to 0.71 V at a 1.5 V supply. The fine ramps took that dip as the trip, and -0.8 mV of hysteresis was read at ff_hot_low. The latch PMOS went to W = 3, and the buffers were skewed with long-L devices (first buffer trips low, second trips high). The bench now counts such edges in `ramp_glitches`. The fix doubled the decision time at 1 mV to 6.8 ns at ss_cold, against the 20 ns budget.
+- **A failed decision voided the whole run.** signoff took `resolve_ns = failed` as a failed measure that other lines use, because the name also appears in the branch that prints it, so offset_mv was lost as well. resolve_ns, resolve2_ns, resolve1_ns and fb_settle_ns are now in may_fail.
+
+## psdm_clkgen
+
+- **Ramp jumped in 0.5 ns.** The long PMOS was placed between the switch and the ramp, so its inverted channel sat at VDD and dumped its charge onto the ramp when the switch closed. We moved the switch to the supply side. The channel now fills from the supply, and the ramp rises at the device current. This was seen in a private ngspice run of the delay alone.
+- **P1A to P1B gap was negative (-0.06 ns at tt, -0.04 ns at ff_hot).** P1B was delayed from P1A by a single L = 1 um inverter, and the P1A_N driver, one stage behind P1A, used up that margin. P1B is now taken from the detector output through two L = 2 um inverters in series, which gives 2.4 to 9.9 ns in the runs listed under Results. The failure was seen in private runs.
+- **Phase gaps of 0.7 to 0.9 ns at ff_hot.** With L = 1 um delaying inverters, the gap met the 0.5 ns row but not the 2 ns design target. We raised L to 2.5 um, which gives 2.7 ns at ff_hot and 2.1 ns at ff, 1.98 V and -40 C, and together with the gap stages this costs about 0.2 uW at tt. This was seen in private runs.
+- **A failed crossing still gave a gap.** With one crossing made to fail, min() returned its other argument and gap_ns kept a value. The zero-times-inputs term described under Bench fixes this.
+- **P1A of 38.6 ns at ff, 1.98 V and -40 C.** This was with L = 12 um ramp devices, measured with signoff sim. L = 12.5 um gives 40.6 ns there and 112.8 ns at ss_cold and 0.45 duty, inside 40 to 120 ns everywhere we ran.
