@@ -52,10 +52,13 @@ cdoutb_high doutb_high 0 20f
 .options reltol=1e-5
 .tran 10n {tdelay+(discard+counted)*tclk+10n}
 .save v(clk_src) v(dout_low) v(dout_high) v(vin_src_low) v(vin_src_high) v(bench_vdd) i(vdd_low) i(vdd_high)
+.save v(xlow.v2) v(xhigh.v2)
 
 * SUPPLY POWER OVER THE COUNTED PERIODS
 .csparam count_start={tdelay+discard*tclk}
 .csparam count_end={tdelay+(discard+counted)*tclk}
+.csparam tdelay={tdelay}
+.csparam tclk={tclk}
 
 .control
 run
@@ -68,6 +71,20 @@ if power_high_uw > power_uw
   let power_uw = power_high_uw
 end
 print power_low_uw power_high_uw power_uw
+
+* V2 AT THE FIRST DECISIONS
+* V2 is read in mid-P1, inside P1B at every corner, and compared between the two inputs. Both
+* loops start alike, so decision 0 sees no difference. The inputs' charge enters V1 in P2 of
+* period 0 and reaches V2 in P1A of period 1, so the difference shows from decision 1 on.
+let v2_apart = v(xhigh.v2) - v(xlow.v2)
+let period = 0
+while period < 3
+  let sample_time = tdelay + (period + 0.3)*tclk
+  meas tran v2_split find v2_apart at=$&sample_time
+  let v2_split_mv = 1000*v2_split
+  echo "decision $&period: V2 at 0.7 VDD less V2 at 0.3 VDD is $&v2_split_mv mV"
+  let period = period + 1
+end
 set wr_singlescale
 set wr_vecnames
 wrdata density.txt v(clk_src) v(dout_low) v(dout_high) v(vin_src_low) v(vin_src_high) v(bench_vdd)

@@ -23,8 +23,10 @@ row says otherwise.
      - serious
      - P1 is split into P1A (R2 plate onto V2) and P1B (decision and feedback plate), and the R2
        plate takes V1 in P2 with the other plates. A decision returns in one period.
-     - nonoverlap row over the new line pairs (run); first 16 decisions of the density bench
-       (run); sndr row on the model and the agreement bench's decisions (not yet run)
+     - nonoverlap row over the new line pairs (run); density bench, which prints the first 16
+       decisions and the difference in V2 between its two inputs at the first decisions: none at
+       decision 0, 0.64 mV at decision 1 at tt (run); sndr row on the model and the agreement
+       bench's decisions (not yet run)
    * - R2
      - The 256-period window ends with C1 part-way through its swing, which adds up to 0.013 to
        the density with two-period timing, squeezes density_typical, and makes model_agreement
@@ -63,9 +65,9 @@ row says otherwise.
      - Settling was budgeted on 1 pF and 488 ns. At the high capacitor corner a plate is 1.12 pF
        and P1 at 45 % duty is 437 ns, so a 40 kOhm gate settles only 7.8 time constants.
      - minor
-     - Gates sized from 1.12 pF and 437 ns. The runs showed a further fault, a gate with a
-       standard PMOS that is off near mid-supply at ss_cold, which the lvt PMOS removes
-       (design notes).
+     - Gates sized from 1.12 pF and 437 ns. The runs showed two further faults: a standard PMOS
+       leaves the gate off near mid-supply at ss_cold, and a short lvt PMOS leaks 0.6 uA at
+       ff, 85 C. Each gate is now sized for the voltages it passes (design notes).
      - density_corners at ss_cold (run); plate_settling row of the settling bench at 45 % duty
        over VIN from 0.21 to 1.29 V (run)
    * - R7
