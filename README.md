@@ -30,22 +30,11 @@ stand in `signoff/pending`.
 | P1B, rest of P1 | on VIN | on FB | | decides on the rising edge, holds |
 | P2 | on V1 | on V1 | on V1 | reset |
 
-## Ports of psdm_core
-
-| Port | Direction | Description |
-|---|---|---|
-| VIN | input | 0 to VDD, source resistance up to 10 kOhm |
-| VREF | input | VDD/2, 50 kOhm Thevenin, decoupled with 10 pF |
-| CLK | input | 1.024 MHz, duty 45 to 55 % |
-| DOUT | output | bitstream, ones density VIN/VDD, changes only inside P1B |
-| DOUTB | output | complement of DOUT |
-| VDD, VSS | supply | 1.5 to 1.98 V, -40 to 85 C |
-
 ## Results
 
 Every figure below is from the schematic, with estimated wire loads, and none from an extracted
 layout. Each comes from the whole sign-off run of `.ci/run` (`signoff run signoff/psdm.toml`) on
-a clean clone of this revision, RUN_LINE
+a clean clone of revision b4cba58, run on this machine (8 cores).
 
 | Row | Specification | Figure | Corner |
 |---|---|---|---|
@@ -60,6 +49,12 @@ a clean clone of this revision, RUN_LINE
 | sndr, sndr_stretch, model_agreement | | not measured | the model is not built yet |
 | decimator_bench, decimator_reset, decimator_routing, decimator_setup, decimator_hold | | not measured | the decimator is not built yet |
 
+Both loops of the density bench start alike, so their V2 are equal at decision 0. The
+inputs' charge enters V1 in P2 of period 0 and reaches V2 in P1A of period 1, and V2 at 0.7 VDD
+stands 0.64 mV above V2 at 0.3 VDD at decision 1 at tt (0.52 to 0.69 mV at the other corners).
+This is the one-period loop delay. With the two-phase timing of the reference design the
+difference would appear only at decision 2.
+
 The densities of that run were 0.3008 and 0.7031 at tt, 0.2969 and 0.7031 at ss_cold, 0.3008
 and 0.6992 at ff_hot, and 0.2969 and 0.6992 at ff_hot_low. The supply power was 2.06 uW at
 ss_cold, 3.74 uW at ff_hot and 1.88 uW at ff_hot_low, where no row binds it.
@@ -71,6 +66,17 @@ Note that the density rows run without mismatch. The comparator's untrimmed offs
 about 4 mV at ss_cold, and an offset Vos moves the density by 2 Vos/VDD, 0.0011 for each
 millivolt at 1.8 V. By that estimate a 3-sigma sample would use about 0.013 of the 0.02 at tt.
 No density run with mismatch has been made.
+
+## Ports of psdm_core
+
+| Port | Direction | Description |
+|---|---|---|
+| VIN | input | 0 to VDD, source resistance up to 10 kOhm |
+| VREF | input | VDD/2, 50 kOhm Thevenin, decoupled with 10 pF |
+| CLK | input | 1.024 MHz, duty 45 to 55 % |
+| DOUT | output | bitstream, ones density VIN/VDD, changes only inside P1B |
+| DOUTB | output | complement of DOUT |
+| VDD, VSS | supply | 1.5 to 1.98 V, -40 to 85 C |
 
 ## Running it
 
@@ -86,7 +92,10 @@ the SKY130 PDK under PDK_ROOT. Python 3 with numpy and pytest is installed by `.
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is on the pending list, which CI accepts and prints.
-CI_TIME_LINE
+The whole of `.ci/run` took 1444 s (24 minutes) for revision b4cba58 on this 8-core machine, with
+about 104 CPU minutes of simulation. Most of it is the density bench, 10 minutes for each corner at
+the tolerance it needs, run once for the rows and once more for the planted fault. A 2-core
+machine would need roughly an hour.
 
 ## Files
 
@@ -102,4 +111,5 @@ CI_TIME_LINE
 | `doc/psdm_comparator.md`, `doc/psdm_clkgen.md` | block notes with their own bench results |
 
 The planted fault (`tests/faults/feedback_from_dout.patch`) connects the feedback plate to DOUT
-instead of FB. signoff applies it to a copy and requires density_corners to fail.
+instead of FB. signoff applies it to a copy and requires density_corners to fail, which it did in
+the run above.

@@ -64,4 +64,6 @@ Mismatch from `signoff sim -j 2 signoff/psdm.toml comparator --corner ss_cold --
 
 The failure path was tested on scratch copies of the deck, which are not kept. With the sign of the 5 mV overdrive reversed, `--samples 2 --at temp=-40` reported resolve_ns with no value while offset_mv still had one. With the 2 mV sign reversed, resolve_ns kept its value (5.01 to 5.10 ns) and resolve2_ns had none.
 
-Not run yet: the 30-sample rows in full, a .noise estimate of the input-referred noise, and power with decisions alternating (the feedback plate's charge is budgeted apart).
+The rows themselves, 30 samples at ss_cold at each of -40 C and 85 C, ran in the whole sign-off of `.ci/run` on revision b4cba58. The slower decision at 5 mV was 4.92 to 5.32 ns, at 2 mV 5.51 to 6.06 ns, and the offset sigma was 3.66 mV at -40 C and 4.27 mV at 85 C. The four-sample sigma above, about 2 mV, underestimated it.
+
+Not run yet: a .noise estimate of the input-referred noise, and power with decisions alternating (the feedback plate's charge is budgeted apart). In the loop the comparator, clock generator and feedback charge together draw 2.72 uW at tt (density bench).
