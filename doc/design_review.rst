@@ -4,8 +4,8 @@ Design review
 The plan was reviewed against the specification before any circuit was drawn, by hand calculation
 and with ideal charge-sharing models of the phase sequence. No circuit was simulated in the review.
 Each finding below has the run that covers it. A run marked *not yet run* belongs to a part that is
-not built yet, and the part stands in ``signoff/pending``. Figures come from the schematic unless a
-row says otherwise.
+not built yet, and the part stands in ``signoff/pending``. Figures come from the schematic, in the
+whole sign-off run of ``.ci/run`` on revision b4cba58.
 
 .. list-table::
    :header-rows: 1
