@@ -1,5 +1,3 @@
-# Passive SC sigma-delta modulator for SKY130
-
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG = signoff/psdm.toml

@@ -70,9 +70,8 @@ cdout dout 0 20f
 cdoutb doutb 0 20f
 cfb fb 0 1.1p                        ; feedback plate, high cap corner
 
-* Decisions near the trip point turn on charges of about 10 aC in the first
-* nanosecond of P1B. The default reltol gives wrong decisions at 5 mV, and 1e-4
-* still gives 0.8 mV of false hysteresis at ff_hot.
+* The default reltol gave wrong decisions at 5 mV, and 1e-4 still gave 0.8 mV of
+* false hysteresis at ff_hot, where 3e-5 agreed with 1e-5.
 .options reltol=3e-5
 
 .control

@@ -1,5 +1,3 @@
-* psdm_core: passive second-order SC sigma-delta modulator core
-
 .subckt psdm_core VIN VREF CLK DOUT DOUTB VDD VSS
 
 * LOOP FILTER

@@ -22,7 +22,7 @@ T {TRANSMISSION GATES} -40 -120 0 0 0.3 0.3 {}
 T {Each gate is sized for the voltages it passes and for its off leakage at ff, 85 C.
 A short lvt PMOS leaks 0.6 uA with its gate and source at VDD, which swamps a 1.1 pF plate,
 so only the input gate, whose PMOS never sits at VDD, keeps a short lvt PMOS (4/0.5).
-lvt NMOS at L = 0.3 have a lower threshold than at 0.15 and carry mid-supply at ss_cold.} -40 -100 0 0 0.2 0.2 {}
+lvt NMOS at L = 0.3 conduct better at mid-supply than at 0.15, so they carry it at ss_cold.} -40 -100 0 0 0.2 0.2 {}
 T {input plate on VIN in P1: 25 kOhm worst from 0.1 to 1.4 V at ss_cold} -40 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 30 0 0 {name=MN_IN1 L=0.3 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 0 0 1 {name=l1 lab=VIN}
@@ -34,7 +34,7 @@ C {lab_pin.sym} 170 0 0 1 {name=l5 lab=VIN}
 C {lab_pin.sym} 130 30 0 0 {name=l6 lab=P1_N}
 C {lab_pin.sym} 170 60 0 1 {name=l7 lab=plate_in}
 C {lab_pin.sym} 170 30 0 1 {name=l8 lab=VDD}
-T {input plate on V1 in P2: 50 kOhm worst near VDD/2 at ss_cold, lvt PMOS at L = 1 for 6 nA off} -40 180 0 0 0.2 0.2 {}
+T {input plate on V1 in P2: NMOS carries mid-supply at ss_cold, lvt PMOS at L = 1 for 6 nA off} -40 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 230 0 0 {name=MN_IN2 L=0.3 W=5 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 200 0 1 {name=l9 lab=plate_in}
 C {lab_pin.sym} -20 230 0 0 {name=l10 lab=P2}
@@ -78,7 +78,7 @@ C {lab_pin.sym} 170 800 0 1 {name=l37 lab=v1}
 C {lab_pin.sym} 130 830 0 0 {name=l38 lab=P2_N}
 C {lab_pin.sym} 170 860 0 1 {name=l39 lab=plate_r2}
 C {lab_pin.sym} 170 830 0 1 {name=l40 lab=VDD}
-T {R2 plate on V2 in P1A: as on the V1 side, about 20 ns at ss_cold} -40 980 0 0 0.2 0.2 {}
+T {R2 plate on V2 in P1A: as on the V1 side} -40 980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1030 0 0 {name=MN_R22 L=0.3 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1000 0 1 {name=l41 lab=plate_r2}
 C {lab_pin.sym} -20 1030 0 0 {name=l42 lab=P1A}
@@ -161,7 +161,7 @@ C {lab_pin.sym} 380 800 0 0 {name=l89 lab=plate_r2}
 C {lab_pin.sym} 380 860 0 0 {name=l90 lab=VSS}
 T {LOOP CAPACITORS} 360 940 0 0 0.3 0.3 {}
 T {C1 = 10 pF, 70.56 um square (2 fF/um2 on the drawn size plus 0.15 um).
-C2 = 10 pF as well: the ideal loop has its best SNDR near C2 = C1.} 360 960 0 0 0.2 0.2 {}
+C2 = 10 pF as well, the plan's value, near the best SNDR of the review's ideal loop.} 360 960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 380 1030 0 0 {name=C1 model=cap_mim_m3_1 W=70.56 L=70.56 MF=1 spiceprefix=X}
 C {lab_pin.sym} 380 1000 0 0 {name=l91 lab=v1}
 C {lab_pin.sym} 380 1060 0 0 {name=l92 lab=VSS}

@@ -52,8 +52,8 @@ a clean clone of revision b4cba58, run on this machine (8 cores).
 Both loops of the density bench start alike, so their V2 are equal at decision 0. The
 inputs' charge enters V1 in P2 of period 0 and reaches V2 in P1A of period 1, and V2 at 0.7 VDD
 stands 0.64 mV above V2 at 0.3 VDD at decision 1 at tt (0.52 to 0.69 mV at the other corners).
-This is the one-period loop delay. With the two-phase timing of the reference design the
-difference would appear only at decision 2.
+This is the one-period loop delay. By the phase sequence (not simulated), the two-phase timing
+of the reference design would show the difference only at decision 2.
 
 The densities of that run were 0.3008 and 0.7031 at tt, 0.2969 and 0.7031 at ss_cold, 0.3008
 and 0.6992 at ff_hot, and 0.2969 and 0.6992 at ff_hot_low. The supply power was 2.06 uW at

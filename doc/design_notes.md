@@ -18,11 +18,12 @@ comes from `signoff sim` or `signoff run`.
   Whenever FB was high, V1 rose by 30 mV during P1B: the P2 gate of the feedback plate had its
   lvt PMOS at gate = source = VDD, and a 3/0.35 pfet_01v8_lvt leaks 0.6 uA there (private DC run,
   ff, 85 C, 0.99 V across). The leakage falls to 60 nA at L = 0.5, 6 nA at L = 1 and 3 pA for a
-  standard pfet_01v8 at L = 0.35, while an lvt NMOS at L = 0.3 has a lower threshold than at
-  0.15 and carries mid-supply at ss_cold. Each gate is now sized for what it passes: the P2 gates
-  5/0.3 lvt NMOS with 4/1 lvt PMOS (50 kOhm worst at ss_cold, 6 nA off), the FB gate, which passes
+  standard pfet_01v8 at L = 0.35, while an lvt NMOS at L = 0.3 conducts better at mid-supply than
+  at 0.15 (2.4 kOhm against 4.2 kOhm at W = 10 and 0.75 V, ss_cold, private DC runs). Each gate is now sized for what it passes: the P2 gates
+  5/0.3 lvt NMOS with 4/1 lvt PMOS (50 kOhm worst at ss_cold for a 4/0.3 NMOS, 6 nA off), the FB gate, which passes
   only rails, with a standard 4/0.35 PMOS, the input gate with a 4/0.5 lvt PMOS whose source never
-  sits at VDD, and the R2 gates 2/0.3 with 1/1. density_corners then read 0.0031 at worst.
+  sits at VDD, and the R2 gates 2/0.3 with 1/1. density_corners then read 0.0031 at worst
+  (signoff sim at the four corners, and the whole sign-off run of revision b4cba58).
 - **Sense amplifier stayed balanced at the default tolerance.** The first density run at tt gave
   densities of 0.43 for both inputs. The sense outputs of the comparator sat at 0.75 V each
   through P1B and DOUT changed only at reset. With reltol at 1e-3 ngspice holds a node to about

@@ -8,11 +8,11 @@ The cross-feedback is taken late in each chain:
 - The P1 NOR2 takes p2_int, the node that drives the P2_N driver, so no P1 line starts until P2 and P2_N have both let go.
 - The P2 NOR2 takes p1_any, a NAND2 of p1_int_n and p1b_int_n. It stays high until P1 and the gated P1B have both ended, so P2 waits for every line derived from P1.
 
-The gap between phases is then the NOR2 and the two L = 2.5 um stages, about 2.7 ns at ff_hot and 5.7 ns at ss_cold.
+The gap between phases is then the NOR2 and the two L = 2.5 um stages, 2.3 ns at ff_hot and 5.3 ns at ss_cold in the runs under Results.
 
 P1 is split by a ramp. Two pfet_01v8 (W = 0.42 um, L = 12.5 um) in series with their gates at VSS charge the ramp node with about 0.43 uA at tt (at 0.9 V, from an operating point in a private run). A minimum PMOS on p1_int_n switches them from the supply side, and a minimum NMOS clears the ramp early in P2. An inverter with L = 2 um detects the ramp near mid-supply, and P1A ends on its output. The same output passes through two more L = 2 um inverters before P1B is allowed to start, which sets the P1A to P1B gap. Both are gated with p1_int in NAND2 gates, so P1A and P1B end with P1 whatever state the ramp is in.
 
-We chose long-L MOS over a poly RC. A 60 ns RC on a 20 fF node needs about 4 MOhm, which is thousands of squares of even the highest-value poly. With MOS current the delay falls with supply and temperature while the detector threshold falls with supply, and P1A spreads only from 49.6 to 112.8 ns over the four corners. Two measures keep the crowbar current of the slow ramp small:
+We chose long-L MOS over a poly RC. A 60 ns RC on a 20 fF node needs about 4 MOhm, which is thousands of squares of even the highest-value poly. With MOS current the delay falls with supply and temperature while the detector threshold falls with supply, and P1A spreads only from 49.3 to 112.7 ns over the four corners (Results). Two measures keep the crowbar current of the slow ramp small:
 - The detector has L = 2 um, so its through current stays low while the ramp crosses its threshold.
 - The ramp is cleared by a minimum NMOS, so the edge at the start of P2 is fast.
 
@@ -28,9 +28,9 @@ Every line and its complement has its own minimum inverter. The true line is dri
 ## Bench
 
 benches/clockgen.sp drives CLK from a 2 ns pulse through 1 kOhm at 1.024 MHz. The generator's supply (VDUT) is kept apart from the supply that feeds the loads, so that power_uw is the VDD pin alone. The loads on each line are listed below:
-- every true line has one nfet_01v8_lvt (W = 1 um) per switch that it drives, and every complementary line one pfet_01v8 (W = 2 um), with source and drain on a node held at VDD/2
-- P1B also drives a foot NMOS and four reset PMOS, about 15 fF of gate
-- line wires are estimated at 5 fF, or 10 fF on P2 and P2_N
+- every line has the transistors of the psdm_loopfilter gates that it drives, at their own sizes, with source and drain on a node held at VDD/2
+- P1B also drives the foot NMOS (1/0.15) and the four reset PMOS (0.42/0.15) of psdm_comparator
+- line wires are estimated as in psdm_core, 6 fF, or 8 fF on P1B, P2 and P2_N
 
 Two periods are allowed for start-up, and every figure is taken in the third period. A gap runs from the end of one line's conduction to the start of the other's. A line conducts while its true line is above VDD/2 or its complementary line is below VDD/2. The bench prints each pair under its own name, gap_ns as the least of them, p1a_ns and power_uw. The duty is a .param and is changed with `--at duty=0.45,0.55`.
 
