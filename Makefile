@@ -1,34 +1,96 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CONFIG = signoff/psdm.toml
+MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORNER ?= tt
 BENCH ?= density
-PYTHON ?= python3
+CONFIG ?= signoff/psdm.toml
+
+# The benches' post-processing runs as python3, so the project's environment goes first on PATH.
+VENV = build/venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 CELLS = psdm_loopfilter psdm_comparator psdm_clkgen
 NETLISTS = $(CELLS:%=build/xschem/%.spice)
+LAYOUTS = $(CELLS:%=build/layout/%.gds) build/layout/psdm_core.gds
 
-.PHONY: all netlists sim test signoff clean
+.PHONY: all venv netlists layout sim test schematic crossings crossings-extracted mismatch coupling-probe picture clean
 all: sim
 
-netlists: $(NETLISTS)
+# PYTHON ENVIRONMENT
+venv: $(VENV)/ready
+$(VENV)/ready: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # NETLISTS
 # xschem runs without a window; an empty undo store keeps parallel runs apart.
+netlists: $(NETLISTS) build/spice/psdm_core.spice
+
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem "$(HOME)/.xschem"
 	@rm -f $@
 	xschem --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -n -s -q -x -o build/xschem -N $*.spice $<
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
 
+# The whole modulator's schematic for its LVS: the core with the three leaves as subcircuits.
+build/spice/psdm_core.spice: spice/psdm_core.spice $(NETLISTS)
+	@mkdir -p build/spice
+	{ cat spice/psdm_core.spice; for cell in $(CELLS); do \
+	    sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/xschem/$$cell.spice; \
+	  done; } > $@
+	@test "$$(grep -c '^\.subckt' $@)" -eq 4 || { echo "build/spice/psdm_core.spice lacks a subcircuit"; exit 1; }
+
+# LAYOUT
+layout: $(LAYOUTS)
+$(LAYOUTS) &: layout/psdm.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/psdm.tcl </dev/null
+	@for file in $(LAYOUTS); do test -s $$file || { echo "Magic wrote no $$file"; exit 1; }; done
+
+picture: layout
+	$(VENV)/bin/python layout/picture.py build/layout/psdm_core.gds doc/psdm_core.png
+
 # DESIGN RUNS
-sim: netlists
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+sim: venv netlists layout
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) $(if $(filter density,$(BENCH)),--at input_fraction=0.3$(comma)0.7)
+
+comma = ,
 
 # TESTS AS IN CI
-test: netlists
-	$(PYTHON) -m pytest -q tests
-	signoff run $(CONFIG)
+# The four configurations run side by side, each in its own folder under build/signoff, and share
+# the cores in the ratio 4:3:2:1 of their work, with at least one each.
+CONFIG_SHARES = psdm:4 psdm_comparator:3 psdm_core:2 psdm_clkgen:1
+
+test: venv netlists layout
+	$(VENV)/bin/python -m pytest -q tests
+	@cores=$$(nproc); for pair in $(CONFIG_SHARES); do \
+	  name=$${pair%%:*}; share=$${pair#*:}; jobs=$$(( (cores * share + 5) / 10 )); [ $$jobs -ge 1 ] || jobs=1; \
+	  ( signoff run -j $$jobs signoff/$$name.toml > build/signoff-$$name.log 2>&1; echo $$? > build/signoff-$$name.status ) & \
+	done; wait; status=0; \
+	for pair in $(CONFIG_SHARES); do \
+	  name=$${pair%%:*}; echo "=== signoff run signoff/$$name.toml"; cat build/signoff-$$name.log; \
+	  test "$$(cat build/signoff-$$name.status)" = 0 || status=1; \
+	done; exit $$status
+
+# RECORDS OUTSIDE CI
+# The rows of psdm.toml on the schematics, for the README's schematic column.
+schematic: venv netlists
+	signoff sim -j 4 --out build/signoff/schematic signoff/psdm.toml density comparator clockgen settling --schematic
+
+crossings: venv netlists
+	signoff run records/crossings.toml
+
+crossings-extracted: venv netlists layout
+	signoff run records/crossings_extracted.toml
+
+mismatch: venv netlists layout
+	signoff run records/mismatch.toml
+
+coupling-probe: venv netlists
+	@mkdir -p build/probe
+	sed -e 's/^\*\*\.ends/CPROBE P1 plate_r2 1f\n**.ends/' build/xschem/psdm_loopfilter.spice > build/probe/psdm_loopfilter.spice
+	signoff sim records/coupling_probe.toml density --corner tt --at input_fraction=0.3,0.7
 
 clean:
 	rm -rf build spec

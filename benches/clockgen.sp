@@ -20,7 +20,7 @@ VMID mid 0 {vdd/2}
 VCLK clk_source 0 pulse(0 {vdd} {tdelay} {edge} {edge} {duty*period - edge} {period})
 RCLK clk_source clk 1k
 
-XDUT clk p1 p1_n p1a p1a_n p1b p1b_n p2 p2_n vdd_dut 0 psdm_clkgen
+XDUT clk p1 p1_n p1a p1a_n p1b p1b_n p2 p2_n p1e vdd_dut 0 psdm_clkgen
 
 * LINE LOADS
 * The gates of psdm_loopfilter, each with its channel on a node held at mid-supply
@@ -36,6 +36,10 @@ XP2_N3 mid p2 mid 0 sky130_fd_pr__nfet_01v8_lvt L=0.3 W=2 nf=1 ad=0.58 as=0.58 p
 XP2_P1 mid p2_n mid vdd_load sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XP2_P2 mid p2_n mid vdd_load sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XP2_P3 mid p2_n mid vdd_load sky130_fd_pr__pfet_01v8_lvt L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* BOTTOM-PLATE SWITCH ON P1E
+* Drain on the input units' bottom plate, which sits at VSS while the switch conducts
+XP1E_N1 0 p1e 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * COMPARATOR CLOCK ON P1B
 * Foot device and four reset devices of psdm_comparator
@@ -55,8 +59,9 @@ CW5 p1b 0 8f
 CW6 p1b_n 0 6f
 CW7 p2 0 8f
 CW8 p2_n 0 8f
+CW9 p1e 0 6f
 
-.save v(p1) v(p1_n) v(p1a) v(p1a_n) v(p1b) v(p1b_n) v(p2) v(p2_n) i(VDUT)
+.save v(p1) v(p1_n) v(p1a) v(p1a_n) v(p1b) v(p1b_n) v(p2) v(p2_n) v(p1e) i(VDUT)
 .tran 0.1n {tstop} 0 1n
 
 * EDGES AFTER THE RISING CLOCK
@@ -78,6 +83,8 @@ CW8 p2_n 0 8f
 .meas tran p1b_end_c when v(p1b_n)={half} rise=1 td={fall2}
 .meas tran p2_start_t when v(p2)={half} rise=1 td={fall2}
 .meas tran p2_start_c when v(p2_n)={half} fall=1 td={fall2}
+.meas tran p1e_end when v(p1e)={half} fall=1 td={fall2}
+.meas tran p1e_start when v(p1e)={half} rise=1 td={fall2}
 
 * GAPS
 * ngspice can return the other argument of min() or max() when a measure has failed,
@@ -89,7 +96,14 @@ CW8 p2_n 0 8f
 .meas tran gap_p1_p2 param='(min(p2_start_t, p2_start_c) - max(p1_end_t, p1_end_c))*1e9 + 0*(p2_start_t + p2_start_c + p1_end_t + p1_end_c)'
 .meas tran gap_p1a_p2 param='(min(p2_start_t, p2_start_c) - max(p1a_end_t, p1a_end_c))*1e9 + 0*(p2_start_t + p2_start_c + p1a_end_t + p1a_end_c)'
 .meas tran gap_p1b_p2 param='(min(p2_start_t, p2_start_c) - max(p1b_end_t, p1b_end_c))*1e9 + 0*(p2_start_t + p2_start_c + p1b_end_t + p1b_end_c)'
-.meas tran gap_ns param='min(min(min(gap_p2_p1, gap_p2_p1a), min(gap_p2_p1b, gap_p1a_p1b)), min(min(gap_p1_p2, gap_p1a_p2), gap_p1b_p2)) + 0*(gap_p2_p1 + gap_p2_p1a + gap_p2_p1b + gap_p1a_p1b + gap_p1_p2 + gap_p1a_p2 + gap_p1b_p2)'
+.meas tran gap_p1e_p1 param='(min(p1_end_t, p1_end_c) - p1e_end)*1e9 + 0*(p1_end_t + p1_end_c + p1e_end)'
+.meas tran gap_ns param='min(min(min(gap_p2_p1, gap_p2_p1a), min(gap_p2_p1b, gap_p1a_p1b)), min(min(gap_p1_p2, gap_p1a_p2), min(gap_p1b_p2, gap_p1e_p1))) + 0*(gap_p2_p1 + gap_p2_p1a + gap_p2_p1b + gap_p1a_p1b + gap_p1_p2 + gap_p1a_p2 + gap_p1b_p2 + gap_p1e_p1)'
+
+* P1E RETURN
+* Positive when P1E rises after P1 and P1_N have both ended, and before P2 or P2_N starts
+.meas tran p1e_after_p1_ns param='(p1e_start - max(p1_end_t, p1_end_c))*1e9 + 0*(p1e_start + p1_end_t + p1_end_c)'
+.meas tran p1e_before_p2_ns param='(min(p2_start_t, p2_start_c) - p1e_start)*1e9 + 0*(p1e_start + p2_start_t + p2_start_c)'
+.meas tran p1e_low_v min v(p1e) from={rise2 - 20n} to={fall2}
 
 * P1A LENGTH AND POWER
 .meas tran p1a_ns param='(p1a_end_t - p1a_start_t)*1e9 + 0*(p1a_end_t + p1a_start_t)'

@@ -10,8 +10,14 @@ psdm_comparator bench: trip point, hysteresis, decision time and power
 * V2 RAMPS
 * The first run ramps up over +-40 mV in 2 mV decisions. The second ramps up and
 * down over +-5 mV about the coarse trip point in 0.1 mV decisions. Each ramp
-* starts on a P1B edge, so the up and down decisions fall on the same V2 values.
+* starts on a P1B edge. The fine ramps reach V2 through 1 MOhm (about ten
+* periods on the 10 pF), as C2 holds V2 in the loop, so that charge coupled in
+* from the held outputs stays on V2 until the next decision and shows as
+* hysteresis. V2 then lags the source by about 1 mV, and the trip is read from V2.
+* The coarse ramp only locates the trip and keeps 2 kOhm, because 1 MOhm would
+* lag it by 20 mV and halve its range.
 .param ramp = 1
+.param rin_value = 2k
 .param center = {vdd/2}
 .param span = 40m
 .param ramp_periods = 40
@@ -22,8 +28,8 @@ psdm_comparator bench: trip point, hysteresis, decision time and power
 .param ramp_end = {ramp_back + ramp_periods*period}
 
 * OVERDRIVES
-* The third run applies the trip point plus 5, 2 and 1 mV of alternating sign,
-* so that every decision follows one of the other sign.
+* The third run applies the trip point plus 5, 2 and 1 mV of alternating sign
+* through 2 kOhm, so that every decision follows one of the other sign.
 .param steps = 0
 .param od5 = 5m
 .param od2 = 2m
@@ -61,7 +67,7 @@ vstep v2_step 0 pwl(0 {center - od5*steps}
 + {4*period + change} {center - od2*steps} {4*period + change + 1n} {center + od1*steps}
 + {5*period + change} {center + od1*steps} {5*period + change + 1n} {center - od1*steps}
 + {6*period + change} {center - od1*steps} {6*period + change + 1n} {center + od5*steps})
-rin v2_source v2 2k
+rin v2_source v2 {rin_value}
 cin v2 0 10p
 
 * DEVICE UNDER TEST
@@ -101,6 +107,7 @@ if found
   alterparam center = $&coarse_trip
   alterparam span = 5m
   alterparam ramp_periods = 100
+  alterparam rin_value = 1Meg
   reset
   let stop = ramp_end + period
   tran 100n $&stop
@@ -140,9 +147,24 @@ if found
   let offset_mv = 1000*(trip - (vref_up + vref_down)/2)
   print hysteresis_mv
   print offset_mv
+
+  * V2 MEMORY
+  * The trip is read on V2 itself, so charge that a changed decision leaves on V2
+  * does not show in hysteresis_mv. It shows as an extra V2 step at the decision
+  * after the change, beyond the ramp's own step, which the loop sees as
+  * hysteresis of the same size.
+  let t_up2 = t_up1 + period
+  let t_down2 = t_down1 + period
+  meas tran v2_up2 find v(v2) at=$&t_up2
+  meas tran v2_down2 find v(v2) at=$&t_down2
+  let memory_up = (v2_up2 - v2_up1) - (v2_up1 - v2_up0)
+  let memory_down = (v2_down2 - v2_down1) - (v2_down1 - v2_down0)
+  let memory_mv = 1000*(memory_up - memory_down)/2
+  print memory_mv
 else
   echo "trip point not found within +-40 mV"
   echo "hysteresis_mv = failed"
+  echo "memory_mv = failed"
   echo "offset_mv = failed"
   echo "resolve_ns = failed"
   echo "resolve2_ns = failed"
@@ -153,6 +175,7 @@ end
 * OVERDRIVES ABOUT THE TRIP POINT
 alterparam ramp = 0
 alterparam steps = 1
+alterparam rin_value = 2k
 alterparam center = $&trip
 reset
 let stop = 11*period

@@ -8,7 +8,8 @@ import numpy as np
 DISCARD = 64
 COUNTED = 256
 SHOWN = 16
-COLUMNS = ("v(clk_src)", "v(dout_low)", "v(dout_high)", "v(vin_src_low)", "v(vin_src_high)", "v(bench_vdd)")
+START_TOLERANCE = 1e-3
+COLUMNS = ("v(clk_src)", "v(dout)", "v(vin_src)", "v(bench_vdd)", "start_v1", "start_v2", "start_vref")
 
 
 class MeasurementError(Exception):
@@ -68,27 +69,26 @@ def ones_density(bits, discard=DISCARD, counted=COUNTED):
     return float(np.mean(bits[discard:discard + counted]))
 
 
-def worst_error(pairs):
-    """The largest distance of a density from its input, over (density, input/VDD) pairs."""
-    if not pairs:
-        raise MeasurementError("no density to judge")
-    return max(abs(density - target) for density, target in pairs)
+def check_start(v1, v2, reference, tolerance=START_TOLERANCE):
+    """V1 and V2 must start at VREF, or the run is not the specified one."""
+    for name, level in (("V1", v1), ("V2", v2)):
+        if not abs(level - reference) <= tolerance:
+            raise MeasurementError(f"{name} starts at {level:.6f} V, {1e3 * (level - reference):+.3f} mV from VREF")
 
 
 def main(argv):
     folder = Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
     columns = read_columns(folder / "density.txt", ("time",) + COLUMNS)
+    check_start(columns["start_v1"][0], columns["start_v2"][0], columns["start_vref"][0])
     time, clock = columns["time"], columns["v(clk_src)"]
     supply = float(np.median(columns["v(bench_vdd)"]))
-    pairs = []
-    for side in ("low", "high"):
-        bits = decisions(time, clock, columns[f"v(dout_{side})"], supply)
-        density = ones_density(bits)
-        target = float(np.median(columns[f"v(vin_src_{side})"])) / supply
-        pairs.append((density, target))
-        print(f"density_{side} = {density:.6f}")
-        print(f"decisions_{side} = " + " ".join(str(bit) for bit in bits[:SHOWN]))
-    print(f"error = {worst_error(pairs):.6f}")
+    bits = decisions(time, clock, columns["v(dout)"], supply)
+    density = ones_density(bits)
+    target = float(np.median(columns["v(vin_src)"])) / supply
+    print(f"density = {density:.6f}")
+    print(f"input_fraction = {target:.6f}")
+    print(f"first {SHOWN} decisions: " + " ".join(str(bit) for bit in bits[:SHOWN]))
+    print(f"error = {abs(density - target):.6f}")
 
 
 if __name__ == "__main__":

@@ -1,4 +1,4 @@
-* psdm settling bench: charge error of the input and feedback plates over the input range
+* psdm settling bench: plate errors before the gates open, and the plates' charge after
 
 .include ../spice/psdm_core.spice
 
@@ -35,17 +35,25 @@ cdoutb doutb 0 20f
 * Plate errors of 0.1 mV on a volt need a tighter tolerance than the default.
 .options reltol=1e-5
 .tran 10n {tdelay+periods*tclk}
-.save v(vin_src) v(clk_src) v(xdut.xlf.plate_in) v(xdut.xlf.plate_fb) v(xdut.fb) v(xdut.xlf.v1)
+.save v(vin_src) v(clk_src) v(xdut.fb) v(xdut.xlf.v1) v(xdut.v2)
+.save v(xdut.xlf.plate_in) v(xdut.xlf.bottom_in) v(xdut.xlf.plate_fb) v(xdut.xlf.plate_r2)
+.save v(xdut.p1) v(xdut.p1_n) v(xdut.p1a) v(xdut.p1a_n) v(xdut.p1b) v(xdut.p1b_n) v(xdut.p2) v(xdut.p2_n)
 
 * SWEEP
-* Each plate is read just before its switch opens, in the last two periods: the input plate
-* against the source at the end of P1, the feedback plate against the rail that FB stands for
-* at the end of P1B, and both against V1 at the end of P2.
+* Before the gates open, in the last two periods, each plate is read against its source: the
+* input plate against VIN at the end of P1, the feedback plate against the rail that FB stands for
+* at the end of P1B, and both against V1 at the end of P2. After the gates open, in the gap before
+* P2 of the last period, the charge on the input units (top plate less bottom plate) and on the
+* feedback units is read, and the step of the R2 plate when its P1A gate opens.
 .control
 let levels = vector(7)*0.18 + 0.21
+let input_charge = vector(7)
+let feedback_charge_error = 0
+let r2_step_worst = 0
 let input_worst = 0
 let feedback_worst = 0
 let share_worst = 0
+let half = supply/2
 let index = 0
 while index < length(levels)
   let level = levels[index]
@@ -56,6 +64,7 @@ while index < length(levels)
   let feedback_diff = supply*(v(xdut.fb) gt supply/2) - v(xdut.xlf.plate_fb)
   let input_share_diff = v(xdut.xlf.plate_in)-v(xdut.xlf.v1)
   let feedback_share_diff = v(xdut.xlf.plate_fb)-v(xdut.xlf.v1)
+  let input_across = v(xdut.xlf.plate_in)-v(xdut.xlf.bottom_in)
   let input_error = 0
   let feedback_error = 0
   let period = periods - 2
@@ -80,9 +89,50 @@ while index < length(levels)
     end
     let period = period + 1
   end
+
+  * AFTER THE GATES OPEN
+  * The charge is read 0.3 ns before the first of P2 and P2_N crosses VDD/2, which is after
+  * both P1 lines have crossed it, or the run fails.
+  let last_start = tdelay + (periods - 1)*tclk
+  let mid_p1 = last_start + duty*tclk/2
+  meas tran p1_off when v(xdut.p1)=$&half fall=1 td=$&mid_p1
+  meas tran p1_n_off when v(xdut.p1_n)=$&half rise=1 td=$&mid_p1
+  meas tran p2_on when v(xdut.p2)=$&half rise=1 td=$&mid_p1
+  meas tran p2_n_on when v(xdut.p2_n)=$&half fall=1 td=$&mid_p1
+  let read_time = p2_on - 0.3n
+  if p2_n_on < p2_on
+    let read_time = p2_n_on - 0.3n
+  end
+  if read_time < p1_off or read_time < p1_n_off
+    echo "settling: P1 has not ended 0.3 ns before P2 begins"
+    quit 1
+  end
+  meas tran input_read find input_across at=$&read_time
+  meas tran feedback_read find v(xdut.xlf.plate_fb) at=$&read_time
+  meas tran fb_level find v(xdut.fb) at=$&read_time
+  let input_charge[index] = input_read
+  let feedback_rail = supply*(fb_level gt half)
+  if abs(feedback_read - feedback_rail) > abs(feedback_charge_error)
+    let feedback_charge_error = feedback_read - feedback_rail
+  end
+
+  * R2 PLATE STEP
+  meas tran p1a_off when v(xdut.p1a)=$&half fall=1 td=$&last_start
+  meas tran p1b_on when v(xdut.p1b)=$&half rise=1 td=$&last_start
+  let r2_before_time = p1a_off - 3n
+  let r2_after_time = p1b_on - 0.3n
+  meas tran r2_before find v(xdut.xlf.plate_r2) at=$&r2_before_time
+  meas tran r2_after find v(xdut.xlf.plate_r2) at=$&r2_after_time
+  let r2_step = r2_after - r2_before
+  if abs(r2_step) > abs(r2_step_worst)
+    let r2_step_worst = r2_step
+  end
+
   let input_now_mv = 1000*input_error
   let feedback_now_mv = 1000*feedback_error
-  echo "vin $&level V: input error $&input_now_mv mV, feedback error $&feedback_now_mv mV"
+  let charge_now_mv = 1000*(input_read - level)
+  let r2_now_mv = 1000*r2_step
+  echo "vin $&level V: before opening input $&input_now_mv mV, feedback $&feedback_now_mv mV; after opening input charge less VIN $&charge_now_mv mV; R2 plate step $&r2_now_mv mV"
   if input_error > input_worst
     let input_worst = input_error
   end
@@ -91,6 +141,16 @@ while index < length(levels)
   end
   let index = index + 1
 end
+
+* INPUT CHARGE AGAINST A STRAIGHT LINE
+let level_mean = mean(levels)
+let charge_mean = mean(input_charge)
+let slope = mean((levels - level_mean)*(input_charge - charge_mean))/mean((levels - level_mean)^2)
+let residual = abs(input_charge - charge_mean - slope*(levels - level_mean))
+let input_linearity_mv = 1000*vecmax(residual)
+let input_gain_error = slope - 1
+let input_offset_mv = 1000*(charge_mean - slope*level_mean)
+
 let input_error_mv = 1000*input_worst
 let feedback_error_mv = 1000*feedback_worst
 let share_error_mv = 1000*share_worst
@@ -101,7 +161,10 @@ end
 if share_error_mv > plate_error_mv
   let plate_error_mv = share_error_mv
 end
+let feedback_charge_mv = 1000*feedback_charge_error
+let r2_step_mv = 1000*r2_step_worst
 print input_error_mv feedback_error_mv share_error_mv plate_error_mv
+print input_linearity_mv input_gain_error input_offset_mv feedback_charge_mv r2_step_mv
 .endc
 
 .end

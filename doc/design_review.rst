@@ -4,8 +4,11 @@ Design review
 The plan was reviewed against the specification before any circuit was drawn, by hand calculation
 and with ideal charge-sharing models of the phase sequence. No circuit was simulated in the review.
 Each finding below has the run that covers it. A run marked *not yet run* belongs to a part that is
-not built yet, and the part stands in ``signoff/pending``. Figures come from the schematic, in the
-whole sign-off run of ``.ci/run`` on revision b4cba58.
+not built yet, and the part stands in ``signoff/pending``. Figures are in the README, from the
+whole sign-off run of ``.ci/run`` that it names.
+
+H1 comes from the review of the first cut, and L1 to L5 from the review of the plan's layout before
+it was drawn. L3 concerns the agreement bench and is entered with the model.
 
 .. list-table::
    :header-rows: 1
@@ -81,6 +84,52 @@ whole sign-off run of ``.ci/run`` on revision b4cba58.
        yet gives a half-wave error on the sine and about 41 dB.
      - serious
      - The settling bench measures the charge error of the input and feedback plates on
-       transistors at every corner, over VIN from 0.21 to 1.29 V through 10 kOhm. The model
-       must apply it in its charge steps.
-     - plate_settling row (run); the model's settling term and sndr row (not yet run)
+       transistors at every corner, over VIN from 0.21 to 1.29 V through 10 kOhm, both before the
+       gates open and, since H1, the input units' charge after the gates open. The model must apply
+       it in its charge steps.
+     - plate_settling and input_linearity rows (run, extracted leaves); the model's settling term
+       and sndr row (not yet run)
+   * - H1
+     - The input gate's injection bends with VIN. Read after the gate opens, the input plate stood
+       1.33 mV from a straight line over the input range, a second harmonic near -55 dBc.
+     - serious
+     - Bottom-plate sampling of the input units through a 1/0.15 NMOS on a new early line P1E.
+       Alone it left 1.00 mV, because the top-plate node, which P2 joins to v1, still takes the
+       injection. The input gate was also cut to 2/0.2 with 1.2/0.35 (design notes).
+     - own row input_linearity, at most 0.35 mV at every corner (run, extracted leaves and the
+       crossings); P1E gap in nonoverlap and own row p1e_return (run); the model's input term
+       (not yet run)
+   * - L1
+     - A line that differs between P1A and P2 and couples 1 fF to plate_r2 moves the density by
+       0.02.
+     - serious
+     - Phase lines stay off the unit array and enter the gate row in pairs beside their
+       complements. plate_r2 runs on metal1 under the centre column between two VSS lines, and V2
+       leaves at the top of C2. In the core, V2 runs between two VSS shields.
+     - own row r2_plate_coupling from the extracted loop filter, at most 0.1 fF (run), with the R2
+       plate step printed by the settling bench at every corner (run); the schematic run with 1 fF
+       from P1 to plate_r2 (make coupling-probe, recorded in the README); the layout fault
+       p1a_beside_r2_plate (run)
+   * - L2
+     - The comparator bench fed V2 through 2 kOhm, so charge coupled into V2 from held outputs
+       was gone before the next decision.
+     - serious
+     - The fine ramps feed V2 through 1 MOhm, the steps keep 2 kOhm. V2 runs between VSS shields
+       in the comparator and in the core. The bench prints memory_mv, the extra V2 step at the
+       decision after each change of DOUT, because a trip read on V2 itself cannot show this term
+       as hysteresis.
+     - extracted comparator with 1 fF added from DOUT to V2: memory_mv 0.162 mV at 1 MOhm and 0.000
+       at 2 kOhm at tt, hysteresis_mv unchanged (doc/psdm_comparator.md); the model's coupling
+       term (not yet run)
+   * - L4
+     - C1 and C2 exceed the kit's 30 um MIM generator.
+     - minor
+     - Each is nine repeated 23.4 um units in the schematic and the layout.
+     - LVS of psdm_loopfilter inside psdm_core (run)
+   * - L5
+     - The density deck's start conditions name nets that extraction renames.
+     - minor
+     - The script labels every net that a bench names and names its instances. The flat run of
+       psdm_core has its own deck with the flat names, and the density post-processing fails a run
+       whose V1 or V2 starts more than 1 mV from VREF.
+     - every density run, extracted leaves and extracted core (run)

@@ -60,12 +60,11 @@ def test_discarded_periods_do_not_count():
     assert density.ones_density(1 - bits) == 1.0
 
 
-def test_worst_error_in_both_orders():
-    pairs = [(0.31, 0.3), (0.65, 0.7)]
-    assert density.worst_error(pairs) == pytest.approx(0.05)
-    assert density.worst_error(pairs[::-1]) == pytest.approx(0.05)
-    assert density.worst_error([(0.26, 0.3), (0.71, 0.7)]) == pytest.approx(0.04)
-    assert density.worst_error([(0.71, 0.7), (0.26, 0.3)]) == pytest.approx(0.04)
+def test_start_away_from_reference_fails_in_either_direction():
+    density.check_start(0.9004, 0.8996, 0.9)
+    for v1, v2 in ((0.9012, 0.9), (0.8988, 0.9), (0.9, 0.9012), (0.9, 0.8988)):
+        with pytest.raises(density.MeasurementError):
+            density.check_start(v1, v2, 0.9)
 
 
 def test_wrong_number_of_decisions_fails():
@@ -81,14 +80,12 @@ def test_level_between_rails_fails():
         density.decisions(time, clock, data, SUPPLY)
 
 
-def write_run(folder, low_ones, high_ones, garble=False, drop=None):
-    low = pattern(low_ones, 320, 3)
-    high = pattern(high_ones, 320, 4)
-    time, clock, data_low = waveform(low, low)
-    _, _, data_high = waveform(high, high)
+def write_run(folder, ones, fraction=0.3, garble=False, drop=None, start_v1=0.9):
+    bits = pattern(ones, 320, 3)
+    time, clock, data = waveform(bits, bits)
     names = ["time", *density.COLUMNS]
-    values = [time, clock, data_low, data_high, np.full_like(time, 0.3 * SUPPLY), np.full_like(time, 0.7 * SUPPLY),
-              np.full_like(time, SUPPLY)]
+    values = [time, clock, data, np.full_like(time, fraction * SUPPLY), np.full_like(time, SUPPLY),
+              np.full_like(time, start_v1), np.full_like(time, 0.9), np.full_like(time, 0.9)]
     if drop:
         index = names.index(drop)
         del names[index], values[index]
@@ -96,30 +93,29 @@ def write_run(folder, low_ones, high_ones, garble=False, drop=None):
     if garble:
         lines[len(lines) // 2] = lines[len(lines) // 2].replace("e", "x", 1)
     (folder / "density.txt").write_text("\n".join(lines) + "\n")
-    return low, high
+    return bits
 
 
 def run_post(folder):
     return subprocess.run([sys.executable, str(ROOT / "benches" / "density.py"), str(folder)], capture_output=True, text=True)
 
 
-def test_whole_post_on_a_known_run(tmp_path):
-    low, high = write_run(tmp_path, 100, 220)
+@pytest.mark.parametrize("fraction, ones", [(0.3, 100), (0.7, 220)])
+def test_whole_post_on_a_known_run(tmp_path, fraction, ones):
+    bits = write_run(tmp_path, ones, fraction)
     done = run_post(tmp_path)
     assert done.returncode == 0, done.stderr
-    printed = dict(line.split(" = ") for line in done.stdout.splitlines())
-    density_low = low[64:320].mean()
-    density_high = high[64:320].mean()
-    assert float(printed["density_low"]) == pytest.approx(density_low, abs=1e-6)
-    assert float(printed["density_high"]) == pytest.approx(density_high, abs=1e-6)
-    expected = max(abs(density_low - 0.3), abs(density_high - 0.7))
-    assert float(printed["error"]) == pytest.approx(expected, abs=1e-6)
-    assert printed["decisions_low"].split() == [str(bit) for bit in low[:16]]
+    printed = dict(line.split(" = ") for line in done.stdout.splitlines() if " = " in line)
+    counted = bits[64:320].mean()
+    assert float(printed["density"]) == pytest.approx(counted, abs=1e-6)
+    assert float(printed["error"]) == pytest.approx(abs(counted - fraction), abs=1e-6)
+    shown = [line for line in done.stdout.splitlines() if line.startswith("first 16 decisions: ")]
+    assert shown == ["first 16 decisions: " + " ".join(str(bit) for bit in bits[:16])]
 
 
-@pytest.mark.parametrize("damage", [{"garble": True}, {"drop": "v(dout_high)"}])
-def test_garbled_or_incomplete_file_fails(tmp_path, damage):
-    write_run(tmp_path, 100, 220, **damage)
+@pytest.mark.parametrize("damage", [{"garble": True}, {"drop": "v(dout)"}, {"drop": "start_v2"}, {"start_v1": 0.905}])
+def test_garbled_incomplete_or_badly_started_run_fails(tmp_path, damage):
+    write_run(tmp_path, 100, **damage)
     done = run_post(tmp_path)
     assert done.returncode != 0
     assert "error =" not in done.stdout

@@ -4,184 +4,233 @@ K {}
 V {}
 S {}
 E {}
-T {PORTS} -440 -120 0 0 0.3 0.3 {}
-C {ipin.sym} -400 -60 0 0 {name=p1 lab=VIN}
-C {ipin.sym} -400 -20 0 0 {name=p2 lab=FB}
-C {iopin.sym} -400 20 0 0 {name=p3 lab=V2}
-C {ipin.sym} -400 60 0 0 {name=p4 lab=P1}
-C {ipin.sym} -400 100 0 0 {name=p5 lab=P1_N}
-C {ipin.sym} -400 140 0 0 {name=p6 lab=P1A}
-C {ipin.sym} -400 180 0 0 {name=p7 lab=P1A_N}
-C {ipin.sym} -400 220 0 0 {name=p8 lab=P1B}
-C {ipin.sym} -400 260 0 0 {name=p9 lab=P1B_N}
-C {ipin.sym} -400 300 0 0 {name=p10 lab=P2}
-C {ipin.sym} -400 340 0 0 {name=p11 lab=P2_N}
-C {iopin.sym} -400 380 0 0 {name=p12 lab=VDD}
-C {iopin.sym} -400 420 0 0 {name=p13 lab=VSS}
-T {TRANSMISSION GATES} -40 -120 0 0 0.3 0.3 {}
-T {Each gate is sized for the voltages it passes and for its off leakage at ff, 85 C.
-A short lvt PMOS leaks 0.6 uA with its gate and source at VDD, which swamps a 1.1 pF plate,
-so only the input gate, whose PMOS never sits at VDD, keeps a short lvt PMOS (4/0.5).
-lvt NMOS at L = 0.3 conduct better at mid-supply than at 0.15, so they carry it at ss_cold.} -40 -100 0 0 0.2 0.2 {}
-T {input plate on VIN in P1: 25 kOhm worst from 0.1 to 1.4 V at ss_cold} -40 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 30 0 0 {name=MN_IN1 L=0.3 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 0 0 1 {name=l1 lab=VIN}
-C {lab_pin.sym} -20 30 0 0 {name=l2 lab=P1}
-C {lab_pin.sym} 20 60 0 1 {name=l3 lab=plate_in}
-C {lab_pin.sym} 20 30 0 1 {name=l4 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 150 30 0 0 {name=MP_IN1 L=0.5 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 170 0 0 1 {name=l5 lab=VIN}
-C {lab_pin.sym} 130 30 0 0 {name=l6 lab=P1_N}
-C {lab_pin.sym} 170 60 0 1 {name=l7 lab=plate_in}
-C {lab_pin.sym} 170 30 0 1 {name=l8 lab=VDD}
-T {input plate on V1 in P2: NMOS carries mid-supply at ss_cold, lvt PMOS at L = 1 for 6 nA off} -40 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 230 0 0 {name=MN_IN2 L=0.3 W=5 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 200 0 1 {name=l9 lab=plate_in}
-C {lab_pin.sym} -20 230 0 0 {name=l10 lab=P2}
-C {lab_pin.sym} 20 260 0 1 {name=l11 lab=v1}
-C {lab_pin.sym} 20 230 0 1 {name=l12 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 150 230 0 0 {name=MP_IN2 L=1 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 170 200 0 1 {name=l13 lab=plate_in}
-C {lab_pin.sym} 130 230 0 0 {name=l14 lab=P2_N}
-C {lab_pin.sym} 170 260 0 1 {name=l15 lab=v1}
-C {lab_pin.sym} 170 230 0 1 {name=l16 lab=VDD}
-T {feedback plate on FB in P1B: passes rails only, so a standard PMOS with 3 pA off} -40 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 430 0 0 {name=MN_FB1 L=0.3 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 400 0 1 {name=l17 lab=FB}
-C {lab_pin.sym} -20 430 0 0 {name=l18 lab=P1B}
-C {lab_pin.sym} 20 460 0 1 {name=l19 lab=plate_fb}
-C {lab_pin.sym} 20 430 0 1 {name=l20 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 150 430 0 0 {name=MP_FB1 L=0.35 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 170 400 0 1 {name=l21 lab=FB}
-C {lab_pin.sym} 130 430 0 0 {name=l22 lab=P1B_N}
-C {lab_pin.sym} 170 460 0 1 {name=l23 lab=plate_fb}
-C {lab_pin.sym} 170 430 0 1 {name=l24 lab=VDD}
-T {feedback plate on V1 in P2: same as the input plate on the V1 side} -40 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 630 0 0 {name=MN_FB2 L=0.3 W=5 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 600 0 1 {name=l25 lab=plate_fb}
-C {lab_pin.sym} -20 630 0 0 {name=l26 lab=P2}
-C {lab_pin.sym} 20 660 0 1 {name=l27 lab=v1}
-C {lab_pin.sym} 20 630 0 1 {name=l28 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 150 630 0 0 {name=MP_FB2 L=1 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 170 600 0 1 {name=l29 lab=plate_fb}
-C {lab_pin.sym} 130 630 0 0 {name=l30 lab=P2_N}
-C {lab_pin.sym} 170 660 0 1 {name=l31 lab=v1}
-C {lab_pin.sym} 170 630 0 1 {name=l32 lab=VDD}
-T {R2 plate on V1 in P2: small, since it moves one unit and its injection lands on V2} -40 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 830 0 0 {name=MN_R21 L=0.3 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 800 0 1 {name=l33 lab=v1}
-C {lab_pin.sym} -20 830 0 0 {name=l34 lab=P2}
-C {lab_pin.sym} 20 860 0 1 {name=l35 lab=plate_r2}
-C {lab_pin.sym} 20 830 0 1 {name=l36 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 150 830 0 0 {name=MP_R21 L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 170 800 0 1 {name=l37 lab=v1}
-C {lab_pin.sym} 130 830 0 0 {name=l38 lab=P2_N}
-C {lab_pin.sym} 170 860 0 1 {name=l39 lab=plate_r2}
-C {lab_pin.sym} 170 830 0 1 {name=l40 lab=VDD}
-T {R2 plate on V2 in P1A: as on the V1 side} -40 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1030 0 0 {name=MN_R22 L=0.3 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 1000 0 1 {name=l41 lab=plate_r2}
-C {lab_pin.sym} -20 1030 0 0 {name=l42 lab=P1A}
-C {lab_pin.sym} 20 1060 0 1 {name=l43 lab=V2}
-C {lab_pin.sym} 20 1030 0 1 {name=l44 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 150 1030 0 0 {name=MP_R22 L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 170 1000 0 1 {name=l45 lab=plate_r2}
-C {lab_pin.sym} 130 1030 0 0 {name=l46 lab=P1A_N}
-C {lab_pin.sym} 170 1060 0 1 {name=l47 lab=V2}
-C {lab_pin.sym} 170 1030 0 1 {name=l48 lab=VDD}
-T {UNIT CAPACITORS} 360 -120 0 0 0.3 0.3 {}
-T {Cu = 6.84 x 6.84 um of cap_mim_m3_1, 97.7 fF, so ten units at 1.024 MHz make R1 = 1.0 MOhm
-and one makes R2 = 10 MOhm. Each unit is its own instance for its own mismatch draw.
-Top plate (c0) on the switched node, bottom plate to VSS.} 360 -100 0 0 0.2 0.2 {}
-T {sc_in, ten units} 360 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 380 30 0 0 {name=C_IN0 model=cap_mim_m3_1 W=6.84 L=6.84 MF=1 spiceprefix=X}
-C {lab_pin.sym} 380 0 0 0 {name=l49 lab=plate_in}
-C {lab_pin.sym} 380 60 0 0 {name=l50 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 460 30 0 0 {name=C_IN1 model=cap_mim_m3_1 W=6.84 L=6.84 MF=1 spiceprefix=X}
-C {lab_pin.sym} 460 0 0 0 {name=l51 lab=plate_in}
-C {lab_pin.sym} 460 60 0 0 {name=l52 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 540 30 0 0 {name=C_IN2 model=cap_mim_m3_1 W=6.84 L=6.84 MF=1 spiceprefix=X}
-C {lab_pin.sym} 540 0 0 0 {name=l53 lab=plate_in}
-C {lab_pin.sym} 540 60 0 0 {name=l54 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 620 30 0 0 {name=C_IN3 model=cap_mim_m3_1 W=6.84 L=6.84 MF=1 spiceprefix=X}
-C {lab_pin.sym} 620 0 0 0 {name=l55 lab=plate_in}
-C {lab_pin.sym} 620 60 0 0 {name=l56 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 30 0 0 {name=C_IN4 model=cap_mim_m3_1 W=6.84 L=6.84 MF=1 spiceprefix=X}
-C {lab_pin.sym} 700 0 0 0 {name=l57 lab=plate_in}
-C {lab_pin.sym} 700 60 0 0 {name=l58 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 780 30 0 0 {name=C_IN5 model=cap_mim_m3_1 W=6.84 L=6.84 MF=1 spiceprefix=X}
-C {lab_pin.sym} 780 0 0 0 {name=l59 lab=plate_in}
-C {lab_pin.sym} 780 60 0 0 {name=l60 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 860 30 0 0 {name=C_IN6 model=cap_mim_m3_1 W=6.84 L=6.84 MF=1 spiceprefix=X}
-C {lab_pin.sym} 860 0 0 0 {name=l61 lab=plate_in}
-C {lab_pin.sym} 860 60 0 0 {name=l62 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 940 30 0 0 {name=C_IN7 model=cap_mim_m3_1 W=6.84 L=6.84 MF=1 spiceprefix=X}
-C {lab_pin.sym} 940 0 0 0 {name=l63 lab=plate_in}
-C {lab_pin.sym} 940 60 0 0 {name=l64 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1020 30 0 0 {name=C_IN8 model=cap_mim_m3_1 W=6.84 L=6.84 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1020 0 0 0 {name=l65 lab=plate_in}
-C {lab_pin.sym} 1020 60 0 0 {name=l66 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 30 0 0 {name=C_IN9 model=cap_mim_m3_1 W=6.84 L=6.84 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1100 0 0 0 {name=l67 lab=plate_in}
-C {lab_pin.sym} 1100 60 0 0 {name=l68 lab=VSS}
-T {sc_fb, ten units} 360 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 380 430 0 0 {name=C_FB0 model=cap_mim_m3_1 W=6.84 L=6.84 MF=1 spiceprefix=X}
-C {lab_pin.sym} 380 400 0 0 {name=l69 lab=plate_fb}
-C {lab_pin.sym} 380 460 0 0 {name=l70 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 460 430 0 0 {name=C_FB1 model=cap_mim_m3_1 W=6.84 L=6.84 MF=1 spiceprefix=X}
-C {lab_pin.sym} 460 400 0 0 {name=l71 lab=plate_fb}
-C {lab_pin.sym} 460 460 0 0 {name=l72 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 540 430 0 0 {name=C_FB2 model=cap_mim_m3_1 W=6.84 L=6.84 MF=1 spiceprefix=X}
-C {lab_pin.sym} 540 400 0 0 {name=l73 lab=plate_fb}
-C {lab_pin.sym} 540 460 0 0 {name=l74 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 620 430 0 0 {name=C_FB3 model=cap_mim_m3_1 W=6.84 L=6.84 MF=1 spiceprefix=X}
-C {lab_pin.sym} 620 400 0 0 {name=l75 lab=plate_fb}
-C {lab_pin.sym} 620 460 0 0 {name=l76 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 430 0 0 {name=C_FB4 model=cap_mim_m3_1 W=6.84 L=6.84 MF=1 spiceprefix=X}
-C {lab_pin.sym} 700 400 0 0 {name=l77 lab=plate_fb}
-C {lab_pin.sym} 700 460 0 0 {name=l78 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 780 430 0 0 {name=C_FB5 model=cap_mim_m3_1 W=6.84 L=6.84 MF=1 spiceprefix=X}
-C {lab_pin.sym} 780 400 0 0 {name=l79 lab=plate_fb}
-C {lab_pin.sym} 780 460 0 0 {name=l80 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 860 430 0 0 {name=C_FB6 model=cap_mim_m3_1 W=6.84 L=6.84 MF=1 spiceprefix=X}
-C {lab_pin.sym} 860 400 0 0 {name=l81 lab=plate_fb}
-C {lab_pin.sym} 860 460 0 0 {name=l82 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 940 430 0 0 {name=C_FB7 model=cap_mim_m3_1 W=6.84 L=6.84 MF=1 spiceprefix=X}
-C {lab_pin.sym} 940 400 0 0 {name=l83 lab=plate_fb}
-C {lab_pin.sym} 940 460 0 0 {name=l84 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1020 430 0 0 {name=C_FB8 model=cap_mim_m3_1 W=6.84 L=6.84 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1020 400 0 0 {name=l85 lab=plate_fb}
-C {lab_pin.sym} 1020 460 0 0 {name=l86 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 430 0 0 {name=C_FB9 model=cap_mim_m3_1 W=6.84 L=6.84 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1100 400 0 0 {name=l87 lab=plate_fb}
-C {lab_pin.sym} 1100 460 0 0 {name=l88 lab=VSS}
-T {sc_r2, one unit} 360 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 380 830 0 0 {name=C_R20 model=cap_mim_m3_1 W=6.84 L=6.84 MF=1 spiceprefix=X}
-C {lab_pin.sym} 380 800 0 0 {name=l89 lab=plate_r2}
-C {lab_pin.sym} 380 860 0 0 {name=l90 lab=VSS}
-T {LOOP CAPACITORS} 360 940 0 0 0.3 0.3 {}
-T {C1 = 10 pF, 70.56 um square (2 fF/um2 on the drawn size plus 0.15 um).
-C2 = 10 pF as well, the plan's value, near the best SNDR of the review's ideal loop.} 360 960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 380 1030 0 0 {name=C1 model=cap_mim_m3_1 W=70.56 L=70.56 MF=1 spiceprefix=X}
-C {lab_pin.sym} 380 1000 0 0 {name=l91 lab=v1}
-C {lab_pin.sym} 380 1060 0 0 {name=l92 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 540 1030 0 0 {name=C2 model=cap_mim_m3_1 W=70.56 L=70.56 MF=1 spiceprefix=X}
-C {lab_pin.sym} 540 1000 0 0 {name=l93 lab=V2}
-C {lab_pin.sym} 540 1060 0 0 {name=l94 lab=VSS}
-T {WIRE LOAD ESTIMATES} 1240 -120 0 0 0.3 0.3 {}
-T {V1 reaches three gates and C1 across the array. Plates get equal loads, so the A/B ratio holds.} 1240 -100 0 0 0.2 0.2 {}
-C {capa.sym} 1260 30 0 0 {name=CW_V1 m=1 value=10f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1260 0 0 0 {name=l95 lab=v1}
-C {lab_pin.sym} 1260 60 0 0 {name=l96 lab=VSS}
-C {capa.sym} 1340 30 0 0 {name=CW_V2 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1340 0 0 0 {name=l97 lab=V2}
-C {lab_pin.sym} 1340 60 0 0 {name=l98 lab=VSS}
-C {capa.sym} 1260 230 0 0 {name=CW_IN m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1260 200 0 0 {name=l99 lab=plate_in}
-C {lab_pin.sym} 1260 260 0 0 {name=l100 lab=VSS}
-C {capa.sym} 1340 230 0 0 {name=CW_FB m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1340 200 0 0 {name=l101 lab=plate_fb}
-C {lab_pin.sym} 1340 260 0 0 {name=l102 lab=VSS}
-C {capa.sym} 1420 230 0 0 {name=CW_R2 m=1 value=3f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1420 200 0 0 {name=l103 lab=plate_r2}
-C {lab_pin.sym} 1420 260 0 0 {name=l104 lab=VSS}
+T {PORTS} -560 -400 0 0 0.3 0.3 {}
+C {ipin.sym} -140 -200 0 0 {name=p1 lab=VIN}
+C {ipin.sym} -140 120 0 0 {name=p2 lab=FB}
+C {iopin.sym} 2000 640 0 0 {name=p3 lab=V2}
+C {ipin.sym} -520 -360 0 0 {name=p4 lab=P1}
+C {ipin.sym} -520 -320 0 0 {name=p5 lab=P1_N}
+C {ipin.sym} -520 -280 0 0 {name=p6 lab=P1A}
+C {ipin.sym} -520 -240 0 0 {name=p7 lab=P1A_N}
+C {ipin.sym} -520 -200 0 0 {name=p8 lab=P1B}
+C {ipin.sym} -520 -160 0 0 {name=p9 lab=P1B_N}
+C {ipin.sym} -520 -120 0 0 {name=p10 lab=P2}
+C {ipin.sym} -520 -80 0 0 {name=p11 lab=P2_N}
+C {ipin.sym} -520 -40 0 0 {name=p12 lab=P1E}
+C {iopin.sym} -520 0 0 0 {name=p13 lab=VDD}
+C {iopin.sym} -520 40 0 0 {name=p14 lab=VSS}
+T {TRANSMISSION GATES} 0 -400 0 0 0.3 0.3 {}
+T {Each gate is sized for what it passes and for its off leakage at ff, 85 C. A short lvt PMOS leaks 0.6 uA with gate and source at VDD,} 0 -370 0 0 0.2 0.2 {}
+T {so only the input gate, whose PMOS never sits at VDD, keeps a short lvt PMOS. lvt NMOS at L = 0.3 conduct better at mid-supply than at 0.15.} 0 -350 0 0 0.2 0.2 {}
+N -140 -200 20 -200 {lab=VIN}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -170 0 0 {name=MN_IN1 L=0.2 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 160 -170 0 0 {name=MP_IN1 L=0.35 W=1.2 nf=1 mult=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+N 20 -200 180 -200 {lab=VIN}
+N 20 -140 180 -140 {lab=plate_in}
+C {lab_pin.sym} -20 -170 0 0 {name=l1 lab=P1}
+C {lab_pin.sym} 140 -170 0 0 {name=l2 lab=P1_N}
+C {lab_pin.sym} 20 -170 0 1 {name=l3 lab=VSS}
+C {lab_pin.sym} 180 -170 0 1 {name=l4 lab=VDD}
+T {VIN in P1. Kept small, because its channel} 300 -210 0 0 0.2 0.2 {}
+T {charge bends with VIN: 0.22 mV from a straight} 300 -190 0 0 0.2 0.2 {}
+T {line at worst, settled to 0.02 mV at ss_cold.} 300 -170 0 0 0.2 0.2 {}
+N 20 -140 20 -100 {lab=plate_in}
+N 20 -100 20 -60 {lab=plate_in}
+N 20 -100 480 -100 {lab=plate_in}
+N 480 -100 860 -100 {lab=plate_in}
+C {lab_wire.sym} 480 -100 0 0 {name=l5 lab=plate_in}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -30 0 0 {name=MN_IN2 L=0.3 W=5 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 160 -30 0 0 {name=MP_IN2 L=1 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+N 20 -60 180 -60 {lab=plate_in}
+N 20 0 180 0 {lab=v1}
+C {lab_pin.sym} -20 -30 0 0 {name=l6 lab=P2}
+C {lab_pin.sym} 140 -30 0 0 {name=l7 lab=P2_N}
+C {lab_pin.sym} 20 -30 0 1 {name=l8 lab=VSS}
+C {lab_pin.sym} 180 -30 0 1 {name=l9 lab=VDD}
+T {V1 in P2: NMOS 5/0.3 carries mid-supply} 300 -70 0 0 0.2 0.2 {}
+T {at ss_cold, lvt PMOS 4/1 for 6 nA off} 300 -50 0 0 0.2 0.2 {}
+C {lab_pin.sym} 180 0 0 1 {name=l10 lab=v1}
+T {sc_in, ten units of 6.84 x 6.84 um (97.7 fF), R1 = 1.0 MOhm at 1.024 MHz} 860 -160 0 0 0.2 0.2 {}
+T {top plate (c0) on the switched plate, bottom plate on bottom_in, each unit its own instance for its own mismatch draw} 860 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 860 -70 0 0 {name=C_IN0 model=cap_mim_m3_1 W=6.84 L=6.84 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 960 -70 0 0 {name=C_IN1 model=cap_mim_m3_1 W=6.84 L=6.84 MF=1 spiceprefix=X}
+N 860 -100 960 -100 {lab=plate_in}
+N 860 -40 960 -40 {lab=bottom_in}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 -70 0 0 {name=C_IN2 model=cap_mim_m3_1 W=6.84 L=6.84 MF=1 spiceprefix=X}
+N 960 -100 1060 -100 {lab=plate_in}
+N 960 -40 1060 -40 {lab=bottom_in}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1160 -70 0 0 {name=C_IN3 model=cap_mim_m3_1 W=6.84 L=6.84 MF=1 spiceprefix=X}
+N 1060 -100 1160 -100 {lab=plate_in}
+N 1060 -40 1160 -40 {lab=bottom_in}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 -70 0 0 {name=C_IN4 model=cap_mim_m3_1 W=6.84 L=6.84 MF=1 spiceprefix=X}
+N 1160 -100 1260 -100 {lab=plate_in}
+N 1160 -40 1260 -40 {lab=bottom_in}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 -70 0 0 {name=C_IN5 model=cap_mim_m3_1 W=6.84 L=6.84 MF=1 spiceprefix=X}
+N 1260 -100 1360 -100 {lab=plate_in}
+N 1260 -40 1360 -40 {lab=bottom_in}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 -70 0 0 {name=C_IN6 model=cap_mim_m3_1 W=6.84 L=6.84 MF=1 spiceprefix=X}
+N 1360 -100 1460 -100 {lab=plate_in}
+N 1360 -40 1460 -40 {lab=bottom_in}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 -70 0 0 {name=C_IN7 model=cap_mim_m3_1 W=6.84 L=6.84 MF=1 spiceprefix=X}
+N 1460 -100 1560 -100 {lab=plate_in}
+N 1460 -40 1560 -40 {lab=bottom_in}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1660 -70 0 0 {name=C_IN8 model=cap_mim_m3_1 W=6.84 L=6.84 MF=1 spiceprefix=X}
+N 1560 -100 1660 -100 {lab=plate_in}
+N 1560 -40 1660 -40 {lab=bottom_in}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1760 -70 0 0 {name=C_IN9 model=cap_mim_m3_1 W=6.84 L=6.84 MF=1 spiceprefix=X}
+N 1660 -100 1760 -100 {lab=plate_in}
+N 1660 -40 1760 -40 {lab=bottom_in}
+N 1760 -40 1800 -40 {lab=bottom_in}
+N 1800 -40 1920 -40 {lab=bottom_in}
+C {lab_wire.sym} 1800 -40 0 0 {name=l11 lab=bottom_in}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 -10 0 0 {name=MN_BOT L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1880 -10 0 0 {name=l12 lab=P1E}
+C {lab_pin.sym} 1920 -10 0 1 {name=l13 lab=VSS}
+C {lab_pin.sym} 1920 20 0 1 {name=l14 lab=VSS}
+T {bottom-plate switch, nfet_01v8 1/0.15: small, because its own channel charge} 1980 -60 0 0 0.2 0.2 {}
+T {divides between the units and the VIN-dependent resistance of the input gate} 1980 -40 0 0 0.2 0.2 {}
+N -140 120 20 120 {lab=FB}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 150 0 0 {name=MN_FB1 L=0.3 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 160 150 0 0 {name=MP_FB1 L=0.35 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 20 120 180 120 {lab=FB}
+N 20 180 180 180 {lab=plate_fb}
+C {lab_pin.sym} -20 150 0 0 {name=l15 lab=P1B}
+C {lab_pin.sym} 140 150 0 0 {name=l16 lab=P1B_N}
+C {lab_pin.sym} 20 150 0 1 {name=l17 lab=VSS}
+C {lab_pin.sym} 180 150 0 1 {name=l18 lab=VDD}
+T {FB in P1B: passes rails only, so a} 300 110 0 0 0.2 0.2 {}
+T {standard PMOS 4/0.35 with 3 pA off} 300 130 0 0 0.2 0.2 {}
+N 20 180 20 220 {lab=plate_fb}
+N 20 220 20 260 {lab=plate_fb}
+N 20 220 480 220 {lab=plate_fb}
+N 480 220 860 220 {lab=plate_fb}
+C {lab_wire.sym} 480 220 0 0 {name=l19 lab=plate_fb}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 290 0 0 {name=MN_FB2 L=0.3 W=5 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 160 290 0 0 {name=MP_FB2 L=1 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+N 20 260 180 260 {lab=plate_fb}
+N 20 320 180 320 {lab=v1}
+C {lab_pin.sym} -20 290 0 0 {name=l20 lab=P2}
+C {lab_pin.sym} 140 290 0 0 {name=l21 lab=P2_N}
+C {lab_pin.sym} 20 290 0 1 {name=l22 lab=VSS}
+C {lab_pin.sym} 180 290 0 1 {name=l23 lab=VDD}
+T {V1 in P2: as the input plate} 300 250 0 0 0.2 0.2 {}
+C {lab_pin.sym} 180 320 0 1 {name=l24 lab=v1}
+T {sc_fb, ten units as sc_in, bottom plates on VSS} 860 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 860 250 0 0 {name=C_FB0 model=cap_mim_m3_1 W=6.84 L=6.84 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 960 250 0 0 {name=C_FB1 model=cap_mim_m3_1 W=6.84 L=6.84 MF=1 spiceprefix=X}
+N 860 220 960 220 {lab=plate_fb}
+N 860 280 960 280 {lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 250 0 0 {name=C_FB2 model=cap_mim_m3_1 W=6.84 L=6.84 MF=1 spiceprefix=X}
+N 960 220 1060 220 {lab=plate_fb}
+N 960 280 1060 280 {lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1160 250 0 0 {name=C_FB3 model=cap_mim_m3_1 W=6.84 L=6.84 MF=1 spiceprefix=X}
+N 1060 220 1160 220 {lab=plate_fb}
+N 1060 280 1160 280 {lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 250 0 0 {name=C_FB4 model=cap_mim_m3_1 W=6.84 L=6.84 MF=1 spiceprefix=X}
+N 1160 220 1260 220 {lab=plate_fb}
+N 1160 280 1260 280 {lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 250 0 0 {name=C_FB5 model=cap_mim_m3_1 W=6.84 L=6.84 MF=1 spiceprefix=X}
+N 1260 220 1360 220 {lab=plate_fb}
+N 1260 280 1360 280 {lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 250 0 0 {name=C_FB6 model=cap_mim_m3_1 W=6.84 L=6.84 MF=1 spiceprefix=X}
+N 1360 220 1460 220 {lab=plate_fb}
+N 1360 280 1460 280 {lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 250 0 0 {name=C_FB7 model=cap_mim_m3_1 W=6.84 L=6.84 MF=1 spiceprefix=X}
+N 1460 220 1560 220 {lab=plate_fb}
+N 1460 280 1560 280 {lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1660 250 0 0 {name=C_FB8 model=cap_mim_m3_1 W=6.84 L=6.84 MF=1 spiceprefix=X}
+N 1560 220 1660 220 {lab=plate_fb}
+N 1560 280 1660 280 {lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1760 250 0 0 {name=C_FB9 model=cap_mim_m3_1 W=6.84 L=6.84 MF=1 spiceprefix=X}
+N 1660 220 1760 220 {lab=plate_fb}
+N 1660 280 1760 280 {lab=VSS}
+N 1760 280 1820 280 {lab=VSS}
+C {lab_pin.sym} 1820 280 0 1 {name=l25 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 470 0 0 {name=MN_R21 L=0.3 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 160 470 0 0 {name=MP_R21 L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+N 20 440 180 440 {lab=v1}
+N 20 500 180 500 {lab=plate_r2}
+C {lab_pin.sym} -20 470 0 0 {name=l26 lab=P2}
+C {lab_pin.sym} 140 470 0 0 {name=l27 lab=P2_N}
+C {lab_pin.sym} 20 470 0 1 {name=l28 lab=VSS}
+C {lab_pin.sym} 180 470 0 1 {name=l29 lab=VDD}
+T {V1 in P2: small, it moves one unit} 300 480 0 0 0.2 0.2 {}
+T {and its injection lands on V2} 300 500 0 0 0.2 0.2 {}
+N 180 440 480 440 {lab=v1}
+N 480 440 860 440 {lab=v1}
+C {lab_wire.sym} 480 440 0 0 {name=l30 lab=v1}
+N 20 500 20 540 {lab=plate_r2}
+N 20 540 20 580 {lab=plate_r2}
+N 20 540 480 540 {lab=plate_r2}
+N 480 540 860 540 {lab=plate_r2}
+C {lab_wire.sym} 480 540 0 0 {name=l31 lab=plate_r2}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 610 0 0 {name=MN_R22 L=0.3 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 160 610 0 0 {name=MP_R22 L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+N 20 580 180 580 {lab=plate_r2}
+N 20 640 180 640 {lab=V2}
+C {lab_pin.sym} -20 610 0 0 {name=l32 lab=P1A}
+C {lab_pin.sym} 140 610 0 0 {name=l33 lab=P1A_N}
+C {lab_pin.sym} 20 610 0 1 {name=l34 lab=VSS}
+C {lab_pin.sym} 180 610 0 1 {name=l35 lab=VDD}
+T {V2 in P1A: as on the V1 side} 300 570 0 0 0.2 0.2 {}
+N 180 640 860 640 {lab=V2}
+T {C1 = 10 pF as nine 23.4 um units, because the generator draws a MIM of at most 30 um on a side.} 860 380 0 0 0.2 0.2 {}
+T {C2 = 10 pF as well, near the best SNDR of the ideal loop} 860 400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 860 470 0 0 {name=C1_0 model=cap_mim_m3_1 W=23.4 L=23.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 960 470 0 0 {name=C1_1 model=cap_mim_m3_1 W=23.4 L=23.4 MF=1 spiceprefix=X}
+N 860 440 960 440 {lab=v1}
+N 860 500 960 500 {lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 470 0 0 {name=C1_2 model=cap_mim_m3_1 W=23.4 L=23.4 MF=1 spiceprefix=X}
+N 960 440 1060 440 {lab=v1}
+N 960 500 1060 500 {lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1160 470 0 0 {name=C1_3 model=cap_mim_m3_1 W=23.4 L=23.4 MF=1 spiceprefix=X}
+N 1060 440 1160 440 {lab=v1}
+N 1060 500 1160 500 {lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 470 0 0 {name=C1_4 model=cap_mim_m3_1 W=23.4 L=23.4 MF=1 spiceprefix=X}
+N 1160 440 1260 440 {lab=v1}
+N 1160 500 1260 500 {lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 470 0 0 {name=C1_5 model=cap_mim_m3_1 W=23.4 L=23.4 MF=1 spiceprefix=X}
+N 1260 440 1360 440 {lab=v1}
+N 1260 500 1360 500 {lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 470 0 0 {name=C1_6 model=cap_mim_m3_1 W=23.4 L=23.4 MF=1 spiceprefix=X}
+N 1360 440 1460 440 {lab=v1}
+N 1360 500 1460 500 {lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 470 0 0 {name=C1_7 model=cap_mim_m3_1 W=23.4 L=23.4 MF=1 spiceprefix=X}
+N 1460 440 1560 440 {lab=v1}
+N 1460 500 1560 500 {lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1660 470 0 0 {name=C1_8 model=cap_mim_m3_1 W=23.4 L=23.4 MF=1 spiceprefix=X}
+N 1560 440 1660 440 {lab=v1}
+N 1560 500 1660 500 {lab=VSS}
+N 1660 500 1720 500 {lab=VSS}
+C {lab_pin.sym} 1720 500 0 1 {name=l36 lab=VSS}
+T {sc_r2, one unit as sc_in, R2 = 10 MOhm} 860 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 860 570 0 0 {name=C_R20 model=cap_mim_m3_1 W=6.84 L=6.84 MF=1 spiceprefix=X}
+C {lab_pin.sym} 860 600 0 1 {name=l37 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 860 670 0 0 {name=C2_0 model=cap_mim_m3_1 W=23.4 L=23.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 960 670 0 0 {name=C2_1 model=cap_mim_m3_1 W=23.4 L=23.4 MF=1 spiceprefix=X}
+N 860 640 960 640 {lab=V2}
+N 860 700 960 700 {lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 670 0 0 {name=C2_2 model=cap_mim_m3_1 W=23.4 L=23.4 MF=1 spiceprefix=X}
+N 960 640 1060 640 {lab=V2}
+N 960 700 1060 700 {lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1160 670 0 0 {name=C2_3 model=cap_mim_m3_1 W=23.4 L=23.4 MF=1 spiceprefix=X}
+N 1060 640 1160 640 {lab=V2}
+N 1060 700 1160 700 {lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 670 0 0 {name=C2_4 model=cap_mim_m3_1 W=23.4 L=23.4 MF=1 spiceprefix=X}
+N 1160 640 1260 640 {lab=V2}
+N 1160 700 1260 700 {lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 670 0 0 {name=C2_5 model=cap_mim_m3_1 W=23.4 L=23.4 MF=1 spiceprefix=X}
+N 1260 640 1360 640 {lab=V2}
+N 1260 700 1360 700 {lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 670 0 0 {name=C2_6 model=cap_mim_m3_1 W=23.4 L=23.4 MF=1 spiceprefix=X}
+N 1360 640 1460 640 {lab=V2}
+N 1360 700 1460 700 {lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 670 0 0 {name=C2_7 model=cap_mim_m3_1 W=23.4 L=23.4 MF=1 spiceprefix=X}
+N 1460 640 1560 640 {lab=V2}
+N 1460 700 1560 700 {lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1660 670 0 0 {name=C2_8 model=cap_mim_m3_1 W=23.4 L=23.4 MF=1 spiceprefix=X}
+N 1560 640 1660 640 {lab=V2}
+N 1560 700 1660 700 {lab=VSS}
+N 1660 640 2000 640 {lab=V2}
+N 1660 700 1720 700 {lab=VSS}
+C {lab_pin.sym} 1720 700 0 1 {name=l38 lab=VSS}

@@ -1,6 +1,6 @@
 # Design notes
 
-Each design failure met while building the first cut, with its cause and fix. Runs named "private"
+Each design failure met while building, with its cause and fix. Runs named "private"
 were direct ngspice runs of one block outside signoff; every figure quoted as a result elsewhere
 comes from `signoff sim` or `signoff run`.
 
@@ -55,4 +55,56 @@ comes from `signoff sim` or `signoff run`.
 - **P1A to P1B gap was negative (-0.06 ns at tt, -0.04 ns at ff_hot).** P1B was delayed from P1A by a single L = 1 um inverter, and the P1A_N driver, one stage behind P1A, used up that margin. P1B is now taken from the detector output through two L = 2 um inverters in series, which gives 2.4 to 9.9 ns in the runs listed under Results. The failure was seen in private runs.
 - **Phase gaps of 0.7 to 0.9 ns at ff_hot.** With L = 1 um delaying inverters, the gap met the 0.5 ns row but not the 2 ns design target. We raised L to 2.5 um, which gives 2.7 ns at ff_hot and 2.1 ns at ff, 1.98 V and -40 C, and together with the gap stages this costs about 0.2 uW at tt. This was seen in private runs.
 - **A failed crossing still gave a gap.** With one crossing made to fail, min() returned its other argument and gap_ns kept a value. The zero-times-inputs term described under Bench fixes this.
-- **P1A of 38.6 ns at ff, 1.98 V and -40 C.** This was with L = 12 um ramp devices, measured with signoff sim. L = 12.5 um gives 40.6 ns there and 112.8 ns at ss_cold and 0.45 duty, inside 40 to 120 ns everywhere we ran.
+- **P1A of 38.6 ns at ff, 1.98 V and -40 C.** This was with L = 12 um ramp devices, measured with signoff sim on the first cut's schematic. P1A is now set on the extracted cell, see the layout items below.
+
+## Input gate distortion (design review H1)
+
+Each attempt below was read with the settling bench, which takes the input units' charge (top plate
+less bottom plate) 0.3 ns before P2 begins, after P1E has closed again, over seven VIN levels from
+0.21 to 1.29 V. The figure is the worst deviation from the best straight line, against the project's
+own row of 0.35 mV.
+
+- **Bottom-plate switch alone: 1.00 mV at tt** (signoff sim, schematic, input gate 3/0.3 with 4/0.5).
+  While the bottom plate floats, the input gate's injection lands on the junction capacitance of the
+  top-plate node, which swings by about 0.45 V and comes back into the units when P1E closes. The
+  charge that P2 takes to v1 is that of the whole top-plate node, so bottom-plate sampling with the
+  top plate facing v1 removes only part of the VIN dependence.
+- **Smaller input gate, 1.5/0.15 with 3/0.35: 0.59 mV at tt** (private ngspice run of the settling
+  deck). The PMOS now dominated the slope at high VIN.
+- **1.5/0.15 with 1.5/0.35: 0.30 mV at tt; 2/0.15 with 1.2/0.35: 0.22 mV at tt** (private runs), and
+  0.17, 0.22 and 0.15 mV at ss_cold, ff_hot and ff_hot_low (signoff sim, schematic).
+- **2/0.15 failed DRC when drawn** (met1.2, 0.105 um between the VIN via and the plate strap, whose
+  spacing follows L). The NMOS went to 2/0.2, which has the first cut's W/L. The row reads 0.21 mV
+  at worst (ff_hot) on the schematic, and the input plate settles to 0.02 mV at ss_cold.
+
+## Layout
+
+- **Loop filter drawn twice the size.** Magic's `box` takes plain numbers in lambda (0.01 um) unless
+  `snap internal` is set, so the first draw came out 467 x 156 um. Every coordinate of the loop filter
+  now carries a `um` suffix, and the other cells set `snap internal`.
+- **547 capm.11 errors in the unit array.** The kit wants 1.34 um from a MIM to any other metal3, and
+  the first unit gaps, islands and trunks were 0.3 to 0.8 um. Gaps of 1.2 um and a 9.9 x 11.04 um
+  pitch fixed them. Via2 under a MIM (capm.8), metal3 next to wide metal3 (met3.3d) and 0.8 um
+  between MIMs (capm.2a) were fixed with the same move.
+- **plate_r2 coupled 0.8 fF to plate_in and plate_fb.** The centre unit's island spanned both channel
+  tracks. It was moved above them, which gave 0.43 and 0.53 fF.
+- **Comparator offset of -12.9 mV once extracted** (0.03 mV on the schematic, tt). sense_ref ran
+  beside P1B (1.68 fF against 0.54 fF on sense_in), and the tail beside drain_in. Mirrored tracks of
+  equal length with the same neighbours, and VDD shields between P1B and the sense tracks, brought it
+  to -0.29 mV.
+- **Comparator foot with nf = 2 failed met1.2.** The kit's generator alternates gate contacts and
+  widens the pitch for two fingers at L = 0.15. The foot is one finger of 1/0.15.
+- **Extraction doubles the comparator's decision time** (5 mV at ss_cold, 4.5 to 9.5 ns), still far
+  inside the 488 ns row, and 1 mV stays inside the 20 ns budget.
+- **P1A of 133 to 136 ns at ss_cold once drawn.** The clearing NMOS of the ramp sat at the far end of
+  a 28 um bar on the ramp node. Moved under the output end it gave 116 to 119 ns. The ramp PMOS went
+  from L = 12.5 to 12.25 um, which gives 113.8 to 116.3 ns at ss_cold and 41.8 ns at ff, 1.98 V and
+  -40 C on the extracted cell. The schematic, which has no wire load now, gives 37.3 ns at that
+  crossing (see doc/crossings.md).
+- **Clock generator power of 1.9 uW at tt once drawn.** Long metal3 tracks from drivers grouped at
+  one end coupled about 6 fF to each other. Each driver now sits beside its chain, which gave 1.6 uW.
+- **Metal1 notch and n-tap overlap in the clock generator** (met1.2, diff/tap.10). A jog now runs
+  down to the wide gate pad, and the well tap is inset from the row ends.
+- **Core clock tracks 0.06 um short of metal3 spacing** (met3.2 at the lowest track). The via pads
+  were wider than the 0.4 um tracks and left notches between two close risers. The tracks are now
+  as wide as the pads.

@@ -18,52 +18,99 @@ Each sense output drives two inverters in series ahead of a NAND SR latch. The l
 
 | Device | Size (um) | Reason |
 |---|---|---|
-| M2, M3 input pair | nfet_01v8_lvt 3.6 / 1.8 | matching, and gain over the latch's own offset |
-| M4, M5 latch NMOS | nfet_01v8 1 / 0.5 | matching |
-| M6, M7 latch PMOS | pfet_01v8 3 / 0.5 | matching, and it keeps the common-mode dip of the sense nodes above the buffer threshold |
+| M2, M3 input pair | nfet_01v8_lvt 7.2 / 1.8 | matching (offset sigma near 2 mV), and gain over the latch's own offset |
+| M34, M35 dummies | nfet_01v8_lvt 1.8 / 1.8 | end fingers of the pair array, gate at VSS, drain and source on the tail |
+| M4, M5 latch NMOS | nfet_01v8 2 / 0.5 | matching |
+| M6, M7 latch PMOS | pfet_01v8 6 / 0.5 | matching, and it keeps the common-mode dip of the sense nodes above the buffer threshold |
 | M12, M14 first buffer PMOS | pfet_01v8 0.42 / 1 | low buffer threshold |
 | M17, M19 second buffer NMOS | nfet_01v8 0.42 / 1 | high buffer threshold |
 | M32, M33 FB driver | pfet 1 / 0.15, nfet 0.5 / 0.15 | under 10 kOhm at ss_cold into the feedback plate |
 
-All other devices are at or near minimum size. Wire-load estimates of 0.5 to 1 fF sit on every internal net.
+All other devices are at or near minimum size. The schematic holds no wire-load capacitors, because the extracted layout supplies them.
+
+The pair was doubled in width and the latch devices in area to bring the untrimmed offset from about 4 mV sigma to about 2 mV. An offset Vos moves the ones density by 2 Vos/VDD, so this takes the 3-sigma density error at 1.8 V from about 0.013 to about 0.008. It costs a slower decision (1 mV in at most 13.8 ns at ss_cold, extracted, against the 20 ns budget), about twice the kickback on V2, and 0.15 uW more at tt on the schematic.
+
+## Layout
+
+The comparator part of layout/psdm.tcl draws the cell with the PDK's device generators. Every device has its own guard ring, with gate contacts on one edge only, so that gate and source or drain straps leave on opposite sides. Straps are metal1 and run to horizontal metal2 tracks in the channels between the rows. Vertical metal3 risers join the channels.
+
+- The input pair is one array of ten lvt fingers of 1.8 / 1.8: a dummy, A A B B B B A A and a dummy, with A on V2 and B on VREF. Both devices share one centroid on the axis x = 0.
+- The foot and the latch NMOS form the next row, and the latch PMOS with the four resets the row above, mirrored about the pair's axis.
+- The buffers, the SR latch and the output inverters stand to the right in eleven columns of one NMOS under one PMOS.
+- Each latch net and its mirror (sense_in and sense_ref, drain_in and drain_ref) run on tracks of equal length with the same neighbours. Supply tracks separate the sense tracks from P1B.
+- V2 runs along the bottom channel between the VSS rail and a VSS shield track. FB runs below the VSS rail, and only VSS crosses V2. DOUT, DOUTB, q and qb stay in the logic columns.
+
+| Port | Layer | Edge | Centre x, y (um) | Width (um) |
+|---|---|---|---|---|
+| V2 | metal2 | left | -13.0, 2.5 | 0.30 |
+| VREF | metal2 | left | -13.0, 3.9 | 0.30 |
+| FB | metal2 | left | -13.0, 0.6 | 0.30 |
+| P1B | metal3 | bottom | 12.5, 0.0 | 0.42 |
+| DOUT | metal2 | right | 51.5, 19.3 | 0.30 |
+| DOUTB | metal2 | right | 51.5, 18.6 | 0.30 |
+| VDD | metal2 rail | top | y 28.35 | 0.80 |
+| VSS | metal2 rail | bottom | y 1.5 | 0.80 |
+
+The cell is 64.5 x 28.75 um (1854 um2). q and qb are labelled on metal2. `signoff run` with `--only drc,lvs` on a private configuration of kind analog gave no violation in Magic's full deck or the PDK's KLayout deck, and an LVS match of 35 devices and 8 ports.
 
 ## Bench
 
-benches/comparator.sp drives V2 through 2 kOhm onto 10 pF and takes VREF from the 100 kOhm / 100 kOhm divider with 10 pF. P1B comes from a pulse with 0.3 ns edges through 1 kOhm. It is high from 80 ns after the rising CLK edge until the falling edge. DOUT and DOUTB carry 20 fF each, and FB carries 1.1 pF.
+benches/comparator.sp takes VREF from the 100 kOhm / 100 kOhm divider with 10 pF. P1B comes from a pulse with 0.3 ns edges through 1 kOhm. It is high from 80 ns after the rising CLK edge until the falling edge. DOUT and DOUTB carry 20 fF each, and FB carries 1.1 pF. V2 sits on 10 pF.
 
 The bench does three transients in one sample, using alterparam and reset:
 
-- A coarse up ramp covers +-40 mV about VDD/2 in 2 mV decisions.
-- Fine up and down ramps cover +-5 mV about the coarse trip point in 0.1 mV decisions. The trip point is the midpoint of the two, and hysteresis is their difference. Because both ramps decide on the same V2 values, the hysteresis reads as a multiple of 0.1 mV, and the -0.0045 mV seen below is only the lag of V2 across the 2 kOhm / 10 pF input.
-- Trip point +5, -5, +2, -2, +1 and -1 mV in that order, so every decision follows one of the other sign. Then +5 mV is held for the power and idle current windows.
+- A coarse up ramp covers +-40 mV about VDD/2 in 2 mV decisions, through 2 kOhm. It only locates the trip point.
+- Fine up and down ramps cover +-5 mV about the coarse trip point in 0.1 mV decisions, through 1 MOhm (about ten periods). As in the loop, charge that the decision couples into V2 then stays there until the next decision. The trip point is the midpoint of the two ramps, read on V2 itself, and hysteresis is their difference.
+- Trip point +5, -5, +2, -2, +1 and -1 mV in that order, through 2 kOhm, so every decision follows one of the other sign. Then +5 mV is held for the power and idle current windows.
+
+Because the trip is read on V2, charge that a change of decision leaves on V2 does not show in `hysteresis_mv`. It shows in `memory_mv` instead, the extra step of V2 at the decision after each change of DOUT, beyond the ramp's own step (the mean of the up and down ramps, signed so that a positive value acts as hysteresis in the loop). V2 lags the fine ramps by about 1 mV, so their decisions no longer fall on one grid, and hysteresis reads to about +-0.07 mV.
 
 A decision counts only if DOUT crosses VDD/2 inside its own P1B pulse. Otherwise the figure prints as failed. The names that can fail are listed in may_fail, so a wrong 2 mV decision leaves the 5 mV figure standing. `ramp_glitches` counts extra DOUT edges during the fine ramps, and any value above zero makes the trip point suspect.
 
-Printed figures: `offset_mv`, `hysteresis_mv`, `resolve_ns`, `resolve2_ns`, `resolve1_ns` (same at 1 mV), `kickback_mv` (V2 peak to peak within 20 ns of the edge), `fb_settle_ns` (FB within 1 % of the rail), `power_uw` (VDD pin with decisions held, so FB and the output loads are quiet), `idle_reset_na` and `idle_hold_na`.
+Printed figures: `offset_mv`, `hysteresis_mv`, `memory_mv`, `resolve_ns`, `resolve2_ns`, `resolve1_ns` (the slower decision at 5, 2 and 1 mV), `kickback_mv` (V2 peak to peak within 20 ns of the edge), `fb_settle_ns` (FB within 1 % of the rail), `power_uw` (VDD pin with decisions held, so FB and the output loads are quiet), `idle_reset_na` and `idle_hold_na`.
 
 ## Results
 
-Schematic with wire loads, nominal devices, from `signoff sim -j 2 signoff/psdm.toml comparator --corner CORNER --samples 0` (add `--at temp=85` for the second row):
+Nominal devices, from `signoff sim CONFIG comparator --corner tt,ss_cold,ff_hot,ff_hot_low --samples 0 -j 2` and again with `--corner ss_cold --at temp=85`. The schematic rows used a private configuration on build/xschem/psdm_comparator.spice, and the extracted rows one with the layout key, which simulates build/extracted/psdm_comparator.spice.
 
-| Corner | offset_mv | hysteresis_mv | resolve_ns | resolve2_ns | resolve1_ns | kickback_mv | fb_settle_ns | power_uw | idle_reset_na | idle_hold_na |
+| Corner | View | offset_mv | hysteresis_mv | memory_mv | resolve_ns | resolve2_ns | resolve1_ns | kickback_mv | fb_settle_ns | power_uw |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold, -40 C | -0.008 | -0.005 | 5.12 | 5.86 | 6.78 | 1.22 | 43.2 | 0.135 | 2.48 | 0.02 |
-| ss_cold, 85 C | 0.011 | -0.005 | 5.09 | 5.69 | 6.21 | 1.48 | 36.4 | 0.155 | 4.30 | 1.08 |
-| tt | 0.002 | -0.005 | 2.65 | 2.90 | 3.08 | 2.07 | 23.6 | 0.229 | 3.19 | 0.44 |
-| ff_hot | -0.034 | -0.005 | 2.00 | 2.12 | 2.21 | 2.67 | 18.7 | 0.440 | 66.5 | 78.1 |
-| ff_hot_low | -0.026 | -0.005 | 3.68 | 4.13 | 4.49 | 1.69 | 27.0 | 0.203 | 31.3 | 37.5 |
+| ss_cold, -40 C | schematic | 0.027 | 0.043 | 0.000 | 4.52 | 5.17 | 5.93 | 2.50 | 42.6 | 0.224 |
+| ss_cold, -40 C | extracted | -0.136 | -0.058 | 0.000 | 9.50 | 11.30 | 13.49 | 2.31 | 51.0 | 0.304 |
+| ss_cold, 85 C | schematic | 0.011 | -0.060 | 0.000 | 4.63 | 5.17 | 5.62 | 2.96 | 35.9 | 0.259 |
+| ss_cold, 85 C | extracted | -0.250 | 0.039 | -0.001 | 8.81 | 9.68 | 10.37 | 2.80 | 43.3 | 0.348 |
+| tt | schematic | -0.025 | 0.034 | 0.000 | 2.43 | 2.66 | 2.83 | 4.20 | 23.4 | 0.383 |
+| tt | extracted | -0.290 | -0.070 | -0.001 | 4.56 | 4.88 | 5.11 | 3.96 | 28.4 | 0.516 |
+| ff_hot | schematic | 0.021 | 0.025 | 0.000 | 1.86 | 1.97 | 2.05 | 5.39 | 18.6 | 0.648 |
+| ff_hot | extracted | 0.160 | -0.075 | -0.001 | 3.36 | 3.53 | 3.65 | 5.16 | 22.7 | 0.822 |
+| ff_hot_low | schematic | -0.021 | -0.061 | 0.000 | 3.39 | 3.81 | 4.13 | 3.36 | 26.8 | 0.308 |
+| ff_hot_low | extracted | -0.080 | 0.037 | 0.000 | 6.25 | 6.85 | 7.33 | 3.23 | 32.6 | 0.404 |
 
-ramp_glitches was 0 in every run. Each run took 10 to 15 s of CPU.
+ramp_glitches was 0 in every run. The idle current in reset was 5.0 to 70 nA on the schematic and 5.6 to 70 nA extracted, the most at ff_hot.
 
-Mismatch from `signoff sim -j 2 signoff/psdm.toml comparator --corner ss_cold --samples 4`, which covers -40 C and 85 C:
+Mismatch, 30 samples at ss_cold at each temperature, from `signoff sim CONFIG comparator --corner ss_cold --samples 30 --at temp=T -j 1`:
 
-| Temperature | offset_mv | offset sigma | hysteresis_mv | resolve_ns | resolve2_ns | resolve1_ns |
-|---|---|---|---|---|---|---|
-| -40 C | -3.61 to 0.99 | 2.02 | -0.005 | 5.01 to 5.16 | 5.75 to 5.92 | 6.67 to 6.88 |
-| 85 C | -3.89 to 1.21 | 2.25 | -0.005 | 5.01 to 5.14 | 5.62 to 5.74 | 6.16 to 6.30 |
+| Temperature | View | offset sigma (mV) | offset mean (mV) | resolve_ns | resolve2_ns | resolve1_ns | ramp_glitches |
+|---|---|---|---|---|---|---|---|
+| -40 C | schematic | 1.65 | -0.25 | 4.40 to 4.69 | 5.08 to 5.36 | 5.85 to 6.19 | 0 |
+| -40 C | extracted | 2.30 | 0.08 | 9.28 to 9.64 | 11.02 to 11.43 | 13.21 to 13.78 | 0 |
+| 85 C | schematic | 1.92 | -0.31 | 4.54 to 4.75 | 5.09 to 5.30 | 5.55 to 5.77 | 0 |
+| 85 C | extracted | 2.38 | 0.08 | 8.64 to 8.93 | 9.51 to 9.79 | 10.19 to 10.49 | 0 |
 
-The failure path was tested on scratch copies of the deck, which are not kept. With the sign of the 5 mV overdrive reversed, `--samples 2 --at temp=-40` reported resolve_ns with no value while offset_mv still had one. With the 2 mV sign reversed, resolve_ns kept its value (5.01 to 5.10 ns) and resolve2_ns had none.
+The same bench on the previous sizes (pair 3.6 / 1.8, latch 1 / 0.5 and 3 / 0.5, with wire-load estimates) gave a sigma of 3.66 mV at -40 C, as the sign-off run had with the 2 kOhm ramps.
 
-The rows themselves, 30 samples at ss_cold at each of -40 C and 85 C, ran in the whole sign-off of `.ci/run` on revision b4cba58. The slower decision at 5 mV was 4.92 to 5.32 ns, at 2 mV 5.51 to 6.06 ns, and the offset sigma was 3.66 mV at -40 C and 4.27 mV at 85 C. The four-sample sigma above, about 2 mV, underestimated it.
+Coupling into V2 was checked on the extracted cell with 1 fF added from DOUT to V2 in a copy of the deck, with the fine ramps at 1 MOhm and at 2 kOhm (nominal devices):
 
-Not run yet: a .noise estimate of the input-referred noise, and power with decisions alternating (the feedback plate's charge is budgeted apart). In the loop the comparator, clock generator and feedback charge together draw 2.72 uW at tt (density bench).
+| Corner | Fine ramps | hysteresis_mv | memory_mv |
+|---|---|---|---|
+| tt | 1 MOhm, no added capacitor | -0.070 | -0.001 |
+| tt | 1 MOhm, 1 fF DOUT to V2 | -0.070 | 0.162 |
+| tt | 2 kOhm, 1 fF DOUT to V2 | -0.005 | 0.000 |
+| ff_hot | 1 MOhm, 1 fF DOUT to V2 | -0.075 | 0.178 |
+| ff_hot | 2 kOhm, 1 fF DOUT to V2 | -0.005 | 0.000 |
+| ss_cold | 1 MOhm, 1 fF DOUT to V2 | 0.042 | 0.136 |
+| ss_cold | 2 kOhm, 1 fF DOUT to V2 | -0.005 | 0.000 |
+
+The 1 fF leaves VDD x 1 fF / 10 pF on V2 at each change of DOUT, 0.18 mV at 1.8 V, and memory_mv reads 0.16 mV of it at tt. The drawn cell alone gives under 0.001 mV. The 2 kOhm ramps erase the term within 20 ns, as the design review expected.
+
+Not run yet: a .noise estimate of the input-referred noise, and power with decisions alternating (the feedback plate's charge is budgeted apart).
