@@ -77,6 +77,16 @@ own row of 0.35 mV.
   spacing follows L). The NMOS went to 2/0.2, which has the first cut's W/L. The row reads 0.21 mV
   at worst (ff_hot) on the schematic, and the input plate settles to 0.02 mV at ss_cold.
 
+- **2/0.2 with 1.2/0.35 reads 0.365 mV at ff_hot once extracted** (whole sign-off run of revision
+  a442a03), against 0.18 to 0.20 mV at the other corners. The drawn top-plate node carries about
+  40 fF of wiring to the rails, which holds more of the injection.
+- **Two more sizes on the extracted leaves** (signoff sim of the settling bench at the four corners,
+  each in a private copy of the project). 1.5/0.2 with 1.2/0.35 gave 0.325 mV at ff_hot but left the
+  input plate 0.28 mV short of VIN at ss_cold, against 0.3 mV for plate_settling. 2/0.2 with
+  0.9/0.35 gave 0.427 mV at ff_hot. The gate stays at 2/0.2 with 1.2/0.35, and the row stands in
+  signoff/pending with its figure. A lasting fix needs the charge to leave through the bottom plate,
+  which changes the loop's sign and so the architecture.
+
 ## Layout
 
 - **Loop filter drawn twice the size.** Magic's `box` takes plain numbers in lambda (0.01 um) unless
