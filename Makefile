@@ -48,8 +48,10 @@ $(LAYOUTS) &: layout/psdm.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/psdm.tcl </dev/null
 	@for file in $(LAYOUTS); do test -s $$file || { echo "Magic wrote no $$file"; exit 1; }; done
 
+# The picture needs KLayout's Python module, which the machine's PYTHON_EXE carries.
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 picture: layout
-	$(VENV)/bin/python layout/picture.py build/layout/psdm_core.gds doc/psdm_core.png
+	$(KLAYOUT_PYTHON) layout/picture.py build/layout/psdm_core.gds doc/psdm_core.png
 
 # DESIGN RUNS
 sim: venv netlists layout

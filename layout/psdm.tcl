@@ -1262,6 +1262,24 @@ proc core_bounds {instance} {
     return [lmap value $values {expr {$value / 200.0}}]
 }
 
+# size of a leaf, and the centre of one of its pin labels in its own coordinates, in um
+proc core_size {cell} {
+    load $cell
+    select top cell
+    set values [box values]
+    select clear
+    return [list [expr {([lindex $values 2] - [lindex $values 0]) / 200.0}] \
+                 [expr {([lindex $values 3] - [lindex $values 1]) / 200.0}] \
+                 [expr {[lindex $values 0] / 200.0}]]
+}
+
+proc core_local_pin {cell name} {
+    load $cell
+    findlabel $name
+    set values [box values]
+    return [expr {([lindex $values 0] + [lindex $values 2]) / 400.0}]
+}
+
 # centre of a leaf's pin label, in um
 proc core_pin {instance name} {
     findlabel $instance/$name
@@ -1323,9 +1341,15 @@ proc core_clock_offset {filter_x generator_x low high} {
 
 # CELL
 proc draw_psdm_core {} {
-    load psdm_core
     set previous_snap [snap]
     snap internal
+    lassign [core_size psdm_comparator] comparator_width comparator_height
+    lassign [core_size psdm_clkgen] generator_width generator_height generator_origin
+    set generator_local {}
+    foreach line [core_lines] {
+        lappend generator_local [expr {[core_local_pin psdm_clkgen $line] - $generator_origin}]
+    }
+    load psdm_core
     box 0 0 0 0
 
     # LOOP FILTER
@@ -1335,13 +1359,6 @@ proc draw_psdm_core {} {
     # COMPARATOR
     # Turned over, so that P1B faces the clock tracks, V2 and FB face the loop filter's right edge,
     # and DOUT and DOUTB face the clock generator.
-    core_place psdm_comparator xcmp 0 -200
-    lassign [core_bounds xcmp] left bottom right top
-    set comparator_width [expr {$right - $left}]
-    set comparator_height [expr {$top - $bottom}]
-    delete
-    select cell xcmp
-    delete
     set comparator_top [expr {$filter_bottom - 2.0}]
     set comparator_left [expr {$filter_right - $comparator_width}]
     core_place psdm_comparator xcmp $comparator_left [expr {$comparator_top - $comparator_height}] 180
@@ -1351,25 +1368,14 @@ proc draw_psdm_core {} {
     set tracks [core_lines]
     set lowest_track [expr {$filter_bottom - 1.0 - ([llength $tracks] - 1)}]
     set generator_top [expr {$lowest_track - 1.5}]
-    core_place psdm_clkgen xclk 0 -400
     set filter_x {}
-    set generator_x {}
     foreach line $tracks {
         lappend filter_x [lindex [core_pin xlf $line] 0]
     }
     lassign [core_pin xlf VSS] filter_vss_x
     lassign [core_pin xlf VDD] filter_vdd_x
     lappend filter_x $filter_vss_x $filter_vdd_x
-    foreach line $tracks {
-        lappend generator_x [lindex [core_pin xclk $line] 0]
-    }
-    lassign [core_bounds xclk] generator_left generator_bottom generator_right generator_top_now
-    set generator_width [expr {$generator_right - $generator_left}]
-    set generator_height [expr {$generator_top_now - $generator_bottom}]
-    select cell xclk
-    delete
     set room [expr {$comparator_left - 3.0 - $generator_width}]
-    set generator_local [lmap x $generator_x {expr {$x - $generator_left}}]
     set lowest [expr {$filter_vdd_x + 1.5 - [tcl::mathfunc::min {*}$generator_local]}]
     set offset [core_clock_offset $filter_x $generator_local $lowest $room]
     core_place psdm_clkgen xclk $offset [expr {$generator_top - $generator_height}]

@@ -8,64 +8,100 @@ Roy and Baker, "A Low-Power Switched-Capacitor Passive Sigma-Delta Modulator" (S
 with the first clock phase split so that a decision reaches the comparator one period later
 instead of two.
 
-This is the first cut: every block is transistors from the schematic, with estimated wire loads.
-The sinc3 decimator, the real-number model, the layout and the datasheet are not built yet, and
-stand in `signoff/pending`.
+The whole modulator is drawn in Magic from one Tcl script (layout/psdm.tcl), and every transistor
+row is signed off on extracted netlists. The sinc3 decimator, the real-number model and the
+datasheet are not built yet, and stand in `signoff/pending`.
 
 ## Block diagram
 
 ```
                        psdm_loopfilter
  VIN --Rs-- [sc_in, 10 Cu] --+                 +-- [sc_r2, 1 Cu] --+-- V2 --> + psdm_comparator
-                             +-- V1 --- C1     |                   C2         - <-- VREF
+   bottom plates -- P1E --|  +-- V1 --- C1     |                   C2         - <-- VREF
  FB ------- [sc_fb, 10 Cu] --+                 |                              |
                                   V1 ----------+         DOUT, DOUTB <--------+ SR latch
                                                          FB <----------------- own inverter
- CLK --> psdm_clkgen --> P1, P1A, P1B, P2 and their complements
+ CLK --> psdm_clkgen --> P1, P1A, P1B, P2 and their complements, P1E
 ```
 
 | Phase | Input plate | Feedback plate | R2 plate | Comparator |
 |---|---|---|---|---|
-| P1A, first 50 to 113 ns of P1 | on VIN | | on V2 | reset |
+| P1A, first 51 to 116 ns of P1 (extracted) | on VIN | | on V2 | reset |
 | P1B, rest of P1 | on VIN | on FB | | decides on the rising edge, holds |
 | P2 | on V1 | on V1 | on V1 | reset |
 
+The input units are sampled on their bottom plates. P1E holds their bottom plates on VSS through P1
+and P2, and releases them a few nanoseconds before the input gate opens at the end of P1.
+
+![The drawn core, 243.7 x 120.1 um](doc/psdm_core.png)
+
+The core is 29275 um2 (0.029 mm2, against 0.03 mm2), of which psdm_loopfilter takes 21400 um2,
+psdm_comparator 1854 um2 and psdm_clkgen 764 um2. The loop filter sits on top, with C1 and C2 on
+either side of the unit array. The clock generator sits below the array, with nine clock tracks
+between them, each true line beside its complement. The comparator is turned over below C2, so
+that V2 and FB meet it on the right, where V2 runs between two VSS shields.
+
 ## Results
 
-Every figure below is from the schematic, with estimated wire loads, and none from an extracted
-layout. Each comes from the whole sign-off run of `.ci/run` (`signoff run signoff/psdm.toml`) on
-a clean clone of revision b4cba58, run on this machine (8 cores).
+Figures of the extracted columns come from the whole sign-off run of `.ci/run` on a clean clone of
+revision 46364e3, on this 8-core machine. `signoff/psdm.toml` simulates the three leaves from their
+own extractions, joined by spice/psdm_core.spice. `signoff/psdm_core.toml` simulates the whole
+drawn modulator extracted flat, and `psdm_comparator.toml` and `psdm_clkgen.toml` each hold their
+block alone. The schematic column is `make schematic` (`signoff sim` of the same benches with
+`--schematic`) on the same revision, outside CI.
 
-| Row | Specification | Figure | Corner |
-|---|---|---|---|
-| density_typical, worst distance of the ones density from VIN/VDD at 0.3 and 0.7 of VDD | at most 0.02 | 0.0031 | tt |
-| density_corners, the same at every corner | at most 0.04 | 0.0031 | worst of tt, ss_cold, ff_hot_low (0.0008 at ff_hot) |
-| power, VDD pin, worse of the two inputs | at most 6 uW | 2.72 uW | tt |
-| comparator_resolution, slower decision at 5 mV either side of the trip point | at most 488 ns | 5.32 ns | ss_cold, worst of 30 samples at -40 C and 30 at 85 C |
-| comparator_resolution_2mv (stretch) | at most 488 ns | 6.06 ns | the same samples |
-| comparator_offset (reported, not bound) | none | 3.66 mV sigma at -40 C, 4.27 mV at 85 C | ss_cold, 30 samples each |
-| nonoverlap, least gap between clock lines that meet at a plate | at least 0.5 ns | 2.30 ns | ff_hot |
-| plate_settling (own row), worst plate error before its switch opens, VIN 0.21 to 1.29 V, 45 % duty | at most 0.3 mV | 0.079 mV | ff_hot |
-| sndr, sndr_stretch, model_agreement | | not measured | the model is not built yet |
-| decimator_bench, decimator_reset, decimator_routing, decimator_setup, decimator_hold | | not measured | the decimator is not built yet |
+| Row | Specification | Schematic | Extracted leaves | Extracted core or block | Corner of the worst figure |
+|---|---|---|---|---|---|
+| density_typical, distance of the ones density from VIN/VDD | at most 0.02 | 0.0047 | EXT_DT | CORE_DT | tt, 0.7 VDD (core: 0.3 VDD) |
+| density_corners, the same at every corner | at most 0.04 | 0.0086 | EXT_DC | | EXT_DC_WHERE |
+| power, VDD pin | at most 6 uW | 2.71 uW | EXT_PW | CORE_PW | tt, 0.3 VDD |
+| comparator_resolution, slower decision at 5 mV either side of the trip point, 60 mismatch samples | at most 488 ns | 4.75 ns | EXT_CR | EXT_CR | ss_cold |
+| comparator_resolution_2mv (stretch) | at most 488 ns | 5.36 ns | EXT_CR2 | | ss_cold |
+| comparator_offset, untrimmed sigma of 30 samples (reported) | none | 1.65 / 1.92 mV | EXT_OFF | | ss_cold, -40 / 85 C |
+| nonoverlap, least gap between clock lines that meet at a plate | at least 0.5 ns | 2.30 ns | EXT_NO | EXT_NO | ff_hot |
+| plate_settling (own row), plate error before its gate opens | at most 0.3 mV | 0.079 mV | EXT_PS | | SCH ff_hot, EXT ss_cold |
+| input_linearity (own row), input charge after the gates open against a straight line | at most 0.35 mV | 0.211 mV | EXT_IL, missed | | ff_hot |
+| r2_plate_coupling (own row), sum of Cc(plate_r2, X)(X_P1A - X_P2)/VDD | at most 0.1 fF | 0 (no wiring) | EXT_RC | | tt |
+| p1e_return (own row), P1E rises after P1 and P1_N end | at least 0.5 ns | 1.47 ns | EXT_PE | | ff_hot |
+| sndr, sndr_stretch, model_agreement | | | | | not measured: the model is not built yet |
+| decimator_bench, decimator_reset, decimator_routing, decimator_setup, decimator_hold | | | | | not measured: the decimator is not built yet |
 
-Both loops of the density bench start alike, so their V2 are equal at decision 0. The
-inputs' charge enters V1 in P2 of period 0 and reaches V2 in P1A of period 1, and V2 at 0.7 VDD
-stands 0.64 mV above V2 at 0.3 VDD at decision 1 at tt (0.52 to 0.69 mV at the other corners).
-This is the one-period loop delay. By the phase sequence (not simulated), the two-phase timing
-of the reference design would show the difference only at decision 2.
+The sign-off verdicts are SIGNOFF PASS for psdm_core, psdm_comparator and psdm_clkgen, with zero
+DRC errors in Magic's full rules and the kit's KLayout deck and an LVS match for each, and SIGNOFF
+OPEN for psdm. Every miss of psdm is on the pending list: the model and decimator rows, and
+input_linearity at ff_hot, which was still missed after seven recorded attempts (design notes).
+Only SIGNOFF PASS is signed off.
 
-The densities of that run were 0.3008 and 0.7031 at tt, 0.2969 and 0.7031 at ss_cold, 0.3008
-and 0.6992 at ff_hot, and 0.2969 and 0.6992 at ff_hot_low. The supply power was 2.06 uW at
-ss_cold, 3.74 uW at ff_hot and 1.88 uW at ff_hot_low, where no row binds it.
+More figures of the same runs:
 
-The sign-off verdict is SIGNOFF OPEN: every row that has a bench is met, and every miss is a
-row whose part is not built yet, listed in `signoff/pending`. Only SIGNOFF PASS is signed off.
+- The densities of the extracted leaves were EXT_DENSITIES. Those of the extracted core at tt were
+  CORE_DENSITIES.
+- The R2 plate steps by EXT_R2STEP when its P1A gate opens (settling bench, extracted leaves, tt,
+  ss_cold, ff_hot and ff_hot_low). It was -7.5 to -8.1 mV at tt and ss_cold and -3.4 to -5.0 mV at
+  the fast corners on the schematic, so extraction did not grow it and the gate's two devices were
+  left as they are.
+- With 1 fF added from P1 to plate_r2 in the schematic (`make coupling-probe`, tt), the density
+  moved from 0.3008 to 0.3164 at 0.3 VDD and from 0.6953 to 0.7188 at 0.7 VDD, 4 and 6 of 256,
+  where the design review expects about 5.
+- With 1 fF added from DOUT to V2 in the extracted comparator, the V2 step at the decision after a
+  change of DOUT (memory_mv) read 0.162 mV with the ramps through 1 MOhm and 0.000 mV through
+  2 kOhm, at tt. The trip point read on V2 itself did not move (doc/psdm_comparator.md).
+- The planted faults were both caught: feedback_from_dout failed density_typical, and
+  p1a_beside_r2_plate, a second P1A strap drawn under the R2 plate's track, failed
+  r2_plate_coupling while LVS still matched.
 
-Note that the density rows run without mismatch. The comparator's untrimmed offset has a sigma of
-about 4 mV at ss_cold, and an offset Vos moves the density by 2 Vos/VDD, 0.0011 for each
-millivolt at 1.8 V. By that estimate a 3-sigma sample would use about 0.013 of the 0.02 at tt.
-No density run with mismatch has been made.
+## Mismatch and crossings
+
+The density under mismatch ran at tt on the extracted leaves, 10 fixed-seed samples at each input
+(`make mismatch`, records/mismatch.toml, revision a442a03, whose circuits 46364e3 keeps). The worst
+distance from VIN/VDD was 0.0086 (0.3 VDD, sample 6), against 0.02, and the density's standard
+deviation was 0.0037 at 0.3 VDD and 0.0032 at 0.7 VDD. An offset Vos moves the density by
+2 Vos/VDD, so the comparator's extracted offset sigma of 2.3 mV stands for about 0.0026 of it.
+
+Each block's shortest bench also ran at the crossings of the specified ranges, on the schematics
+and on the extracted leaves (doc/crossings.md). Every extracted figure met its bound. The schematic
+of psdm_clkgen, which has no wire loads, gave P1A 37.3 ns at ff, 1.98 V and -40 C, where the drawn
+cell gives 41.8 ns against 40 ns.
 
 ## Ports of psdm_core
 
@@ -80,36 +116,42 @@ No density run with mismatch has been made.
 
 ## Running it
 
-The project needs the machine's own tools: `signoff` (the sign-off command), ngspice, xschem and
-the SKY130 PDK under PDK_ROOT. Python 3 with numpy and pytest is installed by `.ci/run`.
+The project needs the machine's own tools: `signoff` (the sign-off command), ngspice, xschem, Magic,
+Netgen, KLayout and the SKY130 PDK under PDK_ROOT. numpy and pytest go into build/venv, which `make`
+and `.ci/run` make when it is missing.
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the schematics and runs the density bench at tt, printing densities and power |
-| `make test` | the project's tests and the whole sign-off, as CI runs them |
+| `make` | netlists the schematics, draws the layout and runs the density bench at tt at both inputs |
+| `make test` | the project's tests and the four sign-off configurations side by side, as CI runs them |
 | `make sim BENCH=comparator CORNER=ss_cold` | one bench at one corner while designing |
+| `make layout`, `make picture` | the layout into build/layout, and doc/psdm_core.png from it |
+| `make schematic` | the benches of psdm.toml on the schematics, for the schematic column |
+| `make crossings`, `make crossings-extracted`, `make mismatch`, `make coupling-probe` | the records outside CI |
 | `bash .ci/run` | CI: installs what it uses, then `make test`, and prints `signoff/pending` |
 
-The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN
+The last line of each `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is on the pending list, which CI accepts and prints.
-The whole of `.ci/run` took 1444 s (24 minutes) for revision b4cba58 on this 8-core machine, with
-about 104 CPU minutes of simulation. Most of it is the density bench, 10 minutes for each corner at
-the tolerance it needs, run once for the rows and once more for the planted fault. A 2-core
-machine would need roughly an hour.
+CI_TIME
 
 ## Files
 
 | Path | Contents |
 |---|---|
-| `xschem/` | leaf cells psdm_loopfilter, psdm_comparator and psdm_clkgen |
-| `spice/psdm_core.spice` | the three leaves with wire loads between them |
-| `benches/` | density (with its Python post-processing), comparator, clockgen and settling decks |
-| `signoff/` | the locked limits, the sign-off configuration and the pending list |
-| `tests/` | tests of the density measurement, and the planted fault |
-| `doc/design_review.rst` | the review of the plan, each case with the run that covers it |
+| `xschem/` | leaf cells psdm_loopfilter, psdm_comparator and psdm_clkgen, edited in xschem (first placed with a one-off script that is not kept) |
+| `spice/psdm_core.spice` | the three leaves joined, the schematic of the drawn core |
+| `layout/psdm.tcl` | the Magic script that draws the three leaves and the core |
+| `layout/picture.py` | renders doc/psdm_core.png from the core's GDS |
+| `benches/` | density (with its Python post-processing, and a deck for the flat core), comparator, clockgen, settling and coupling |
+| `signoff/` | the locked limits, the four sign-off configurations and the pending list |
+| `records/` | the configurations of the crossings, mismatch and coupling records, outside CI |
+| `tests/` | tests of the density and coupling measurements, and the planted faults |
+| `doc/design_review.rst` | the review of the plan and of the first cut, each case with the run that covers it |
 | `doc/design_notes.md` | each design failure met while building, with cause and fix |
-| `doc/psdm_comparator.md`, `doc/psdm_clkgen.md` | block notes with their own bench results |
+| `doc/crossings.md` | the crossing runs |
+| `doc/psdm_loopfilter.md`, `doc/psdm_comparator.md`, `doc/psdm_clkgen.md` | block notes |
 
-The planted fault (`tests/faults/feedback_from_dout.patch`) connects the feedback plate to DOUT
-instead of FB. signoff applies it to a copy and requires density_corners to fail, which it did in
-the run above.
+The planted faults are patches that signoff applies to a copy. feedback_from_dout connects the
+feedback plate to DOUT instead of FB and must fail density_typical. p1a_beside_r2_plate draws a
+second P1A strap of the R2 dump switch under the R2 plate's track, which LVS cannot see, and must
+fail r2_plate_coupling.
