@@ -33,7 +33,7 @@ datasheet are not built yet, and stand in `signoff/pending`.
 The input units are sampled on their bottom plates. P1E holds their bottom plates on VSS through P1
 and P2, and releases them a few nanoseconds before the input gate opens at the end of P1.
 
-![The drawn core, 243.7 x 120.1 um](doc/psdm_core.png)
+![The drawn core, 243.9 x 120.0 um](doc/psdm_core.png)
 
 The core is 29275 um2 (0.029 mm2, against 0.03 mm2), of which psdm_loopfilter takes 21400 um2,
 psdm_comparator 1854 um2 and psdm_clkgen 764 um2. The loop filter sits on top, with C1 and C2 on
@@ -44,25 +44,25 @@ that V2 and FB meet it on the right, where V2 runs between two VSS shields.
 ## Results
 
 Figures of the extracted columns come from the whole sign-off run of `.ci/run` on a clean clone of
-revision 46364e3, on this 8-core machine. `signoff/psdm.toml` simulates the three leaves from their
+revision 7c4947f, on this 8-core machine. `signoff/psdm.toml` simulates the three leaves from their
 own extractions, joined by spice/psdm_core.spice. `signoff/psdm_core.toml` simulates the whole
 drawn modulator extracted flat, and `psdm_comparator.toml` and `psdm_clkgen.toml` each hold their
 block alone. The schematic column is `make schematic` (`signoff sim` of the same benches with
-`--schematic`) on the same revision, outside CI.
+`--schematic`) on the circuits of the same revision, outside CI.
 
 | Row | Specification | Schematic | Extracted leaves | Extracted core or block | Corner of the worst figure |
 |---|---|---|---|---|---|
-| density_typical, distance of the ones density from VIN/VDD | at most 0.02 | 0.0047 | EXT_DT | CORE_DT | tt, 0.7 VDD (core: 0.3 VDD) |
-| density_corners, the same at every corner | at most 0.04 | 0.0086 | EXT_DC | | EXT_DC_WHERE |
-| power, VDD pin | at most 6 uW | 2.71 uW | EXT_PW | CORE_PW | tt, 0.3 VDD |
-| comparator_resolution, slower decision at 5 mV either side of the trip point, 60 mismatch samples | at most 488 ns | 4.75 ns | EXT_CR | EXT_CR | ss_cold |
-| comparator_resolution_2mv (stretch) | at most 488 ns | 5.36 ns | EXT_CR2 | | ss_cold |
-| comparator_offset, untrimmed sigma of 30 samples (reported) | none | 1.65 / 1.92 mV | EXT_OFF | | ss_cold, -40 / 85 C |
-| nonoverlap, least gap between clock lines that meet at a plate | at least 0.5 ns | 2.30 ns | EXT_NO | EXT_NO | ff_hot |
-| plate_settling (own row), plate error before its gate opens | at most 0.3 mV | 0.079 mV | EXT_PS | | SCH ff_hot, EXT ss_cold |
-| input_linearity (own row), input charge after the gates open against a straight line | at most 0.35 mV | 0.211 mV | EXT_IL, missed | | ff_hot |
-| r2_plate_coupling (own row), sum of Cc(plate_r2, X)(X_P1A - X_P2)/VDD | at most 0.1 fF | 0 (no wiring) | EXT_RC | | tt |
-| p1e_return (own row), P1E rises after P1 and P1_N end | at least 0.5 ns | 1.47 ns | EXT_PE | | ff_hot |
+| density_typical, distance of the ones density from VIN/VDD | at most 0.02 | 0.0047 | 0.0008 | 0.0047 | tt (schematic 0.7 VDD, core 0.3 VDD) |
+| density_corners, the same at every corner | at most 0.04 | 0.0086 | 0.0047 | | schematic ff_hot 0.7 VDD, extracted ss_cold 0.3 VDD |
+| power, VDD pin | at most 6 uW | 2.71 uW | 3.81 uW | 4.01 uW | tt, 0.3 VDD |
+| comparator_resolution, slower decision at 5 mV either side of the trip point, 60 mismatch samples | at most 488 ns | 4.75 ns | 9.64 ns | 9.64 ns | ss_cold |
+| comparator_resolution_2mv (stretch) | at most 488 ns | 5.36 ns | 11.43 ns | | ss_cold |
+| comparator_offset, untrimmed sigma of 30 samples (reported) | none | 1.65 / 1.92 mV | 2.30 / 2.38 mV | | ss_cold, -40 / 85 C |
+| nonoverlap, least gap between clock lines that meet at a plate | at least 0.5 ns | 2.30 ns | 3.08 ns | 3.08 ns | ff_hot |
+| plate_settling (own row), plate error before its gate opens | at most 0.3 mV | 0.079 mV | 0.109 mV | | schematic ff_hot, extracted ss_cold |
+| input_linearity (own row), input charge after the gates open against a straight line | at most 0.35 mV | 0.211 mV | 0.365 mV, missed | | ff_hot |
+| r2_plate_coupling (own row), sum of Cc(plate_r2, X)(X_P1A - X_P2)/VDD | at most 0.1 fF | 0 (no wiring) | 0.0003 fF | | tt |
+| p1e_return (own row), P1E rises after P1 and P1_N end | at least 0.5 ns | 1.47 ns | 2.02 ns | | ff_hot |
 | sndr, sndr_stretch, model_agreement | | | | | not measured: the model is not built yet |
 | decimator_bench, decimator_reset, decimator_routing, decimator_setup, decimator_hold | | | | | not measured: the decimator is not built yet |
 
@@ -74,12 +74,11 @@ Only SIGNOFF PASS is signed off.
 
 More figures of the same runs:
 
-- The densities of the extracted leaves were EXT_DENSITIES. Those of the extracted core at tt were
-  CORE_DENSITIES.
-- The R2 plate steps by EXT_R2STEP when its P1A gate opens (settling bench, extracted leaves, tt,
-  ss_cold, ff_hot and ff_hot_low). It was -7.5 to -8.1 mV at tt and ss_cold and -3.4 to -5.0 mV at
-  the fast corners on the schematic, so extraction did not grow it and the gate's two devices were
-  left as they are.
+- The densities of the extracted leaves were 0.3008 and 0.6992 at tt, 0.3047 and 0.6992 at ss_cold, 0.2969 and 0.6953 at ff_hot, and
+  0.3008 and 0.6992 at ff_hot_low. Those of the extracted core at tt were
+  0.3047 and 0.6992, with 4.01 and 3.33 uW.
+- The R2 plate steps by -8.1, -7.6, -3.4 and -4.0 mV at tt, ss_cold, ff_hot and ff_hot_low when its P1A gate opens (settling bench, extracted leaves). On the schematic it was -9.5, -8.8, -4.3 and -5.0 mV
+  (`make schematic`), so extraction did not grow it and the gate's two devices were left as they are.
 - With 1 fF added from P1 to plate_r2 in the schematic (`make coupling-probe`, tt), the density
   moved from 0.3008 to 0.3164 at 0.3 VDD and from 0.6953 to 0.7188 at 0.7 VDD, 4 and 6 of 256,
   where the design review expects about 5.
@@ -93,7 +92,7 @@ More figures of the same runs:
 ## Mismatch and crossings
 
 The density under mismatch ran at tt on the extracted leaves, 10 fixed-seed samples at each input
-(`make mismatch`, records/mismatch.toml, revision a442a03, whose circuits 46364e3 keeps). The worst
+(`make mismatch`, records/mismatch.toml, revision a442a03, whose leaves 7c4947f keeps). The worst
 distance from VIN/VDD was 0.0086 (0.3 VDD, sample 6), against 0.02, and the density's standard
 deviation was 0.0037 at 0.3 VDD and 0.0032 at 0.7 VDD. An offset Vos moves the density by
 2 Vos/VDD, so the comparator's extracted offset sigma of 2.3 mV stands for about 0.0026 of it.
@@ -132,7 +131,10 @@ and `.ci/run` make when it is missing.
 
 The last line of each `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is on the pending list, which CI accepts and prints.
-CI_TIME
+The whole of `.ci/run` took 2296 s (38 minutes) on a clean clone of 7c4947f with an empty HOME on
+this 8-core machine, with 113.6 CPU minutes in all, so a 2-core machine needs about an hour. It is
+over the 30 minutes we aim at, because signoff reruns density_typical for the two planted faults
+after the rows of psdm.toml (838 s), while the other three configurations had finished.
 
 ## Files
 

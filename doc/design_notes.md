@@ -118,3 +118,10 @@ own row of 0.35 mV.
 - **Core clock tracks 0.06 um short of metal3 spacing** (met3.2 at the lowest track). The via pads
   were wider than the 0.4 um tracks and left notches between two close risers. The tracks are now
   as wide as the pads.
+- **Two stray leaves in the first drawn core.** The core script sized the comparator and the clock
+  generator by placing each once far below the core and deleting it, and the delete did not take,
+  so psdm_core held a second, unconnected comparator and clock generator 200 and 400 um below. The
+  script now reads each leaf's size and pins from the leaf cell itself and places every leaf once.
+  A read of the core's bounding box with KLayout showed it. The sign-off run of revision a442a03
+  did not: its LVS of psdm_core passed with the two stray leaves in it, which was not looked into
+  further.
