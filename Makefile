@@ -13,7 +13,7 @@ CELLS = psdm_loopfilter psdm_comparator psdm_clkgen
 NETLISTS = $(CELLS:%=build/xschem/%.spice)
 LAYOUTS = $(CELLS:%=build/layout/%.gds) build/layout/psdm_core.gds
 
-.PHONY: all venv netlists layout sim test schematic crossings crossings-extracted mismatch coupling-probe picture clean
+.PHONY: all venv netlists layout sim test schematic crossings crossings-extracted mismatch coupling-probe picture plots clean
 all: sim
 
 # PYTHON ENVIRONMENT
@@ -53,16 +53,26 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 picture: layout
 	$(KLAYOUT_PYTHON) layout/picture.py build/layout/psdm_core.gds doc/psdm_core.png
 
+# DATASHEET PLOTS AND ERROR BUDGET
+# They are drawn from the model and density runs of a whole sign-off run of psdm.toml, which
+# RUNS names, and need matplotlib besides the project's environment.
+RUNS ?= build/signoff/psdm/spec
+plots: venv
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check -r doc/requirements.txt
+	$(VENV)/bin/python doc/plots.py $(RUNS) doc
+	$(VENV)/bin/python doc/budget.py $(RUNS) doc/error_budget.md
+
 # DESIGN RUNS
 sim: venv netlists layout
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) $(if $(filter density,$(BENCH)),--at input_fraction=0.3$(comma)0.7)
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) $(if $(filter density agreement,$(BENCH)),--at input_fraction=0.3$(comma)0.7)
 
 comma = ,
 
 # TESTS AS IN CI
-# The four configurations run side by side, each in its own folder under build/signoff, and share
-# the cores in the ratio 4:3:2:1 of their work, with at least one each.
-CONFIG_SHARES = psdm:4 psdm_comparator:3 psdm_core:2 psdm_clkgen:1
+# The four configurations run side by side, each in its own folder under build/signoff. psdm.toml
+# holds three quarters of the work and takes every core, and the others take 3, 2 and 1 tenths of
+# them, at least one each, for the first ten minutes or so until they end.
+CONFIG_SHARES = psdm:10 psdm_comparator:3 psdm_core:2 psdm_clkgen:1
 
 test: venv netlists layout
 	$(VENV)/bin/python -m pytest -q tests

@@ -24,7 +24,9 @@ cdoutb doutb 0 20f
 
 * RUN
 * V2 moves by about a millivolt a period. At the default reltol the sense amplifier lost that
-* difference and stayed balanced, and at 1e-4 the density still moved by 0.008, so 1e-5.
-.options reltol=1e-5
+* difference and stayed balanced, and at 1e-4 the density still moved by 0.008, so 1e-5. The
+* truncation tolerance of 40 takes a third less time than the default 7, and at tt and 0.3 VDD it
+* gave the same first 296 of 320 decisions and the same count. 200 parted at decision 45.
+.options reltol=1e-5 trtol=40
 .tran 10n {tdelay+(discard+counted)*tclk+10n}
 .save v(clk_src) v(dout) v(vin_src) v(bench_vdd) v(vref) i(vsupply)

@@ -124,6 +124,8 @@ while index < length(levels)
   meas tran r2_before find v(xdut.xlf.plate_r2) at=$&r2_before_time
   meas tran r2_after find v(xdut.xlf.plate_r2) at=$&r2_after_time
   let r2_step = r2_after - r2_before
+  meas tran v2_before find v(xdut.v2) at=$&r2_before_time
+  meas tran v2_after find v(xdut.v2) at=$&r2_after_time
   if abs(r2_step) > abs(r2_step_worst)
     let r2_step_worst = r2_step
   end
@@ -131,8 +133,49 @@ while index < length(levels)
   let input_now_mv = 1000*input_error
   let feedback_now_mv = 1000*feedback_error
   let charge_now_mv = 1000*(input_read - level)
+  * P2 GATE STEPS
+  * The same reads as the P2 gates open at the end of the period before the last, on V1 and on the
+  * three plates, which P2 has joined to it.
+  let previous_p2 = tdelay + (periods - 2)*tclk + duty*tclk + (1 - duty)*tclk/2
+  meas tran p2_off when v(xdut.p2)=$&half fall=1 td=$&previous_p2
+  meas tran p2_n_off when v(xdut.p2_n)=$&half rise=1 td=$&previous_p2
+  meas tran p1_on when v(xdut.p1)=$&half rise=1 td=$&previous_p2
+  meas tran p1_n_on when v(xdut.p1_n)=$&half fall=1 td=$&previous_p2
+  let p2_before_time = p2_off - 3n
+  if p2_n_off < p2_off
+    let p2_before_time = p2_n_off - 3n
+  end
+  let p2_after_time = p1_on - 0.3n
+  if p1_n_on < p1_on
+    let p2_after_time = p1_n_on - 0.3n
+  end
+  if p2_after_time < p2_off or p2_after_time < p2_n_off
+    echo "settling: P2 has not ended 0.3 ns before P1 begins"
+    quit 1
+  end
+  meas tran v1_p2_before find v(xdut.xlf.v1) at=$&p2_before_time
+  meas tran v1_p2_after find v(xdut.xlf.v1) at=$&p2_after_time
+  meas tran in_p2_before find input_across at=$&p2_before_time
+  meas tran in_p2_after find input_across at=$&p2_after_time
+  meas tran fb_p2_before find v(xdut.xlf.plate_fb) at=$&p2_before_time
+  meas tran fb_p2_after find v(xdut.xlf.plate_fb) at=$&p2_after_time
+  meas tran r2_p2_before find v(xdut.xlf.plate_r2) at=$&p2_before_time
+  meas tran r2_p2_after find v(xdut.xlf.plate_r2) at=$&p2_after_time
+  let v1_p2_mv = 1000*(v1_p2_after - v1_p2_before)
+  let in_p2_mv = 1000*(in_p2_after - in_p2_before)
+  let fb_p2_mv = 1000*(fb_p2_after - fb_p2_before)
+  let r2_p2_mv = 1000*(r2_p2_after - r2_p2_before)
+  echo "vin $&level V: as P2 opens V1 $&v1_p2_mv mV, input units $&in_p2_mv mV, feedback plate $&fb_p2_mv mV, R2 plate $&r2_p2_mv mV"
+
   let r2_now_mv = 1000*r2_step
-  echo "vin $&level V: before opening input $&input_now_mv mV, feedback $&feedback_now_mv mV; after opening input charge less VIN $&charge_now_mv mV; R2 plate step $&r2_now_mv mV"
+  let v2_now_mv = 1000*(v2_after - v2_before)
+  let fb_now_mv = 1000*(feedback_read - feedback_rail)
+  if fb_level gt half
+    set rail = high
+  else
+    set rail = low
+  end
+  echo "vin $&level V: before opening input $&input_now_mv mV, feedback $&feedback_now_mv mV; after opening input charge less VIN $&charge_now_mv mV; feedback charge less its rail $&fb_now_mv mV at FB $rail; R2 plate step $&r2_now_mv mV; V2 step $&v2_now_mv mV"
   if input_error > input_worst
     let input_worst = input_error
   end

@@ -1,0 +1,141 @@
+#!/usr/bin/env python3
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import blocks  # noqa: E402
+import density  # noqa: E402
+import model  # noqa: E402
+import spectrum  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+DENSITY = ROOT / "benches" / "density.sp"
+TCLK_NS = 976.5625
+TDELAY_NS = 200.0
+
+# The settling sweep takes its seven levels and the DC input, so that the fit passes through the
+# level in use and the last period ends with FB at each rail at some level.
+SETTLING_LEVELS = tuple(0.21 + 0.18 * index for index in range(7))
+
+
+class MeasurementError(Exception):
+    pass
+
+
+def transistor_deck(header, netlist, input_fraction):
+    """The density bench's deck on the sign-off run's cells, with V1 and V2 read at the window's ends."""
+    deck = DENSITY.read_text()
+    for line in (".include ../spice/psdm_core.spice", ".include density_loop.inc", ".include density_measure.inc"):
+        if line not in deck:
+            raise MeasurementError(f"the density deck no longer has the line '{line}'")
+    deck = deck.replace(".include ../spice/psdm_core.spice",
+                        f".include {header}\n.include {netlist}\n.include {blocks.CORE}")
+    deck = deck.replace(".include density_loop.inc", f".include {DENSITY.parent / 'density_loop.inc'}")
+    deck = deck.replace(".include density_measure.inc", f".include {DENSITY.parent / 'density_measure.inc'}")
+    deck = re.sub(r"^\.param vdd=\S+$", "", deck, flags=re.MULTILINE)
+    deck = re.sub(r"^\.param input_fraction=\S+$", f".param input_fraction={input_fraction}", deck,
+                  flags=re.MULTILINE)
+    window = "".join(
+        f"meas tran window_{name}_{edge} find v({net}) at={1e-9 * (TDELAY_NS + edge * TCLK_NS - 2.0):.6e}\n"
+        for edge in (density.DISCARD, density.DISCARD + density.COUNTED)
+        for name, net in (("v1", "xdut.xlf.v1"), ("v2", "xdut.v2")))
+    deck = deck.replace("let start_v2 = v(xdut.v2)\n", "let start_v2 = v(xdut.v2)\n" + window, 1)
+    if "window_v1" not in deck:
+        raise MeasurementError("the density deck no longer reads the start of V2")
+    return deck.replace(".control\n", ".control\nset num_threads=1\n", 1)
+
+
+def triangular_density(bits):
+    """Ones density under a triangular (sinc squared) weighting of the window."""
+    count = len(bits)
+    index = np.arange(count)
+    weights = np.minimum(index + 1, count - index).astype(float)
+    return float(np.dot(weights, bits) / weights.sum())
+
+
+def window_terms(parameters, start, end, vdd, counted):
+    """Change of C1 and C2 charge across the window, in units of the density."""
+    scale = parameters["c_fb"] * vdd * counted
+    return (parameters["c1"] * (end[0] - start[0]) / scale, parameters["c2"] * (end[1] - start[1]) / scale)
+
+
+def model_window(output):
+    found = {int(edge): (float(v1), float(v2)) for edge, v1, v2 in
+             re.findall(r"^window (\d+) v1 = (\S+) v2 = (\S+)$", output, re.MULTILINE)}
+    edges = (density.DISCARD, density.DISCARD + density.COUNTED)
+    if sorted(found) != list(edges):
+        raise MeasurementError("the model did not write V1 and V2 at both ends of the window")
+    return found[edges[0]], found[edges[1]]
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "build/agreement"))
+    folder.mkdir(parents=True, exist_ok=True)
+    header = os.environ.get("SIGNOFF_HEADER", "")
+    netlist = os.environ.get("SIGNOFF_NETLIST", "")
+    for label, path in (("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", netlist)):
+        if not path or not Path(path).is_file():
+            raise MeasurementError(f"{label} names no file")
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        temp = float(os.environ["SIGNOFF_TEMP"])
+        input_fraction = float(os.environ["SIGNOFF_INPUT_FRACTION"])
+    except (KeyError, ValueError):
+        raise MeasurementError("SIGNOFF_VDD, SIGNOFF_TEMP or SIGNOFF_INPUT_FRACTION is missing") from None
+    level = input_fraction * vdd
+
+    # BLOCK RUNS
+    parameters = blocks.model_parameters(header, netlist, folder, vdd, temp,
+                                         levels=sorted(set(SETTLING_LEVELS) | {round(level, 6)}))
+
+    # TRANSISTORS
+    output = blocks.run_deck(transistor_deck(header, netlist, input_fraction), folder, "transistors")
+    columns = density.read_columns(folder / "density.txt", ("time",) + density.COLUMNS)
+    density.check_start(columns["start_v1"][0], columns["start_v2"][0], columns["start_vref"][0])
+    supply = float(np.median(columns["v(bench_vdd)"]))
+    transistor_bits = density.decisions(columns["time"], columns["v(clk_src)"], columns["v(dout)"], supply)
+    edges = (density.DISCARD, density.DISCARD + density.COUNTED)
+    transistor_start = tuple(blocks.printed(output, f"window_{name}_{edges[0]}") for name in ("v1", "v2"))
+    transistor_end = tuple(blocks.printed(output, f"window_{name}_{edges[1]}") for name in ("v1", "v2"))
+
+    # MODEL, NOISE OFF
+    model_bits, model_output = model.run_model(
+        dict(parameters, noise=False), folder, "dc",
+        [f"periods={len(transistor_bits)}", f"vdd={vdd}", f"offset={level}", "amplitude=0",
+         f"window_start={edges[0]}", f"window_end={edges[1]}"])
+    model_start, model_end = model_window(model_output)
+
+    # COMPARISON
+    counted = slice(density.DISCARD, density.DISCARD + density.COUNTED)
+    shown = density.SHOWN
+    print(f"transistor first {shown} decisions: " + " ".join(map(str, transistor_bits[:shown])))
+    print(f"model first {shown} decisions: " + " ".join(str(int(bit)) for bit in model_bits[:shown]))
+    first_difference = next((index for index in range(len(transistor_bits))
+                             if transistor_bits[index] != model_bits[index]), len(transistor_bits))
+    print(f"first_difference = {first_difference}")
+    transistor_density = density.ones_density(transistor_bits)
+    model_density = density.ones_density(np.asarray(model_bits))
+    print(f"density_transistors = {transistor_density:.6f}")
+    print(f"density_model = {model_density:.6f}")
+    weighted_gap = abs(triangular_density(np.asarray(model_bits)[counted])
+                       - triangular_density(transistor_bits[counted]))
+    print(f"weighted_gap = {weighted_gap:.6f}")
+    for name, start, end in (("transistors", transistor_start, transistor_end), ("model", model_start, model_end)):
+        c1_term, c2_term = window_terms(parameters, start, end, vdd, density.COUNTED)
+        print(f"window_c1_{name} = {c1_term:.6f}")
+        print(f"window_c2_{name} = {c2_term:.6f}")
+    print(f"density_gap = {abs(model_density - transistor_density):.6f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasurementError, blocks.MeasurementError, density.MeasurementError, model.MeasurementError,
+            spectrum.MeasurementError) as error:
+        print(f"agreement: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,134 @@
+psdm_comparator trip point and hysteresis for the real-number model
+
+.include @HEADER@
+.include @NETLIST@
+
+* TIMING
+.param period = 976.5625n
+.param p1b_delay = 80n
+.param edge = 0.3n
+.param p1b_width = {period/2 - p1b_delay - edge}
+
+* V2 RAMPS
+* The same ramps as comparator.sp. The coarse ramp runs through 2 kOhm and only locates the trip.
+* The fine ramps run through 1 MOhm, so charge coupled from the held outputs stays on V2 until the
+* next decision, as it does on C2 in the loop. The trip is read on V2 itself.
+.param center = {vdd/2}
+.param span = 40m
+.param ramp_periods = 40
+.param hold_periods = 4
+.param rin_value = 2k
+.param ramp_start = {hold_periods*period + p1b_delay + edge/2}
+.param ramp_top = {ramp_start + ramp_periods*period}
+.param ramp_back = {ramp_top + hold_periods*period}
+.param ramp_end = {ramp_back + ramp_periods*period}
+
+.csparam supply = {vdd}
+.csparam period = {period}
+.csparam p1b_delay = {p1b_delay}
+.csparam edge = {edge}
+.csparam ramp_start = {ramp_start}
+.csparam ramp_top = {ramp_top}
+.csparam ramp_back = {ramp_back}
+.csparam ramp_end = {ramp_end}
+
+* SUPPLY AND REFERENCE
+vsupply vdd 0 {vdd}
+rtop vdd vref 100k
+rbottom vref 0 100k
+cref vref 0 10p
+
+* CLOCK
+vp1b p1b_source 0 pulse(0 {vdd} {p1b_delay} {edge} {edge} {p1b_width} {period})
+rp1b p1b_source p1b 1k
+
+* INPUT
+vramp v2_source v2_center pwl(0 {-span} {ramp_start} {-span} {ramp_top} {span}
++ {ramp_back} {span} {ramp_end} {-span})
+vcenter v2_center 0 {center}
+rin v2_source v2 {rin_value}
+cin v2 0 10p
+
+* DEVICE UNDER TEST
+xdut v2 vref p1b dout doutb fb vdd 0 psdm_comparator
+cdout dout 0 20f
+cdoutb doutb 0 20f
+cfb fb 0 1.1p
+
+* The default reltol gives wrong decisions at 5 mV, as noted in comparator.sp.
+.options reltol=3e-5
+
+.control
+save v(v2) v(vref) v(dout)
+let half = supply/2
+let t_p1b = p1b_delay + edge/2
+echo "result supply $&supply"
+
+* COARSE RAMP
+let stop = ramp_top + period
+tran 100n $&stop
+let coarse_up = -1
+meas tran coarse_up when v(dout)=$&half rise=1 td=$&ramp_start
+if coarse_up lt 0
+  echo "failed: no trip point within +-40 mV"
+  quit
+end
+let k = floor((coarse_up - t_p1b)/period)
+let t_after = t_p1b + k*period - 2n
+let t_before = t_after - period
+meas tran coarse_after find v(v2) at=$&t_after
+meas tran coarse_before find v(v2) at=$&t_before
+let coarse_trip = (coarse_after + coarse_before)/2
+
+* FINE RAMPS
+alterparam center = $&coarse_trip
+alterparam span = 5m
+alterparam ramp_periods = 100
+alterparam rin_value = 1Meg
+reset
+let stop = ramp_end + period
+tran 100n $&stop
+let up_first = -1
+let down_first = -1
+meas tran up_first when v(dout)=$&half rise=1 td=$&ramp_start
+meas tran down_first when v(dout)=$&half fall=1 td=$&ramp_back
+if up_first lt 0 or down_first lt 0
+  echo "failed: no fine trip point within +-5 mV of the coarse one"
+  quit
+end
+
+* A second edge in one direction means DOUT changed back on a later decision.
+let extra_rise = -1
+let extra_fall = -1
+meas tran extra_rise when v(dout)=$&half rise=2 td=$&ramp_start
+meas tran extra_fall when v(dout)=$&half fall=2 td=$&ramp_start
+let glitches = (extra_rise gt 0) + (extra_fall gt 0)
+
+* TRIP POINTS ON V2
+let k = floor((up_first - t_p1b)/period)
+let t_up1 = t_p1b + k*period - 2n
+let t_up0 = t_up1 - period
+let k = floor((down_first - t_p1b)/period)
+let t_down1 = t_p1b + k*period - 2n
+let t_down0 = t_down1 - period
+meas tran v2_up1 find v(v2) at=$&t_up1
+meas tran v2_up0 find v(v2) at=$&t_up0
+meas tran v2_down1 find v(v2) at=$&t_down1
+meas tran v2_down0 find v(v2) at=$&t_down0
+meas tran vref_up find v(vref) at=$&t_up1
+meas tran vref_down find v(vref) at=$&t_down1
+let trip_up = (v2_up1 + v2_up0)/2
+let trip_down = (v2_down1 + v2_down0)/2
+let trip = (trip_up + trip_down)/2
+let trip_mv = 1000*(trip - (vref_up + vref_down)/2)
+let hysteresis_mv = 1000*(trip_up - trip_down)
+echo "result trip $&trip"
+* VREF at the decisions less mid-supply: the pair's kick into the reference's 50 kOhm and 10 pF
+* leaves it pumped away from VDD/2, which the model adds to its threshold.
+let vref_mv = 1000*((vref_up + vref_down)/2 - supply/2)
+echo "result trip_mv $&trip_mv"
+echo "result vref_mv $&vref_mv"
+echo "result hysteresis_mv $&hysteresis_mv"
+echo "result glitches $&glitches"
+.endc
+.end

@@ -1,0 +1,125 @@
+#!/usr/bin/env python3
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import blocks  # noqa: E402
+import spectrum  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+MODEL = ROOT / "model" / "psdm_model.sv"
+TESTBENCH = ROOT / "benches" / "model_tb.sv"
+
+# SINE RECORD
+# 64000 periods after 2000 put 400 Hz on bin 25.
+SAMPLE_RATE = 1.024e6
+PERIODS = 66000
+DISCARD = 2000
+FREQUENCY = 400.0
+AMPLITUDE = 0.54
+BAND = 3000.0
+
+# SNDR does not fall monotonically with the dead zone, so the worst of these counts.
+DEAD_ZONE_FRACTIONS = (1.0, 0.5, 0.25, 0.0)
+
+
+class MeasurementError(Exception):
+    pass
+
+
+def model_parameter_names():
+    """The parameters that psdm_model declares, read from its source."""
+    names = re.findall(r"^\s*parameter\s+(?:real|bit|int|string)\s+(\w+)\s*=", MODEL.read_text(), re.MULTILINE)
+    if not names:
+        raise MeasurementError(f"no parameters found in {MODEL}")
+    return names
+
+
+def parameter_module(parameters):
+    """A module of defparams that sets every model parameter that the block runs gave."""
+    declared = model_parameter_names()
+    lines = ["module model_parameters;"]
+    for name, value in parameters.items():
+        if name not in declared:
+            continue
+        if isinstance(value, str):
+            text = f'"{value}"'
+        elif isinstance(value, bool):
+            text = "1'b1" if value else "1'b0"
+        elif isinstance(value, int):
+            text = str(value)
+        else:
+            text = f"{float(value):.9e}"
+        lines.append(f"  defparam model_tb.dut.{name} = {text};")
+    lines.append("endmodule")
+    return "\n".join(lines) + "\n"
+
+
+def run_model(parameters, folder, name, plusargs):
+    """Compiles and runs the model's testbench; returns its decisions and what it displayed."""
+    folder = Path(folder)
+    source = folder / f"{name}_parameters.sv"
+    source.write_text(parameter_module(parameters))
+    binary = folder / f"{name}.vvp"
+    bits = folder / f"{name}_bits.txt"
+    try:
+        compiled = subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(MODEL), str(TESTBENCH), str(source)],
+                                  capture_output=True, text=True)
+        if compiled.returncode != 0:
+            raise MeasurementError(f"iverilog failed on {name}: {compiled.stderr.strip()}")
+        result = subprocess.run(["vvp", "-n", str(binary), f"+bits={bits}"] + [f"+{arg}" for arg in plusargs],
+                                capture_output=True, text=True, timeout=1800)
+    except FileNotFoundError as error:
+        raise MeasurementError(f"{error.filename} is not installed") from None
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or "decisions written" not in result.stdout:
+        raise MeasurementError(f"the model run {name} failed, see {name}.log")
+    return spectrum.read_bits(bits), result.stdout
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "build/model"))
+    folder.mkdir(parents=True, exist_ok=True)
+    header = os.environ.get("SIGNOFF_HEADER", "")
+    netlist = os.environ.get("SIGNOFF_NETLIST", "")
+    for label, path in (("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", netlist)):
+        if not path or not Path(path).is_file():
+            raise MeasurementError(f"{label} names no file")
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        temp = float(os.environ["SIGNOFF_TEMP"])
+    except (KeyError, ValueError):
+        raise MeasurementError("SIGNOFF_VDD or SIGNOFF_TEMP is missing") from None
+
+    parameters = blocks.model_parameters(header, netlist, folder, vdd, temp)
+    for name in ("trip", "vref_shift", "hysteresis", "dead_zone", "comparator_noise", "r2_step", "v2_step",
+                 "in_error0", "fb_error_high", "fb_error_low"):
+        print(f"{name}_mv = {1e3 * parameters[name]:.4f}")
+    for name in ("c1", "c2", "c_in", "c_fb", "c_r2"):
+        print(f"{name}_ff = {1e15 * parameters[name]:.3f}")
+    for name in ("leak_in_zero", "leak_in_low", "leak_in_high", "leak_fb_high", "leak_fb_low"):
+        print(f"{name}_pa = {1e12 * parameters[name]:.4f}")
+    print(f"r2_coupled_fc = {1e15 * parameters['r2_coupled']:.5f}")
+
+    worst = None
+    plusargs = [f"periods={PERIODS}", f"vdd={vdd}", f"offset={vdd / 2}", f"amplitude={AMPLITUDE}",
+                f"frequency={FREQUENCY}"]
+    for fraction in DEAD_ZONE_FRACTIONS:
+        trial = dict(parameters, dead_zone=fraction * parameters["dead_zone"], noise=True, seed=1)
+        bits, _ = run_model(trial, folder, f"sine_{int(round(100 * fraction))}", plusargs)
+        sndr = spectrum.sndr_db(bits, SAMPLE_RATE, FREQUENCY, BAND, discard=DISCARD)
+        print(f"sndr_dead_zone_{int(round(100 * fraction))}_db = {sndr:.2f}")
+        worst = sndr if worst is None else min(worst, sndr)
+    print(f"sndr_db = {worst:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasurementError, blocks.MeasurementError, spectrum.MeasurementError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,98 @@
+from pathlib import Path
+
+import numpy as np
+
+LENGTH = 64000
+LOW_BINS = 3          # DC and the two bins the window spreads it into
+LOBE = 1              # Hann main lobe, bins either side of the tone
+BIN_TOLERANCE = 1e-6
+MIN_NOISE_BINS = 32
+
+
+class MeasurementError(Exception):
+    pass
+
+
+def read_bits(path):
+    """A bitstream written as '0' and '1' characters, on one line or a line each."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path} is missing")
+    text = path.read_text(errors="replace").replace("\r\n", "\n")
+    for number, line in enumerate(text.split("\n"), start=1):
+        stray = line.strip("01")
+        if stray:
+            raise MeasurementError(f"{path} line {number} holds {stray[0]!r}, not a bit")
+    digits = text.replace("\n", "")
+    if not digits:
+        raise MeasurementError(f"{path} holds no bits")
+    return np.frombuffer(digits.encode("ascii"), dtype=np.uint8).astype(np.int8) - ord("0")
+
+
+def record_samples(record, discard, length, bitstream):
+    """The samples after the discarded ones, checked for length and content."""
+    if record is None:
+        raise MeasurementError("there is no record")
+    try:
+        values = np.asarray(record, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise MeasurementError(f"the record is not numeric: {error}") from None
+    if values.ndim != 1:
+        raise MeasurementError(f"the record has {values.ndim} dimensions, not one")
+    if discard < 0 or len(values) != discard + length:
+        raise MeasurementError(f"the record holds {len(values)} samples, where {discard} discarded and "
+                               f"{length} analysed make {discard + length}")
+    if not np.all(np.isfinite(values)):
+        raise MeasurementError("the record holds values that are not finite")
+    if bitstream and not np.all((values == 0) | (values == 1)):
+        raise MeasurementError("the bitstream holds values other than 0 and 1")
+    return values[discard:]
+
+
+def tone_bin(fs, f_signal, length):
+    position = f_signal * length / fs
+    nearest = int(round(position))
+    if abs(position - nearest) > BIN_TOLERANCE:
+        raise MeasurementError(f"{f_signal} Hz falls on bin {position:.4f} of {length}, not on a whole bin")
+    return nearest
+
+
+def band_edge_bin(fs, band, length):
+    if not 0 < band <= fs / 2:
+        raise MeasurementError(f"the band of {band} Hz is not between 0 and {fs / 2} Hz")
+    return int(np.floor(band * length / fs + BIN_TOLERANCE))
+
+
+def power_spectrum(samples):
+    """Periodic Hann window, so a tone on a whole bin spreads into its two neighbours alone."""
+    length = len(samples)
+    window = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(length) / length)
+    return np.abs(np.fft.rfft((samples - np.mean(samples)) * window)) ** 2
+
+
+def sndr_db(record, fs, f_signal, band, discard=0, length=LENGTH, bitstream=True):
+    """Tone power in its main lobe over all other power from bin LOW_BINS to the band edge.
+
+    A bitstream must hold only 0 and 1; bitstream=False takes any finite samples.
+    """
+    samples = record_samples(record, discard, length, bitstream)
+    tone = tone_bin(fs, f_signal, length)
+    edge = band_edge_bin(fs, band, length)
+    if tone - LOBE < LOW_BINS or tone + LOBE > edge:
+        raise MeasurementError(f"the tone's bins {tone - LOBE} to {tone + LOBE} are not inside bins {LOW_BINS} to {edge}")
+    noise_bins = (edge - LOW_BINS + 1) - (2 * LOBE + 1)
+    if noise_bins < MIN_NOISE_BINS:
+        raise MeasurementError(f"the band holds {noise_bins} noise bins, fewer than {MIN_NOISE_BINS}")
+
+    power = power_spectrum(samples)
+    in_band = power[LOW_BINS:edge + 1]
+    largest = LOW_BINS + int(np.argmax(in_band))
+    if largest != tone:
+        raise MeasurementError(f"the largest bin in the band is {largest}, not the tone's bin {tone}")
+    lobe = np.zeros(len(power), dtype=bool)
+    lobe[tone - LOBE:tone + LOBE + 1] = True
+    signal = float(np.sum(power[lobe]))
+    noise = float(np.sum(power[LOW_BINS:edge + 1][~lobe[LOW_BINS:edge + 1]]))
+    if not noise > 0:
+        raise MeasurementError("the band holds no noise or distortion")
+    return 10 * np.log10(signal / noise)

@@ -1,0 +1,160 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import spectrum  # noqa: E402
+
+FS = 1.024e6
+LENGTH = 64000
+DISCARD = 2000
+FREQUENCY = 400.0
+BAND = 3000.0
+
+
+def tone_in_noise(amplitude, sigma, seed=1, frequency=FREQUENCY):
+    time = np.arange(DISCARD + LENGTH) / FS
+    noise = np.random.default_rng(seed).normal(0.0, sigma, len(time))
+    return amplitude * np.sin(2 * np.pi * frequency * time) + noise
+
+
+def white_noise_sndr_db(amplitude, sigma, band):
+    """Tone power over the share of the noise variance that falls in the band's noise bins."""
+    edge = int(np.floor(band * LENGTH / FS))
+    noise_bins = (edge - spectrum.LOW_BINS + 1) - (2 * spectrum.LOBE + 1)
+    return 10 * np.log10((amplitude ** 2 / 2) / (sigma ** 2 * 2 * noise_bins / LENGTH))
+
+
+def second_order_bits(amplitude, frequency=FREQUENCY):
+    """A second-order delta-sigma modulator with one-bit feedback, input in units of full scale."""
+    time = np.arange(DISCARD + LENGTH) / FS
+    drive = amplitude * np.sin(2 * np.pi * frequency * time)
+    bits = np.zeros(len(drive), dtype=int)
+    first = second = 0.0
+    feedback = -1.0
+    for index, value in enumerate(drive):
+        first += value - feedback
+        second += first - feedback
+        feedback = 1.0 if second >= 0 else -1.0
+        bits[index] = feedback > 0
+    return bits
+
+
+def sndr(record, band=BAND, frequency=FREQUENCY, bitstream=False):
+    return spectrum.sndr_db(record, FS, frequency, band, discard=DISCARD, bitstream=bitstream)
+
+
+# MEASURED FIGURES
+# One record's noise estimate scatters by about 0.46 dB (60 seeds), so each figure is a mean over
+# eight fixed seeds.
+SEEDS = range(1, 9)
+
+
+@pytest.mark.parametrize("sigma", [3e-3, 3e-2])
+def test_white_noise_gives_the_computed_sndr(sigma):
+    measured = np.mean([sndr(tone_in_noise(0.3, sigma, seed)) for seed in SEEDS])
+    assert measured == pytest.approx(white_noise_sndr_db(0.3, sigma, BAND), abs=0.5)
+
+
+def test_half_band_gains_three_db():
+    records = [tone_in_noise(0.3, 3e-3, seed) for seed in SEEDS]
+    gain = np.mean([sndr(record, band=1500.0) - sndr(record) for record in records])
+    expected = white_noise_sndr_db(0.3, 3e-3, 1500.0) - white_noise_sndr_db(0.3, 3e-3, BAND)
+    assert expected == pytest.approx(3.16, abs=0.01)
+    assert gain == pytest.approx(expected, abs=0.5)
+
+
+def test_double_amplitude_gives_six_db():
+    noise = tone_in_noise(0.0, 3e-3)
+    time = np.arange(DISCARD + LENGTH) / FS
+    tone = np.sin(2 * np.pi * FREQUENCY * time)
+    gain = sndr(0.4 * tone + noise) - sndr(0.2 * tone + noise)
+    assert gain == pytest.approx(20 * np.log10(2), abs=0.05)
+
+
+def test_second_order_bitstream():
+    bits = second_order_bits(0.6)
+    assert set(np.unique(bits)) == {0, 1}
+    assert sndr(bits, bitstream=True) > 70
+
+
+# TONE AND BAND
+def test_tone_off_its_bin_fails():
+    with pytest.raises(spectrum.MeasurementError, match="whole bin"):
+        sndr(tone_in_noise(0.3, 3e-3, frequency=410.0), frequency=410.0)
+
+
+def test_tone_that_is_not_the_largest_bin_fails():
+    with pytest.raises(spectrum.MeasurementError, match="largest bin"):
+        sndr(tone_in_noise(0.3, 3e-3), frequency=800.0)
+
+
+@pytest.mark.parametrize("band", [3.0, 300.0, 500.0, 600e3, -3000.0])
+def test_band_that_misses_the_tone_or_holds_few_bins_fails(band):
+    with pytest.raises(spectrum.MeasurementError):
+        sndr(tone_in_noise(0.3, 3e-3), band=band)
+
+
+# RECORDS
+@pytest.mark.parametrize("record", [
+    None,
+    [],
+    np.zeros(DISCARD + LENGTH - 1),
+    np.zeros(DISCARD + LENGTH + 1),
+    np.zeros((2, (DISCARD + LENGTH) // 2)),
+    ["1"] * 10 + ["a"] * (DISCARD + LENGTH - 10),
+])
+def test_missing_or_malformed_record_fails(record):
+    with pytest.raises(spectrum.MeasurementError):
+        sndr(record)
+
+
+def test_non_finite_sample_fails():
+    record = tone_in_noise(0.3, 3e-3)
+    record[DISCARD + 100] = np.nan
+    with pytest.raises(spectrum.MeasurementError, match="finite"):
+        sndr(record)
+
+
+@pytest.mark.parametrize("stray", [2, 0.5, -1])
+def test_bitstream_with_other_values_fails(stray):
+    bits = second_order_bits(0.6).astype(float)
+    bits[DISCARD + 7] = stray
+    with pytest.raises(spectrum.MeasurementError, match="other than 0 and 1"):
+        sndr(bits, bitstream=True)
+
+
+# BITSTREAM FILES
+def test_reads_lines_or_one_line(tmp_path):
+    lines = tmp_path / "lines.txt"
+    lines.write_text("0\n1\n1\n0\n")
+    crlf = tmp_path / "crlf.txt"
+    crlf.write_bytes(b"0\r\n1\r\n1\r\n0\r\n")
+    single = tmp_path / "single.txt"
+    single.write_text("0110")
+    for path in (lines, crlf, single):
+        assert list(spectrum.read_bits(path)) == [0, 1, 1, 0]
+
+
+def test_bitstream_file_round_trip(tmp_path):
+    bits = second_order_bits(0.6)
+    path = tmp_path / "bits.txt"
+    path.write_text("".join(f"{bit}\n" for bit in bits))
+    assert sndr(spectrum.read_bits(path), bitstream=True) == pytest.approx(sndr(bits, bitstream=True), abs=1e-9)
+
+
+@pytest.mark.parametrize("text", ["0\n1\nx\n0\n", "0 1 1 0", "0\n2\n", "", "\n\n", "0,1"])
+def test_bitstream_file_with_other_characters_or_no_bits_fails(tmp_path, text):
+    path = tmp_path / "bits.txt"
+    path.write_text(text)
+    with pytest.raises(spectrum.MeasurementError):
+        spectrum.read_bits(path)
+
+
+def test_missing_bitstream_file_fails(tmp_path):
+    with pytest.raises(spectrum.MeasurementError, match="missing"):
+        spectrum.read_bits(tmp_path / "none.txt")
