@@ -188,6 +188,31 @@ def leakage(header, netlist, folder, vdd):
     }
 
 
+# COMPARATOR START
+def start_charge(header, netlist, folder):
+    """Charge that the comparator's first evaluation takes from V2 beyond what a later one takes.
+
+    The loop starts with the comparator's inner nodes at their operating point, and its first
+    evaluation leaves the pair's tail and channel where later resets leave them, which moves V2
+    once. V2 is held at VDD/2 by a source here, with VREF as in the loop, and the source's charge
+    over the first period is compared with that over the fourth.
+    """
+    deck = preamble("charge of the comparator's first evaluation", header, netlist)
+    deck += ("vsupply vdd 0 {vdd}\nrtop vdd vref 100k\nrbottom vref 0 100k\ncref vref 0 10p\n"
+             "vv2 v2 0 {vdd/2}\n"
+             "vp1b p1b_source 0 pulse(0 {vdd} 280n 0.3n 0.3n {976.5625n/2 - 80.3n} 976.5625n)\n"
+             "rp1b p1b_source p1b 1k\n"
+             f"xcmp v2 vref p1b dout doutb fb vdd 0 {COMPARATOR}\n"
+             "cdout dout 0 20f\ncdoutb doutb 0 20f\ncfb fb 0 1.1p\n"
+             ".ic v(vref)={vdd/2} v(xcmp.q)=0 v(xcmp.qb)={vdd}\n"
+             ".options reltol=1e-5\n.tran 1n 4.1u\n"
+             ".control\nrun\n"
+             "meas tran first integ i(vv2) from=0 to=1.1765625u\n"
+             "meas tran later integ i(vv2) from=3.1296875u to=4.10625u\n"
+             "let start_fc = 1e15*(later - first)\nprint start_fc\n.endc\n.end\n")
+    return 1e-15 * printed(run_deck(deck, folder, "start"), "start_fc")
+
+
 # PLATES AFTER THEIR GATES OPEN
 LEVEL_LINE = re.compile(r"^vin (\S+) V: before opening input (\S+) mV, feedback (\S+) mV; after opening "
                         r"input charge less VIN (\S+) mV; feedback charge less its rail (\S+) mV at FB (high|low); "
@@ -270,6 +295,7 @@ def model_parameters(header, netlist, folder, vdd, temp, levels=None):
     parameters.update(capacitances(header, netlist, folder))
     parameters.update(leakage(header, netlist, folder, vdd))
     parameters.update(coupled_charge(netlist, vdd))
+    parameters["start_charge"] = start_charge(header, netlist, folder)
     plates = plate_terms(header, netlist, folder, vdd, levels)
     (folder / "comparator").mkdir(exist_ok=True)
     comparator = comparator_runs.comparator_parameters(Path(header), Path(netlist), folder / "comparator", vdd)

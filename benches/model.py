@@ -104,6 +104,7 @@ def main():
     for name in ("leak_in_zero", "leak_in_low", "leak_in_high", "leak_fb_high", "leak_fb_low"):
         print(f"{name}_pa = {1e12 * parameters[name]:.4f}")
     print(f"r2_coupled_fc = {1e15 * parameters['r2_coupled']:.5f}")
+    print(f"start_charge_fc = {1e15 * parameters['start_charge']:.4f}")
 
     worst = None
     plusargs = [f"periods={PERIODS}", f"vdd={vdd}", f"offset={vdd / 2}", f"amplitude={AMPLITUDE}",

@@ -51,6 +51,7 @@ module psdm_model #(
   parameter real r2_coupled = 0.0,       // C carried from the V1 side to C2 by the R2 plate each period
   parameter real v2_held_high = 0.0,     // F from V2 to the held nets that are high after a one
   parameter real v2_held_low = 0.0,      // F from V2 to the held nets that are high after a zero
+  parameter real start_charge = 0.0,     // C that the first evaluation takes from V2, once
 
   // NOISE
   parameter real kelvin = 300.15,
@@ -157,6 +158,8 @@ module psdm_model #(
                 + gaussian(comparator_noise);
     if (overdrive > dead_zone) decision = 1'b1;
     else if (overdrive < -dead_zone) decision = 1'b0;
+    // The first evaluation starts from the operating point and leaves the pair as later resets do
+    if (!decided) v2 = v2 - start_charge / c2;
     decided = 1'b1;
     #(decision_ns);
     dout = decision;
