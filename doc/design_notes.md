@@ -125,3 +125,38 @@ own row of 0.35 mV.
   A read of the core's bounding box with KLayout showed it. The sign-off run of revision a442a03
   did not: its LVS of psdm_core passed with the two stray leaves in it, which was not looked into
   further.
+
+## Real-number model
+
+Each entry below was met while the model was built, on the extracted leaves. The runs are
+`signoff sim` of the model or agreement bench in a private output folder, named by the revision
+whose model they ran.
+
+- **SNDR 52.5 dB at ff_hot at 1.5 V with a cubic for the input gates' leakage.** At 85 C the PMOS
+  of the input gate that is off nears its threshold as VIN nears VDD, and its leakage rises from
+  8 pA to 4 nA over the last 0.15 V. A cubic through five points over 0.8 VDD put 0.7 nA at the
+  middle of the range, where the sweep read none. The leakage is now a table of 19 points over
+  0.9 VDD, read by the model and taken linearly between points, which gave 55.3 dB on the same
+  parameters otherwise.
+- **The model's V1 stepped 3.4 % further than the transistors' each period** (agreement bench at tt
+  and 0.3 VDD, 20 periods traced). The plate capacitances were read with one node driven and every
+  other held, so the 35 fF between plate_in and plate_fb was counted on both plates. That charge
+  cancels when the plates join V1, so the AC run now drives each group of nodes that shares charge
+  (V1 with the three plates, and V2 with the R2 plate) together, and reads each node's capacitance
+  to the nets outside it. c_in fell from 1118 to 1080 fF at tt.
+- **A V2 step applied every period moved the density by -0.0095.** The settling bench reads V2
+  across the opening of the P1A gate, and the first model added that step to C2 each period. A
+  gate takes its channel from the nodes that it joins when it turns on and returns it when it
+  turns off, so only the split of that charge between the nodes stays. The model now takes the
+  sum of the steps from the shared node before it adds each node's step, for the P1A gate and for
+  the P2 gates, whose steps the settling bench now also prints.
+- **VREF sits 0.6 to 1.3 mV above VDD/2 at a decision.** The input pair's kick into VREF's 50 kOhm
+  and 10 pF does not settle within a period, so the reference is pumped away from mid-supply. The
+  comparator's ramps read VREF at their decisions, and the model adds that shift to its threshold
+  from the second decision on. With it, the model followed the transistors' decisions for 11
+  periods at tt and 0.3 VDD, against 5 before.
+- **The comparator's first evaluation takes about 1.8 fC from V2.** The loop starts with the
+  comparator's inner nodes at their operating point, and the first evaluation leaves the pair's
+  tail where later resets leave it, which moves V2 by about -0.2 mV once. A short run of the
+  comparator with V2 held by a source reads the charge of the first period against that of the
+  fourth, and the model takes it from C2 after its first decision.
