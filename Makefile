@@ -57,10 +57,11 @@ picture: layout
 # They are drawn from the model and density runs of a whole sign-off run of psdm.toml, which
 # RUNS names, and need matplotlib besides the project's environment.
 RUNS ?= build/signoff/psdm/spec
+RUN_NAME ?= the last sign-off run in build
 plots: venv
 	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check -r doc/requirements.txt
 	$(VENV)/bin/python doc/plots.py $(RUNS) doc
-	$(VENV)/bin/python doc/budget.py $(RUNS) doc/error_budget.md
+	$(VENV)/bin/python doc/budget.py $(RUNS) doc/error_budget.md "$(RUN_NAME)"
 
 # DESIGN RUNS
 sim: venv netlists layout

@@ -14,7 +14,9 @@ SIGNAL_RMS = model.AMPLITUDE / math.sqrt(2)
 
 # TERMS
 # Each term is switched on alone over the ideal loop, which keeps the nominal ratios 10:10:1 of
-# the units with C1 = C2 = 100 units and no other effect.
+# the units with C1 = C2 = 100 units, and carries the kT/C noise of every sampling event. Without
+# that noise the ideal loop falls into idle tones, and any term that dithers it then seems to cost
+# far more than its own power. kT/C itself is worked out from the capacitances.
 LEAKAGE = ("leak_in_table", "leak_fb_high", "leak_fb_low", "leak_r2")
 PLATES = ("in_error0", "in_error1", "in_error2", "in_error3", "fb_error_high", "fb_error_low", "r2_step", "v2_step",
           "p2_step_v1", "p2_step_in", "p2_step_fb", "p2_step_r2")
@@ -22,48 +24,57 @@ COUPLING = ("r2_coupled", "v2_held_high", "v2_held_low")
 COMPARATOR_STATIC = ("trip", "vref_shift", "hysteresis", "dead_zone", "start_charge")
 CAPACITORS = ("c1", "c2", "c_in", "c_fb", "c_r2")
 TERMS = {
-    "kT/C": ("noise",),
     "comparator dead zone, hysteresis, trip and VREF": COMPARATOR_STATIC,
-    "comparator noise (estimate)": ("noise", "comparator_noise"),
+    "comparator noise (estimate)": ("comparator_noise",),
     "leakage": LEAKAGE,
     "capacitor ratio": CAPACITORS,
     "plates after their gates open": PLATES,
     "coupled charge (L1, L2)": COUPLING,
 }
+SEEDS = (1, 2, 3)
+BOLTZMANN = 1.380649e-23
 
 
 def ideal(parameters):
     unit = parameters["c_in"] / 10
-    base = dict(parameters, noise=False, comparator_noise=0.0, leak_in_table="", seed=1)
+    base = dict(parameters, noise=True, comparator_noise=0.0, leak_in_table="")
     base.update({name: 0.0 for name in LEAKAGE[1:] + PLATES + COUPLING + COMPARATOR_STATIC})
     base.update(c_in=10 * unit, c_fb=10 * unit, c_r2=unit, c1=100 * unit, c2=100 * unit)
     return base
 
 
 def error_mv(parameters, folder, name):
-    """In-band noise and distortion of the sine run, in mV rms at the input."""
+    """In-band noise and distortion of the sine run, in mV rms at the input, over three seeds."""
     vdd = parameters["vdd"]
-    bits, _ = model.run_model(parameters, folder, name,
-                              [f"periods={model.PERIODS}", f"vdd={vdd}", f"offset={vdd / 2}",
-                               f"amplitude={model.AMPLITUDE}", f"frequency={model.FREQUENCY}"])
-    sndr = spectrum.sndr_db(bits, model.SAMPLE_RATE, model.FREQUENCY, model.BAND, discard=model.DISCARD)
-    return 1e3 * SIGNAL_RMS * 10 ** (-sndr / 20), sndr
+    powers = []
+    for seed in SEEDS:
+        bits, _ = model.run_model(dict(parameters, seed=seed), folder, name,
+                                  [f"periods={model.PERIODS}", f"vdd={vdd}", f"offset={vdd / 2}",
+                                   f"amplitude={model.AMPLITUDE}", f"frequency={model.FREQUENCY}"])
+        sndr = spectrum.sndr_db(bits, model.SAMPLE_RATE, model.FREQUENCY, model.BAND, discard=model.DISCARD)
+        powers.append((SIGNAL_RMS * 10 ** (-sndr / 20)) ** 2)
+    rms = math.sqrt(sum(powers) / len(powers))
+    return 1e3 * rms, 20 * math.log10(SIGNAL_RMS / rms)
+
+
+def ktc_mv(parameters):
+    """Input-referred kT/C of the input and feedback units, white over half the clock, in the band."""
+    density = BOLTZMANN * parameters["kelvin"] * (parameters["c_in"] + parameters["c_fb"]) / parameters["c_in"] ** 2
+    return 1e3 * math.sqrt(density * 2 * model.BAND / model.SAMPLE_RATE)
 
 
 def corner_budget(parameters, folder):
     base = ideal(parameters)
     quantisation, _ = error_mv(base, folder, "ideal")
-    rows = [("quantisation (ideal loop)", quantisation)]
-    found = {}
+    rows = [("quantisation of the ideal loop with kT/C noise", quantisation),
+            ("kT/C of the input and feedback units, worked out", ktc_mv(parameters))]
     for label, names in TERMS.items():
         trial = dict(base)
         for name in names:
-            trial[name] = True if name == "noise" else parameters[name]
+            trial[name] = parameters[name]
         total, _ = error_mv(trial, folder, "term")
-        below = quantisation ** 2 + (found["kT/C"] ** 2 if "noise" in names and label != "kT/C" else 0.0)
-        found[label] = math.sqrt(max(total ** 2 - below, 0.0))
-        rows.append((label, found[label]))
-    measured, sndr = error_mv(dict(parameters, noise=True, seed=1), folder, "all")
+        rows.append((label, math.sqrt(max(total ** 2 - quantisation ** 2, 0.0))))
+    measured, sndr = error_mv(dict(parameters, noise=True), folder, "all")
     return rows, measured, sndr
 
 
@@ -72,25 +83,33 @@ def decibels(millivolts):
 
 
 def main(argv):
-    if len(argv) != 3:
-        raise SystemExit("usage: budget.py MODEL_RUNS OUTPUT")
+    if len(argv) != 4:
+        raise SystemExit("usage: budget.py MODEL_RUNS OUTPUT RUN_NAME")
     runs = sorted(Path(argv[1]).glob("model/*/parameters.json"))
     if not runs:
         raise SystemExit(f"budget: no model runs under {argv[1]}")
     scratch = ROOT / "build" / "budget"
     scratch.mkdir(parents=True, exist_ok=True)
-    corners, table = [], {}
+    corners, table, seen = [], {}, {}
     for path in runs:
         corner = path.parent.name.split("_vdd")[0]
-        if corner in corners:
-            continue
         parameters = {key: value for key, value in json.loads(path.read_text()).items() if not isinstance(value, dict)}
+        key = json.dumps({name: value for name, value in parameters.items() if name != "leak_in_table"}, sort_keys=True)
+        if key in seen:
+            # ff_hot at 1.5 V is ff_hot_low
+            label = seen[key]
+            index = corners.index(label)
+            corners[index] = f"{label}, {corner}"
+            table[corners[index]] = table.pop(label)
+            seen[key] = corners[index]
+            continue
         rows, measured, sndr = corner_budget(parameters, scratch)
         corners.append(corner)
+        seen[key] = corner
         table[corner] = (rows, measured, sndr)
         print(f"{corner}: {measured:.3f} mV, {sndr:.2f} dB", file=sys.stderr)
 
-    lines = ["<!-- Generated by doc/budget.py from the model runs in " + argv[1] + "; do not edit. -->", "",
+    lines = ["<!-- Generated by doc/budget.py from the model runs in " + argv[3] + "; do not edit. -->", "",
              "| Term, mV rms at the input (dB for the term alone) | " + " | ".join(corners) + " |",
              "|---|" + "---|" * len(corners)]
     labels = [label for label, _ in table[corners[0]][0]]
@@ -99,7 +118,7 @@ def main(argv):
         lines.append(f"| {label} | " + " | ".join(cells) + " |")
     total = {corner: math.sqrt(sum(value ** 2 for _, value in table[corner][0])) for corner in corners}
     lines.append("| root sum of squares | " + " | ".join(f"{total[c]:.3f} ({decibels(total[c]):.1f})" for c in corners) + " |")
-    lines.append("| whole model, measured | " + " | ".join(
+    lines.append("| whole model, mean of three seeds | " + " | ".join(
         f"{table[c][1]:.3f} ({table[c][2]:.1f})" for c in corners) + " |")
     Path(argv[2]).write_text("\n".join(lines) + "\n")
 

@@ -3,12 +3,11 @@ Design review
 
 The plan was reviewed against the specification before any circuit was drawn, by hand calculation
 and with ideal charge-sharing models of the phase sequence. No circuit was simulated in the review.
-Each finding below has the run that covers it. A run marked *not yet run* belongs to a part that is
-not built yet, and the part stands in ``signoff/pending``. Figures are in the README, from the
-whole sign-off run of ``.ci/run`` that it names.
+Each finding below has the run that covers it. Figures are in the README and the datasheet, from
+the whole sign-off run of ``.ci/run`` on revision fbb000f unless another run is named.
 
 H1 comes from the review of the first cut, and L1 to L5 from the review of the plan's layout before
-it was drawn. L3 concerns the agreement bench and is entered with the model.
+it was drawn.
 
 .. list-table::
    :header-rows: 1
@@ -28,8 +27,10 @@ it was drawn. L3 concerns the agreement bench and is entered with the model.
        plate takes V1 in P2 with the other plates. A decision returns in one period.
      - nonoverlap row over the new line pairs (run); density bench, which prints the first 16
        decisions and the difference in V2 between its two inputs at the first decisions: none at
-       decision 0, 0.64 mV at decision 1 at tt (run); sndr row on the model and the agreement
-       bench's decisions (not yet run)
+       decision 0, 0.64 mV at decision 1 at tt (run); sndr row on the model, which steps the same
+       three phases, 53.84 dB worst at 1.5 V (run); the agreement bench's decisions, where the
+       model followed the transistors for the first 10 to 26 decisions at tt, ss_cold and ff_hot
+       and parted at the first decision at ff_hot_low (run)
    * - R2
      - The 256-period window ends with C1 part-way through its swing, which adds up to 0.013 to
        the density with two-period timing, squeezes density_typical, and makes model_agreement
@@ -38,7 +39,8 @@ it was drawn. L3 concerns the agreement bench and is entered with the model.
      - One-period timing cuts the term to 0.007, which the density budget now carries, and the
        systematic offset is held to 3 mV. The agreement bench runs the model noiseless from the
        transistors' start.
-     - density_typical and density_corners (run); model_agreement (not yet run)
+     - density_typical and density_corners (run); model_agreement, 0.0078 worst of eight points,
+       with the noiseless model started from the transistors' start (run)
    * - R3
      - A comparator that keeps its last bit below 0.5 mV passes both comparator rows and still
        loses 5 to 7 dB of SNDR. A one-way ramp finds only one edge of a hysteresis band.
@@ -46,8 +48,11 @@ it was drawn. L3 concerns the agreement bench and is entered with the model.
      - The comparator bench ramps up and down, takes the midpoint as the trip point and prints
        the hysteresis. The model takes the smallest resolved overdrive, decision time and a
        .noise estimate from block runs, and is run at fractions of the dead zone.
-     - comparator bench, offset_mv and hysteresis_mv (run); model bench comparator parameters
-       and sndr row (not yet run)
+     - comparator bench, offset_mv and hysteresis_mv (run); the model bench's comparator runs on
+       the extracted comparator at each corner: trip, hysteresis (-0.06 to 0.04 mV), the smallest
+       resolved overdrive (0.1 mV, the smallest tried, at every corner) and the .noise estimate
+       (0.09 to 0.17 mV rms) (run); the sndr row as the worst of 1, 0.5, 0.25 and 0 of the dead
+       zone (run)
    * - R4
      - At 45 % duty P1 lasts 437 ns. A comparator that takes most of it passes
        comparator_resolution but leaves the feedback plate unsettled. DOUT was declared valid
@@ -56,7 +61,8 @@ it was drawn. L3 concerns the agreement bench and is entered with the model.
      - The comparator is designed for a decision within 20 ns at 1 mV. DOUT changes only inside
        P1B and is captured on the rising CLK edge.
      - comparator bench resolve_ns and resolve2_ns (run); clockgen bench and settling bench at
-       45 % duty (run); decimator bench capture (not yet run)
+       45 % duty (run); decimator bench, which captures DOUT from the model on the rising CLK
+       edge, 0 wrong codes of 600 (run)
    * - R5
      - A clocked header with a NAND SR latch conducts through the reset devices and the long-L
        pair for the whole reset phase, about 27 uW.
@@ -87,8 +93,11 @@ it was drawn. L3 concerns the agreement bench and is entered with the model.
        transistors at every corner, over VIN from 0.21 to 1.29 V through 10 kOhm, both before the
        gates open and, since H1, the input units' charge after the gates open. The model must apply
        it in its charge steps.
-     - plate_settling and input_linearity rows (run, extracted leaves); the model's settling term
-       and sndr row (not yet run)
+     - plate_settling and input_linearity rows (run, extracted leaves); the model takes each
+       plate's charge after its gates open from the settling bench's sweep at its corner, as a
+       cubic in VIN for the input units and a level for each rail of the feedback units, and the
+       plates' term came to 0.21 mV at ff_hot_low and 0.16 mV at ss_cold in the datasheet's error
+       budget, and to none within the scatter at tt (run); sndr row (run)
    * - H1
      - The input gate's injection bends with VIN. Read after the gate opens, the input plate stood
        1.33 mV from a straight line over the input range, a second harmonic near -55 dBc.
@@ -97,8 +106,8 @@ it was drawn. L3 concerns the agreement bench and is entered with the model.
        Alone it left 1.00 mV, because the top-plate node, which P2 joins to v1, still takes the
        injection. The input gate was also cut to 2/0.2 with 1.2/0.35 (design notes).
      - own row input_linearity, at most 0.35 mV at every corner (run, extracted leaves and the
-       crossings); P1E gap in nonoverlap and own row p1e_return (run); the model's input term
-       (not yet run)
+       crossings); P1E gap in nonoverlap and own row p1e_return (run); the model's input term,
+       the same cubic as S1 (run)
    * - L1
      - A line that differs between P1A and P2 and couples 1 fF to plate_r2 moves the density by
        0.02.
@@ -109,7 +118,8 @@ it was drawn. L3 concerns the agreement bench and is entered with the model.
      - own row r2_plate_coupling from the extracted loop filter, at most 0.1 fF (run), with the R2
        plate step printed by the settling bench at every corner (run); the schematic run with 1 fF
        from P1 to plate_r2 (make coupling-probe, recorded in the README); the layout fault
-       p1a_beside_r2_plate (run)
+       p1a_beside_r2_plate (run); the model's charge through the R2 plate, the same sum times
+       VDD, -0.0004 fC a period (run)
    * - L2
      - The comparator bench fed V2 through 2 kOhm, so charge coupled into V2 from held outputs
        was gone before the next decision.
@@ -119,8 +129,23 @@ it was drawn. L3 concerns the agreement bench and is entered with the model.
        decision after each change of DOUT, because a trip read on V2 itself cannot show this term
        as hysteresis.
      - extracted comparator with 1 fF added from DOUT to V2: memory_mv 0.162 mV at 1 MOhm and 0.000
-       at 2 kOhm at tt, hysteresis_mv unchanged (doc/psdm_comparator.md); the model's coupling
-       term (not yet run)
+       at 2 kOhm at tt, hysteresis_mv unchanged (doc/psdm_comparator.md); the model's held-net
+       term, the capacitance from V2 to the nets that hold the decision through P1A in the
+       extracted leaves, 0.20 fF, applied as a shift toward the last decision (run)
+   * - L3
+     - The ends of the 256-period windows of model and transistors are independent after 64
+       periods, so a perfect model can miss model_agreement by a third count.
+     - serious
+     - The row keeps the plain count. The agreement bench prints the gap of a triangular weighting
+       of the same decisions and each side's change of C1 and C2 charge across the window, and the
+       first 16 decisions of each.
+     - model_agreement, met at 0.0078 (run). Where the count differed by 2 of 256 (tt and
+       ff_hot_low at 0.7 VDD), the weighted gaps were 0.0002 and 0.0024 and the C1 terms differed
+       by 0.0068 and 0.0052, so the gaps come from the window's ends (run). In a private run of an
+       earlier model (revision 74f836a) the row read 0.0117 at ff_hot_low and 0.7 VDD, with a
+       weighted gap of 0.0024 and C1 terms 0.0087 apart. The target that the model follow the
+       first 16 decisions exactly is not met: at ff_hot_low the first decision differs, because V2
+       starts within 0.1 mV of the trip point there (datasheet)
    * - L4
      - C1 and C2 exceed the kit's 30 um MIM generator.
      - minor

@@ -72,7 +72,7 @@ def spectrum_plot(bits, corner, sndr, path):
     axes.axvline(model.BAND, color="grey", linestyle="--", linewidth=0.8)
     axes.set_xlabel("Frequency (Hz)")
     axes.set_ylabel("Power (dBFS)")
-    axes.set_title(f"Model output, 0.54 V at 400 Hz, 1.5 V, {corner}: SNDR {sndr:.1f} dB in 3 kHz")
+    axes.set_title(f"Model, 0.54 V at 400 Hz, 1.5 V, {corner}: SNDR {sndr:.1f} dB", fontsize=10)
     axes.set_ylim(-160, 5)
     axes.grid(True, which="both", linewidth=0.3)
     figure.tight_layout()

@@ -9,8 +9,11 @@ with the first clock phase split so that a decision reaches the comparator one p
 instead of two.
 
 The whole modulator is drawn in Magic from one Tcl script (layout/psdm.tcl), and every transistor
-row is signed off on extracted netlists. The sinc3 decimator, the real-number model and the
-datasheet are not built yet, and stand in `signoff/pending`.
+row is signed off on extracted netlists. A real-number SystemVerilog model (model/psdm_model.sv)
+takes its parameters from block runs of the extracted leaves at each corner and gives the SNDR, and
+a sinc3 decimator (rtl/psdm_sinc3.sv) turns the bitstream into a 19-bit code at 16 kS/s. It is
+verified around the model in Icarus and taken through the stock OpenROAD flow on sky130hd. The
+datasheet is doc/datasheet.md.
 
 ## Block diagram
 
@@ -43,18 +46,21 @@ that V2 and FB meet it on the right, where V2 runs between two VSS shields.
 
 ## Results
 
-Figures of the extracted columns come from the whole sign-off run of `.ci/run` on a clean clone of
-revision 7c4947f, on this 8-core machine. `signoff/psdm.toml` simulates the three leaves from their
+Figures of the extracted and model columns come from the whole sign-off run of `.ci/run` on a
+clean clone of revision fbb000f, on this 8-core machine. `signoff/psdm.toml` simulates the three leaves from their
 own extractions, joined by spice/psdm_core.spice. `signoff/psdm_core.toml` simulates the whole
 drawn modulator extracted flat, and `psdm_comparator.toml` and `psdm_clkgen.toml` each hold their
 block alone. The schematic column is `make schematic` (`signoff sim` of the same benches with
-`--schematic`) on the circuits of the same revision, outside CI.
+`--schematic`) on the circuits of revision 7c4947f, outside CI. The circuits and layout have not
+changed since. The density deck's truncation tolerance has: against the run of 7c4947f it moved
+the density at ff_hot_low and 0.7 VDD by one count of 256 and the power by 0.02 uW, and left every
+row's worst figure where it was.
 
 | Row | Specification | Schematic | Extracted leaves | Extracted core or block | Corner of the worst figure |
 |---|---|---|---|---|---|
 | density_typical, distance of the ones density from VIN/VDD | at most 0.02 | 0.0047 | 0.0008 | 0.0047 | tt (schematic 0.7 VDD, core 0.3 VDD) |
 | density_corners, the same at every corner | at most 0.04 | 0.0086 | 0.0047 | | schematic ff_hot 0.7 VDD, extracted ss_cold 0.3 VDD |
-| power, VDD pin | at most 6 uW | 2.71 uW | 3.81 uW | 4.01 uW | tt, 0.3 VDD |
+| power, VDD pin | at most 6 uW | 2.71 uW | 3.83 uW | 4.02 uW | tt, 0.3 VDD |
 | comparator_resolution, slower decision at 5 mV either side of the trip point, 60 mismatch samples | at most 488 ns | 4.75 ns | 9.64 ns | 9.64 ns | ss_cold |
 | comparator_resolution_2mv (stretch) | at most 488 ns | 5.36 ns | 11.43 ns | | ss_cold |
 | comparator_offset, untrimmed sigma of 30 samples (reported) | none | 1.65 / 1.92 mV | 2.30 / 2.38 mV | | ss_cold, -40 / 85 C |
@@ -63,20 +69,25 @@ block alone. The schematic column is `make schematic` (`signoff sim` of the same
 | input_linearity (own row), input charge after the gates open against a straight line | at most 0.35 mV | 0.211 mV | 0.365 mV, missed | | ff_hot |
 | r2_plate_coupling (own row), sum of Cc(plate_r2, X)(X_P1A - X_P2)/VDD | at most 0.1 fF | 0 (no wiring) | 0.0003 fF | | tt |
 | p1e_return (own row), P1E rises after P1 and P1_N end | at least 0.5 ns | 1.47 ns | 2.02 ns | | ff_hot |
-| sndr, sndr_stretch, model_agreement | | | | | not measured: the model is not built yet |
-| decimator_bench, decimator_reset, decimator_routing, decimator_setup, decimator_hold | | | | | not measured: the decimator is not built yet |
+| sndr, model at 1.5 V, worst of four dead-zone fractions | at least 52 dB | | 53.84 dB (model) | | ff_hot and ff_hot_low; 57.02 at tt, 56.95 at ss_cold |
+| sndr_stretch (stretch) | at least 58 dB | | 53.84 dB, missed (model) | | ff_hot and ff_hot_low |
+| model_agreement, model against the extracted leaves | at most 0.01 | | 0.0078 | | tt and ff_hot_low, 0.7 VDD |
+| decimator_bench, wrong codes in Icarus around the model | 0 | | 0 of 600 | | tt |
+| decimator_reset, unknown outputs after reset | 0 | | 0 | | tt |
+| decimator_routing, violations after detailed routing | 0 | | 0 (stock flow) | | |
+| decimator_setup, 5 % derate | at least 0 ns | | 471.5 ns (routed) | | ss, -40 C, 1.44 V |
+| decimator_hold, 5 % derate | at least 0 ns | | 0.258 ns (routed) | | ff, -40 C, 1.95 V |
 
 The sign-off verdicts are SIGNOFF PASS for psdm_core, psdm_comparator and psdm_clkgen, with zero
 DRC errors in Magic's full rules and the kit's KLayout deck and an LVS match for each, and SIGNOFF
-OPEN for psdm. Every miss of psdm is on the pending list: the model and decimator rows, and
-input_linearity at ff_hot, which was still missed after seven recorded attempts (design notes).
-Only SIGNOFF PASS is signed off.
+OPEN for psdm. Its one miss is input_linearity at ff_hot, which was still missed after seven
+recorded attempts (design notes) and is on the pending list. Only SIGNOFF PASS is signed off.
 
 More figures of the same runs:
 
-- The densities of the extracted leaves were 0.3008 and 0.6992 at tt, 0.3047 and 0.6992 at ss_cold, 0.2969 and 0.6953 at ff_hot, and
-  0.3008 and 0.6992 at ff_hot_low. Those of the extracted core at tt were
-  0.3047 and 0.6992, with 4.01 and 3.33 uW.
+- The densities of the extracted leaves were 0.3008 and 0.6992 at tt, 0.3047 and 0.6992 at
+  ss_cold, 0.2969 and 0.6953 at ff_hot, and 0.3008 and 0.7031 at ff_hot_low. Those of the
+  extracted core at tt were 0.3047 and 0.6992, with 4.02 and 3.34 uW.
 - The R2 plate steps by -8.1, -7.6, -3.4 and -4.0 mV at tt, ss_cold, ff_hot and ff_hot_low when its P1A gate opens (settling bench, extracted leaves). On the schematic it was -9.5, -8.8, -4.3 and -5.0 mV
   (`make schematic`), so extraction did not grow it and the gate's two devices were left as they are.
 - With 1 fF added from P1 to plate_r2 in the schematic (`make coupling-probe`, tt), the density
@@ -85,9 +96,15 @@ More figures of the same runs:
 - With 1 fF added from DOUT to V2 in the extracted comparator, the V2 step at the decision after a
   change of DOUT (memory_mv) read 0.162 mV with the ramps through 1 MOhm and 0.000 mV through
   2 kOhm, at tt. The trip point read on V2 itself did not move (doc/psdm_comparator.md).
-- The planted faults were both caught: feedback_from_dout failed density_typical, and
-  p1a_beside_r2_plate, a second P1A strap drawn under the R2 plate's track, failed
-  r2_plate_coupling while LVS still matched.
+- The agreement bench printed gaps of 0 at five of the eight points, 0.0039 at ff_hot_low and
+  0.3 VDD, and 0.0078 at tt and ff_hot_low at 0.7 VDD. The triangular weighting gave 0.0002 to
+  0.0044, and the model followed the transistors' first 10 to 26 decisions except at ff_hot_low,
+  where the first decision already differed (doc/datasheet.md).
+- The planted faults of revision fbb000f were all caught: feedback_from_dout failed
+  density_typical, p1a_beside_r2_plate, a second P1A strap drawn under the R2 plate's track, failed
+  r2_plate_coupling while LVS still matched, and integrators_18_bits failed decimator_bench. The
+  fourth, short_input_pmos, came after that run and failed sndr in a private run (49.5 dB at ff_hot
+  and ff_hot_low).
 
 ## Mismatch and crossings
 
@@ -116,8 +133,9 @@ cell gives 41.8 ns against 40 ns.
 ## Running it
 
 The project needs the machine's own tools: `signoff` (the sign-off command), ngspice, xschem, Magic,
-Netgen, KLayout and the SKY130 PDK under PDK_ROOT. numpy and pytest go into build/venv, which `make`
-and `.ci/run` make when it is missing.
+Netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under FLOW_HOME, and
+the SKY130 PDK under PDK_ROOT. numpy, scipy and pytest go into build/venv, which `make` and
+`.ci/run` make when it is missing, and `make plots` adds matplotlib.
 
 | Command | What it does |
 |---|---|
@@ -127,14 +145,15 @@ and `.ci/run` make when it is missing.
 | `make layout`, `make picture` | the layout into build/layout, and doc/psdm_core.png from it |
 | `make schematic` | the benches of psdm.toml on the schematics, for the schematic column |
 | `make crossings`, `make crossings-extracted`, `make mismatch`, `make coupling-probe` | the records outside CI |
+| `make plots RUNS=... RUN_NAME=...` | the datasheet's plots and error budget from the spec folder of a whole run of psdm.toml |
 | `bash .ci/run` | CI: installs what it uses, then `make test`, and prints `signoff/pending` |
 
 The last line of each `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is on the pending list, which CI accepts and prints.
-The whole of `.ci/run` took 2296 s (38 minutes) on a clean clone of 7c4947f with an empty HOME on
-this 8-core machine, with 113.6 CPU minutes in all, so a 2-core machine needs about an hour. It is
-over the 30 minutes we aim at, because signoff reruns density_typical for the two planted faults
-after the rows of psdm.toml (838 s), while the other three configurations had finished.
+The whole of `.ci/run` took 1497 s (25 minutes) on a clean clone of fbb000f with an empty HOME on
+this 8-core machine, with 160.6 CPU minutes in all, so a 2-core machine needs about 80 minutes.
+The eight agreement runs took 41 CPU minutes in a private run of that bench, because each runs the
+extracted leaves for 320 periods besides its block runs.
 
 ## Files
 
@@ -144,10 +163,14 @@ after the rows of psdm.toml (838 s), while the other three configurations had fi
 | `spice/psdm_core.spice` | the three leaves joined, the schematic of the drawn core |
 | `layout/psdm.tcl` | the Magic script that draws the three leaves and the core |
 | `layout/picture.py` | renders doc/psdm_core.png from the core's GDS |
-| `benches/` | density (with its Python post-processing, and a deck for the flat core), comparator, clockgen, settling and coupling |
+| `benches/` | density (with its Python post-processing, and a deck for the flat core), comparator, clockgen, settling and coupling; the model and agreement benches with their block runs (blocks.py, comparator_runs.py and its decks), the SNDR measurement (spectrum.py), and the decimator's benches |
+| `model/psdm_model.sv` | the real-number model |
+| `rtl/psdm_sinc3.sv` | the decimator |
+| `flow/` | the stock OpenROAD flow's configuration and the script that runs it and times the routed block |
 | `signoff/` | the locked limits, the four sign-off configurations and the pending list |
 | `records/` | the configurations of the crossings, mismatch and coupling records, outside CI |
-| `tests/` | tests of the density and coupling measurements, and the planted faults |
+| `tests/` | tests of the measurements (density, coupling, spectrum, comparator runs, model benches, decimator bench), and the planted faults |
+| `doc/datasheet.md` | the datasheet, with doc/plots.py and doc/budget.py, which draw its plots and write doc/error_budget.md |
 | `doc/design_review.rst` | the review of the plan and of the first cut, each case with the run that covers it |
 | `doc/design_notes.md` | each design failure met while building, with cause and fix |
 | `doc/crossings.md` | the crossing runs |
@@ -156,4 +179,7 @@ after the rows of psdm.toml (838 s), while the other three configurations had fi
 The planted faults are patches that signoff applies to a copy. feedback_from_dout connects the
 feedback plate to DOUT instead of FB and must fail density_typical. p1a_beside_r2_plate draws a
 second P1A strap of the R2 dump switch under the R2 plate's track, which LVS cannot see, and must
-fail r2_plate_coupling.
+fail r2_plate_coupling. short_input_pmos draws the PMOS of the input units' P2 gate at 0.15 um
+instead of 1 um, whose leakage the block runs carry into the model, and must fail sndr.
+integrators_18_bits declares the decimator's integrators one bit short and must fail
+decimator_bench.

@@ -160,3 +160,29 @@ whose model they ran.
   tail where later resets leave it, which moves V2 by about -0.2 mV once. A short run of the
   comparator with V2 held by a source reads the charge of the first period against that of the
   fourth, and the model takes it from C2 after its first decision.
+
+## Model fault
+
+The second circuit fault must move a figure of the model and fail sndr by its value, with every
+block run complete. Each slip below was tried in a private copy of the project on the extracted
+leaves (`signoff sim` of the model bench).
+
+- **The reset of one sense node left out** (sense_ref, then sense_in). The comparator locks at zero:
+  after a one the node floats above VDD, after a zero it is recharged only to about 0.9 V through the
+  latch NMOS, and once at zero it never returns, even with V2 at VDD. The comparator's ramps then find
+  no trip point within 40 mV and the bench stops, which is no catch. The block runs would have to
+  report such a lock and the SNDR measurement accept a record with no tone. This stands in
+  signoff/pending as model-lockup.
+- **The reset of the pair drain on the V2 side left out.** It adds an offset (-28 to -35 mV), not a
+  memory, and the noise estimate stops because the pair's currents at the trip point are then 20 and
+  27 uA. A -35 mV trip alone gave 51.95 dB at ff_hot in the model, too close to the row to rely on.
+- **The input gate's PMOS at 0.15 um instead of 0.35 um:** 54.7 dB at ff_hot, not caught.
+- **C2 generated as one unit instead of nine.** The single unit sat away from the top-plate straps,
+  so C2 was left out altogether (38 fF on V2), and the settling run ended with FB at one rail at every
+  level, which stops the bench.
+- **The PMOS of the input units' P2 gate at 0.15 um instead of 1 um** lets about three times the
+  drawn gate's leakage into V1 at ff, 85 C and 1.5 V once VIN is 0.45 V or more above V1 (72 nA
+  against 26 nA at 0.675 V), and gave 49.5 dB at ff_hot and ff_hot_low (57.2 dB at tt, 57.7 dB at
+  ss_cold). It is planted as tests/faults/short_input_pmos.patch. Its build removes build/layout
+  first, because the layout script draws over cells that Magic loads from an earlier run, so a
+  resized device would otherwise be drawn on top of the old one.
