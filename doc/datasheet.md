@@ -19,7 +19,7 @@ run, it comes from the whole sign-off run of `.ci/run` on a clean clone of revis
 | VIN | psdm_core | input | 0 to VDD, single-ended, source resistance up to 10 kOhm |
 | VREF | psdm_core | input | VDD/2 from the chip, 50 kOhm Thevenin, decoupled with 10 pF |
 | CLK | psdm_core, psdm_sinc3 | input | 1.024 MHz, duty 45 to 55 %, rail to rail |
-| DOUT | psdm_core | output | bitstream, ones density VIN/VDD; changes only inside P1B, some 50 to 130 ns after the rising CLK edge |
+| DOUT | psdm_core | output | bitstream, ones density VIN/VDD; changes only inside P1B, about 55 to 130 ns after the rising CLK edge (extracted) |
 | DOUTB | psdm_core | output | complement of DOUT |
 | VDD, VSS | psdm_core | supply | 1.5 to 1.98 V |
 | reset | psdm_sinc3 | input | synchronous, active high |
@@ -147,8 +147,9 @@ from the runs of the whole sign-off run of revision fbb000f, and the layout pict
 ## Decimator
 
 psdm_sinc3 is a third-order CIC with R = 64 and 19-bit registers that wrap, so its combs recover
-the exact sum. A code is the sum of the last 190 decisions weighted by the sinc3 response, whose
-weights add up to 2^18, and it comes out with `valid` one period after the 64th capture.
+the exact sum. A code is the sum of 190 captured decisions weighted by the sinc3 response, whose
+weights add up to 2^18, and comes with a one-period `valid` pulse once every 64 periods. The
+decimator bench checks each code against that sum, worked out in the bench from the same bits.
 
 | Figure | Result | Source |
 |---|---|---|
@@ -158,5 +159,5 @@ weights add up to 2^18, and it comes out with `valid` one period after the 64th 
 | decimator_setup, setup slack at ss, -40 C, 1.44 V, 5 % derate | 471.5 ns | OpenSTA on the routed block |
 | decimator_hold, hold slack at ff, -40 C, 1.95 V, 5 % derate | 0.258 ns | OpenSTA on the routed block |
 
-The routed block holds 837 cells in 9547 um2 of cell area at 47 % utilisation (from the flow
-bench of the same run).
+Synthesis gives 837 cells, and the routed block holds 9547 um2 of cells at 47 % utilisation
+(the flow bench's reports in the same run).
