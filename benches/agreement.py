@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import os
 import re
 import sys
 from pathlib import Path
@@ -74,19 +73,8 @@ def model_window(output):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "build/agreement"))
-    folder.mkdir(parents=True, exist_ok=True)
-    header = os.environ.get("SIGNOFF_HEADER", "")
-    netlist = os.environ.get("SIGNOFF_NETLIST", "")
-    for label, path in (("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", netlist)):
-        if not path or not Path(path).is_file():
-            raise MeasurementError(f"{label} names no file")
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        temp = float(os.environ["SIGNOFF_TEMP"])
-        input_fraction = float(os.environ["SIGNOFF_INPUT_FRACTION"])
-    except (KeyError, ValueError):
-        raise MeasurementError("SIGNOFF_VDD, SIGNOFF_TEMP or SIGNOFF_INPUT_FRACTION is missing") from None
+    folder, header, netlist, vdd, temp, input_fraction = blocks.run_environment(
+        "build/agreement", ("VDD", "TEMP", "INPUT_FRACTION"))
     level = input_fraction * vdd
 
     # BLOCK RUNS

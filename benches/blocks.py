@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import json
+import os
 import re
 import subprocess
 import sys
@@ -27,6 +28,26 @@ HIGH_AFTER_ZERO = ("doutb", "fb", "qb")
 
 class MeasurementError(Exception):
     pass
+
+
+# SIGN-OFF RUN
+def run_environment(default_folder, numbers):
+    """The run folder, header, netlist and the named numbers (SIGNOFF_<NAME>) of a command bench."""
+    folder = Path(os.environ.get("SIGNOFF_DIR", default_folder))
+    folder.mkdir(parents=True, exist_ok=True)
+    paths = []
+    for label in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        path = os.environ.get(label, "")
+        if not path or not Path(path).is_file():
+            raise MeasurementError(f"{label} names no file")
+        paths.append(path)
+    values = []
+    for name in numbers:
+        try:
+            values.append(float(os.environ[f"SIGNOFF_{name}"]))
+        except (KeyError, ValueError):
+            raise MeasurementError(f"SIGNOFF_{name} is missing or not a number") from None
+    return (folder, *paths, *values)
 
 
 # NGSPICE

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import os
 import re
 import subprocess
 import sys
@@ -82,18 +81,7 @@ def run_model(parameters, folder, name, plusargs):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "build/model"))
-    folder.mkdir(parents=True, exist_ok=True)
-    header = os.environ.get("SIGNOFF_HEADER", "")
-    netlist = os.environ.get("SIGNOFF_NETLIST", "")
-    for label, path in (("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", netlist)):
-        if not path or not Path(path).is_file():
-            raise MeasurementError(f"{label} names no file")
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        temp = float(os.environ["SIGNOFF_TEMP"])
-    except (KeyError, ValueError):
-        raise MeasurementError("SIGNOFF_VDD or SIGNOFF_TEMP is missing") from None
+    folder, header, netlist, vdd, temp = blocks.run_environment("build/model", ("VDD", "TEMP"))
 
     parameters = blocks.model_parameters(header, netlist, folder, vdd, temp)
     for name in ("trip", "vref_shift", "hysteresis", "dead_zone", "comparator_noise", "r2_step", "v2_step",

@@ -98,3 +98,31 @@ def test_parameter_module_sets_only_declared_names():
     assert "defparam model_tb.dut.seed = 3;" in text
     assert 'defparam model_tb.dut.leak_in_table = "/tmp/leak.txt";' in text
     assert "unknown_name" not in text and "dut.comparator " not in text
+
+
+# SIGN-OFF RUN
+def test_run_environment_reads_folder_files_and_numbers(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "cells.spice"
+    header.write_text("* header\n")
+    netlist.write_text("* cells\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.5")
+    monkeypatch.setenv("SIGNOFF_TEMP", "-40")
+    folder, found_header, found_netlist, vdd, temp = blocks.run_environment("unused", ("VDD", "TEMP"))
+    assert folder.is_dir() and (found_header, found_netlist) == (str(header), str(netlist))
+    assert (vdd, temp) == (1.5, -40.0)
+
+
+@pytest.mark.parametrize("missing", ["SIGNOFF_HEADER", "SIGNOFF_VDD"])
+def test_run_environment_fails_on_a_missing_entry(tmp_path, monkeypatch, missing):
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    for name, value in (("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_HEADER", str(header)),
+                        ("SIGNOFF_NETLIST", str(header)), ("SIGNOFF_VDD", "1.8")):
+        monkeypatch.setenv(name, value)
+    monkeypatch.delenv(missing)
+    with pytest.raises(blocks.MeasurementError):
+        blocks.run_environment("unused", ("VDD",))
