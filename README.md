@@ -12,8 +12,8 @@ The whole modulator is drawn in Magic from one Tcl script (layout/psdm.tcl), and
 row is signed off on extracted netlists. A real-number SystemVerilog model (model/psdm_model.sv)
 takes its parameters from block runs of the extracted leaves at each corner and gives the SNDR, and
 a sinc3 decimator (rtl/psdm_sinc3.sv) turns the bitstream into a 19-bit code at 16 kS/s. It is
-verified around the model in Icarus and taken through the stock OpenROAD flow on sky130hd. The
-datasheet is doc/datasheet.md.
+checked by a self-checking bench around the model in Icarus and taken through the stock OpenROAD
+flow on sky130hd. The datasheet is doc/datasheet.md.
 
 ## Block diagram
 
@@ -47,8 +47,8 @@ that V2 and FB meet it on the right, where V2 runs between two VSS shields.
 ## Results
 
 Figures of the extracted and model columns come from the whole sign-off run of `.ci/run` on a
-clean clone of revision fbb000f, on this 8-core machine. The run on revision 80dc89f, which adds
-the model fault and the documents, printed the same figures. `signoff/psdm.toml` simulates the three leaves from their
+clean clone of revision fbb000f, on this 8-core machine. The runs on revisions 80dc89f, which adds
+the model fault and the documents, and 6ef4992 printed the same figures. `signoff/psdm.toml` simulates the three leaves from their
 own extractions, joined by spice/psdm_core.spice. `signoff/psdm_core.toml` simulates the whole
 drawn modulator extracted flat, and `psdm_comparator.toml` and `psdm_clkgen.toml` each hold their
 block alone. The schematic column is `make schematic` (`signoff sim` of the same benches with
@@ -104,8 +104,8 @@ More figures of the same runs:
 - The planted faults of revision fbb000f were all caught: feedback_from_dout failed
   density_typical, p1a_beside_r2_plate, a second P1A strap drawn under the R2 plate's track, failed
   r2_plate_coupling while LVS still matched, and integrators_18_bits failed decimator_bench. The
-  fourth, short_input_pmos, came after that run. In the run of 80dc89f it failed sndr at 49.5 dB
-  at ff_hot and ff_hot_low, and the other three were caught again.
+  fourth, short_input_pmos, came after that run. In the runs of 80dc89f and 6ef4992 it failed sndr
+  at 49.5 dB at ff_hot and ff_hot_low, and the other three were caught again.
 
 ## Mismatch and crossings
 
@@ -151,8 +151,10 @@ the SKY130 PDK under PDK_ROOT. numpy, scipy and pytest go into build/venv, which
 
 The last line of each `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is on the pending list, which CI accepts and prints.
-The whole of `.ci/run` took 1408 s (23.5 minutes) on a clean clone of 80dc89f with an empty HOME
-on this 8-core machine, with 156.3 CPU minutes in all, so a 2-core machine needs about 80 minutes.
+The whole of `.ci/run` took 1494 s (25 minutes) on a clean clone of 6ef4992 with an empty HOME on
+this 8-core machine, with 165.5 CPU minutes in all, so a 2-core machine needs about 85 minutes.
+The runs of fbb000f and 80dc89f took 160.6 and 156.3 CPU minutes for the same work. That is over
+the 150 CPU minutes we aim at.
 The eight agreement runs took 41 CPU minutes in a private run of that bench, because each runs the
 extracted leaves for 320 periods besides its block runs.
 

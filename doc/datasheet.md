@@ -52,7 +52,7 @@ ff_hot (1.98 V, 85 C, low) and ff_hot_low (1.5 V, 85 C, low).
 | density_corners, the same at every corner | at most 0.04 | 0.0047 | ss_cold, 0.3 VDD | extracted leaves |
 | power, VDD pin, decimator excluded | at most 6 uW | 3.83 uW | tt, 0.3 VDD | extracted leaves |
 | power on the drawn modulator | at most 6 uW | 4.02 uW | tt, 0.3 VDD | extracted whole modulator |
-| comparator_resolution, 5 mV either side of each sample's trip point, 30 samples | at most 488 ns | 9.64 ns | ss_cold, -40 C | extracted leaves and extracted comparator |
+| comparator_resolution, 5 mV either side of each sample's trip point, 30 samples at each temperature | at most 488 ns | 9.64 ns | ss_cold, -40 C | extracted leaves and extracted comparator |
 | comparator_resolution_2mv (stretch) | at most 488 ns | 11.43 ns | ss_cold, -40 C | extracted leaves |
 | comparator_offset, untrimmed sigma (reported) | none | 2.30 mV at -40 C, 2.38 mV at 85 C | ss_cold | extracted leaves |
 | nonoverlap, least gap between lines that meet at a plate | at least 0.5 ns | 3.08 ns | ff_hot | extracted leaves and extracted clock generator |
