@@ -123,7 +123,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (MeasurementError, blocks.MeasurementError, density.MeasurementError, model.MeasurementError,
-            spectrum.MeasurementError) as error:
+    except (MeasurementError, blocks.MeasurementError, blocks.comparator_runs.MeasurementError,
+            density.MeasurementError, model.MeasurementError, spectrum.MeasurementError) as error:
         print(f"agreement: {error}", file=sys.stderr)
         sys.exit(1)

@@ -56,8 +56,7 @@ def run_deck(deck, folder, name):
     path = Path(folder) / f"{name}.sp"
     path.write_text(deck)
     try:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                                timeout=3600)
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     except FileNotFoundError:
         raise MeasurementError("ngspice is not installed") from None
     output = result.stdout + result.stderr
@@ -102,8 +101,8 @@ def with_inner_ports(netlist_text):
     return "\n".join(lines) + "\n"
 
 
-def preamble(title, header, netlist, extra=""):
-    return (f"* {title}\n.include {header}\n.include {netlist}\n{extra}"
+def preamble(title, header, netlist):
+    return (f"* {title}\n.include {header}\n.include {netlist}\n"
             ".control\nset num_threads=1\n.endc\n")
 
 
@@ -165,9 +164,10 @@ def leakage(header, netlist, folder, vdd):
     """Current of the open gates into the V1 side, averaged over a period.
 
     V1 is held at VDD/2 and the current of its source is read by DC runs, half in the P1 state and
-    half in the P2 state. VIN is stepped about V1 in 19 steps over 0.9 VDD for the input gates' table, FB is set to each rail for
-    the feedback gates, and V2 is set 0.1 V either side of V1 for the R2 gates. ngspice prints six
-    digits, so a current under about 1e-19 A of the 3e-14 A through V1 reads as none.
+    half in the P2 state. VIN is stepped about V1 in 19 steps over 0.9 VDD for the input gates'
+    table, FB is set to each rail for the feedback gates, and V2 is set 0.1 V either side of V1 for
+    the R2 gates. ngspice prints six digits, so a current under about 1e-19 A of the 3e-14 A
+    through V1 reads as none.
     """
     probe = Path(folder) / "cells_nodes.spice"
     probe.write_text(Path(netlist).read_text() + with_inner_ports(Path(netlist).read_text()))
@@ -216,7 +216,8 @@ def start_charge(header, netlist, folder):
     The loop starts with the comparator's inner nodes at their operating point, and its first
     evaluation leaves the pair's tail and channel where later resets leave them, which moves V2
     once. V2 is held at VDD/2 by a source here, with VREF as in the loop, and the source's charge
-    over the first period is compared with that over the fourth.
+    over the first period is compared with that over the fourth, up to the run's end 6 ns before
+    that period's, in the reset phase.
     """
     deck = preamble("charge of the comparator's first evaluation", header, netlist)
     deck += ("vsupply vdd 0 {vdd}\nrtop vdd vref 100k\nrbottom vref 0 100k\ncref vref 0 10p\n"
@@ -226,10 +227,10 @@ def start_charge(header, netlist, folder):
              f"xcmp v2 vref p1b dout doutb fb vdd 0 {COMPARATOR}\n"
              "cdout dout 0 20f\ncdoutb doutb 0 20f\ncfb fb 0 1.1p\n"
              ".ic v(vref)={vdd/2} v(xcmp.q)=0 v(xcmp.qb)={vdd}\n"
-             ".options reltol=1e-5\n.tran 1n 4.1u\n"
+             ".options reltol=1e-5\n.tran 1n 4.1u\n.save i(vv2)\n"
              ".control\nrun\n"
              "meas tran first integ i(vv2) from=0 to=1.1765625u\n"
-             "meas tran later integ i(vv2) from=3.1296875u to=4.10625u\n"
+             "meas tran later integ i(vv2) from=3.1296875u to=4.1u\n"
              "let start_fc = 1e15*(later - first)\nprint start_fc\n.endc\n.end\n")
     return 1e-15 * printed(run_deck(deck, folder, "start"), "start_fc")
 
@@ -326,7 +327,7 @@ def model_parameters(header, netlist, folder, vdd, temp, levels=None):
         "vref_shift": 1e-3 * comparator["vref_mv"],
         "hysteresis": 1e-3 * comparator["hysteresis_mv"],
         "dead_zone": 1e-3 * comparator["dead_zone_mv"],
-        "comparator_noise": 1e-3 * comparator.get("noise_mv", 0.0),
+        "comparator_noise": 1e-3 * comparator["noise_mv"],
         "decision_ns": comparator["decision_ns_1mv"],
     })
     record = dict(parameters)

@@ -71,7 +71,7 @@ def run_model(parameters, folder, name, plusargs):
         if compiled.returncode != 0:
             raise MeasurementError(f"iverilog failed on {name}: {compiled.stderr.strip()}")
         result = subprocess.run(["vvp", "-n", str(binary), f"+bits={bits}"] + [f"+{arg}" for arg in plusargs],
-                                capture_output=True, text=True, timeout=1800)
+                                capture_output=True, text=True)
     except FileNotFoundError as error:
         raise MeasurementError(f"{error.filename} is not installed") from None
     (folder / f"{name}.log").write_text(result.stdout + result.stderr)
@@ -109,6 +109,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (MeasurementError, blocks.MeasurementError, spectrum.MeasurementError) as error:
+    except (MeasurementError, blocks.MeasurementError, blocks.comparator_runs.MeasurementError,
+            spectrum.MeasurementError) as error:
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)

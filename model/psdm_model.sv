@@ -7,7 +7,7 @@ module psdm_model #(
   parameter real p1a_ns = 60.0,          // rising CLK edge to the decision (end of P1A)
   parameter real decision_ns = 10.0,     // decision to the DOUT edge
 
-  // CAPACITANCE OF EACH NODE, F
+  // CAPACITANCE OF EACH NODE TO THE NETS OUTSIDE ITS CHARGE-SHARING GROUP, F
   parameter real c1 = 10.5e-12,
   parameter real c2 = 10.5e-12,
   parameter real c_in = 1.0e-12,         // input units with their plate's wiring
