@@ -42,9 +42,13 @@ build/spice/psdm_core.spice: spice/psdm_core.spice $(NETLISTS)
 	@test "$$(grep -c '^\.subckt' $@)" -eq 4 || { echo "build/spice/psdm_core.spice lacks a subcircuit"; exit 1; }
 
 # LAYOUT
+# Magic loads a cell from the .mag file left in its folder by the last run and draws over it, which
+# turns the comparator's flipped devices back, so the old files are removed first. Magic also exits
+# with 0 after an error in the script, and only a missing GDS shows it.
 layout: $(LAYOUTS)
-$(LAYOUTS) &: layout/psdm.tcl
+$(LAYOUTS) &: layout/psdm.tcl $(CELLS:%=layout/%.tcl) layout/psdm_core.tcl
 	@mkdir -p build/layout
+	rm -f build/layout/*.mag $(LAYOUTS)
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/psdm.tcl </dev/null
 	@for file in $(LAYOUTS); do test -s $$file || { echo "Magic wrote no $$file"; exit 1; }; done
 
