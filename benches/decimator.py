@@ -13,11 +13,12 @@ MODEL = "model/psdm_model.sv"
 # Each top with its sources and the counts its run prints
 RUNS = {
     "decimator_tb": (["benches/decimator_tb.sv", MODEL, DECIMATOR],
-                     ("codes", "full_scale_codes", "zero_codes", "failures")),
+                     ("codes", "early_strobes", "full_scale_codes", "zero_codes", "failures")),
     "decimator_reset_tb": (["benches/decimator_reset_tb.sv", DECIMATOR],
                            ("checked_cycles", "unknown_outputs")),
 }
-PRINTED = ("failures", "codes", "full_scale_codes", "zero_codes", "unknown_outputs", "checked_cycles")
+PRINTED = ("failures", "codes", "early_strobes", "full_scale_codes", "zero_codes", "unknown_outputs",
+           "checked_cycles")
 LINE = re.compile(r"^\s*(\w+)\s*=(.*)$")
 COUNT = re.compile(r"^\s*(\d+)\s*$")
 

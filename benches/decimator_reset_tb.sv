@@ -6,7 +6,7 @@ module decimator_reset_tb;
   localparam real HIGH_TIME = 488.28125;
   localparam real DATA_DELAY = 40.0;    // ns after the rising edge, as the modulator drives DOUT
   localparam int RESET_CYCLES = 4;
-  localparam int RUN_CYCLES = 3 * 64 + 8;
+  localparam int RUN_CYCLES = 4 * 64 + 8;     // past the first valid code
   localparam int SHOWN = 10;
 
   logic clk = 1'b0;

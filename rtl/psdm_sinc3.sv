@@ -4,7 +4,7 @@ module psdm_sinc3 (
   input  logic        reset,  // synchronous, active high
   input  logic        dout,   // bitstream, captured on the rising edge
   output logic [18:0] code,   // unsigned, full scale 2^18
-  output logic        valid   // one clock wide, once every 64 clocks
+  output logic        valid   // one clock wide, once every 64 clocks from the fourth code
 );
 
   // Modular arithmetic: every register wraps at 19 bits, which holds the output range
@@ -12,10 +12,15 @@ module psdm_sinc3 (
   localparam int WIDTH = 19;
   localparam int RATIO = 64;
 
+  // The newest bit in a code is three edges old, so the 190 taps of each of the first three codes
+  // after reset reach back to edges that sampled reset high, and valid stays low for them.
+  localparam int PARTIAL_CODES = 3;
+
   logic [WIDTH-1:0] integrator1, integrator2, integrator3;
   logic [WIDTH-1:0] comb1_delay, comb2_delay, comb3_delay;
   logic [WIDTH-1:0] comb1, comb2, comb3;
   logic [$clog2(RATIO)-1:0] phase;
+  logic [1:0] partial_left;
 
   // COMBS AT THE OUTPUT RATE
   assign comb1 = integrator3 - comb1_delay;
@@ -31,6 +36,7 @@ module psdm_sinc3 (
       comb2_delay <= '0;
       comb3_delay <= '0;
       phase <= '0;
+      partial_left <= 2'(PARTIAL_CODES);
       code <= '0;
       valid <= 1'b0;
     end else begin
@@ -44,7 +50,8 @@ module psdm_sinc3 (
         comb2_delay <= comb1;
         comb3_delay <= comb2;
         code <= comb3;
-        valid <= 1'b1;
+        if (partial_left != '0) partial_left <= partial_left - 1'b1;
+        else valid <= 1'b1;
       end
     end
   end
