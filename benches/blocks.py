@@ -294,16 +294,18 @@ def plate_terms(header, netlist, folder, vdd, levels=None):
 
 # COUPLED CHARGE
 def coupled_charge(netlist, vdd):
-    """Charge that the R2 plate carries into C2 each period, and V2's capacitance to the held nets."""
+    """Charge that the R2 plate carries into C2 each period, its capacitance to the input plate, whose
+    charge follows VIN - V1, and V2's capacitance to the held nets."""
     text = Path(netlist).read_text()
-    filter_body = coupling.subcircuit(text, LOOPFILTER)
-    r2_coupled = coupling.weighted_coupling(coupling.couplings(filter_body)) * vdd
+    found = coupling.couplings(coupling.subcircuit(text, LOOPFILTER))
+    coupling.check_known(found)
     held = {}
     for cell in (LOOPFILTER, COMPARATOR):
         for net, value in coupling.couplings(coupling.subcircuit(text, cell), "v2").items():
             held[net] = held.get(net, 0.0) + value
     return {
-        "r2_coupled": r2_coupled,
+        "r2_coupled": coupling.weighted_coupling(found) * vdd,
+        "r2_coupled_in": found.get(coupling.INPUT_PLATE, 0.0),
         "v2_held_high": sum(held.get(net, 0.0) for net in HIGH_AFTER_ONE),
         "v2_held_low": sum(held.get(net, 0.0) for net in HIGH_AFTER_ZERO),
     }
@@ -314,13 +316,15 @@ def model_parameters(header, netlist, folder, vdd, temp, levels=None):
     """Every parameter of psdm_model at one corner, from the cells that the sign-off run gave."""
     folder = Path(folder)
     parameters = {"vdd": vdd, "kelvin": temp + 273.15}
+
+    # The comparator goes first, because a comparator that locks up also spoils the other runs.
+    (folder / "comparator").mkdir(exist_ok=True)
+    comparator = comparator_runs.comparator_parameters(Path(header), Path(netlist), folder / "comparator", vdd)
     parameters.update(capacitances(header, netlist, folder))
     parameters.update(leakage(header, netlist, folder, vdd))
     parameters.update(coupled_charge(netlist, vdd))
     parameters["start_charge"] = start_charge(header, netlist, folder)
     plates = plate_terms(header, netlist, folder, vdd, levels)
-    (folder / "comparator").mkdir(exist_ok=True)
-    comparator = comparator_runs.comparator_parameters(Path(header), Path(netlist), folder / "comparator", vdd)
     parameters.update({key: value for key, value in plates.items() if not key.startswith("input_")})
     parameters.update({
         "trip": 1e-3 * comparator["trip_mv"],
@@ -328,6 +332,7 @@ def model_parameters(header, netlist, folder, vdd, temp, levels=None):
         "hysteresis": 1e-3 * comparator["hysteresis_mv"],
         "dead_zone": 1e-3 * comparator["dead_zone_mv"],
         "comparator_noise": 1e-3 * comparator["noise_mv"],
+        "comparator_noise_low": 1e-3 * comparator["noise_low_mv"],
         "decision_ns": comparator["decision_ns_1mv"],
     })
     record = dict(parameters)

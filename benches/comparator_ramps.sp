@@ -70,6 +70,26 @@ tran 100n $&stop
 let coarse_up = -1
 meas tran coarse_up when v(dout)=$&half rise=1 td=$&ramp_start
 if coarse_up lt 0
+  * LOCKUP
+  * Ramps of a quarter of VDD either side tell a comparator whose DOUT never moves after its first
+  * decision, which the model turns into its SNDR, from one whose trip point lies far out.
+  let wide = supply/4
+  alterparam span = $&wide
+  alterparam ramp_periods = 8
+  reset
+  let stop = ramp_end + period
+  tran 100n $&stop
+  let first_bound = t_p1b + 300n
+  let wide_rise = -1
+  let wide_fall = -1
+  meas tran wide_rise when v(dout)=$&half rise=1 td=$&first_bound
+  meas tran wide_fall when v(dout)=$&half fall=1 td=$&first_bound
+  if wide_rise lt 0 and wide_fall lt 0
+    meas tran stuck_level find v(dout) at=$&stop
+    echo "result lockup 1"
+    echo "result dout_level $&stuck_level"
+    quit
+  end
   echo "failed: no trip point within +-40 mV"
   quit
 end

@@ -29,6 +29,10 @@ class MeasurementError(Exception):
     pass
 
 
+class ComparatorLockup(MeasurementError):
+    """DOUT never moved after the first decision: a measured result, which a bench may turn into its figure."""
+
+
 # DECKS
 
 def fill(template, folder, values):
@@ -87,6 +91,18 @@ def results(output, names):
     if unusable:
         raise MeasurementError(f"{', '.join(unusable)} is not finite")
     return found
+
+
+def lockup(found, vdd):
+    """The reason that the ramps' lockup lines give, or None when the ramps found a trip point."""
+    if "lockup" not in found:
+        return None
+    if found["lockup"] != 1 or "dout_level" not in found:
+        raise MeasurementError("the ramps printed a lockup line without its DOUT level")
+    level = found["dout_level"]
+    side = "high" if level > vdd / 2 else "low"
+    return (f"DOUT stayed {side} ({level:.3g} V) after the first decision, through ramps of "
+            f"{1000 * vdd / 4:.0f} mV either side of VDD/2")
 
 
 def check_supply(found, vdd):
@@ -236,7 +252,10 @@ def equivalent_bandwidth(decision_ns):
     return 1 / (2e-9 * decision_ns)
 
 
-def check_noise_bias(found):
+def check_noise_bias(found, vdd):
+    for net in SENSE_NETS:
+        if abs(found[f"{net}_v"] - vdd) > SUPPLY_TOLERANCE:
+            raise MeasurementError(f"{net} sits at {found[net + '_v']:.4g} V at the noise bias, not at VDD")
     currents = (found["sense_in_ua"], found["sense_ref_ua"])
     if min(currents) < MINIMUM_CURRENT_UA:
         raise MeasurementError(f"sense currents {currents[0]:.3g} and {currents[1]:.3g} uA, the pair is not on")
@@ -262,11 +281,14 @@ def comparator_parameters(header: Path, netlist: Path, folder: Path, vdd: float)
     below the dead zone.
 
     noise_mv is an estimate, since ngspice has no periodic noise analysis. The comparator is
-    biased as at the start of evaluation (P1B high, V2 at the trip point, sense nodes held at
-    VDD). The input-referred density from .noise on the differential sense current is integrated
-    from 1 kHz to 1/(2 T), the equivalent bandwidth of an integration over T, where T is the
-    decision time at 1 mV. It holds the input pair's noise only, since the latch is off at that
-    bias, and the pair integrates for less than T, so the estimate is low rather than high.
+    biased as at the start of evaluation (P1B high, V2 at the trip point, sense nodes at VDD, held
+    there for the operating point alone by large inductors). The whole circuit's noise at the
+    differential sense output is referred to V2 by the gain to that output, and integrated from
+    1 kHz to 1/(2 T), the equivalent bandwidth of an integration over T, where T is the decision
+    time at 1 mV. It assumes that the comparator stays near that bias for the part of the
+    evaluation that sets the decision, and holds the regeneration's own noise only as far as the
+    latch's small-signal gain at that bias carries it. noise_low_mv is the same from 48 Hz to
+    1 kHz, where the noise acts as a drift of the trip point.
     """
     header, netlist, folder = Path(header).resolve(), Path(netlist).resolve(), Path(folder).resolve()
     for path in (header, netlist):
@@ -278,8 +300,13 @@ def comparator_parameters(header: Path, netlist: Path, folder: Path, vdd: float)
 
     # TRIP POINT AND HYSTERESIS
     deck = fill("comparator_ramps.sp", folder, {"HEADER": header, "NETLIST": netlist})
-    found = results(simulate(deck), ("supply", "trip", "trip_mv", "vref_mv", "hysteresis_mv", "glitches"))
+    output = simulate(deck)
+    found = results(output, ("supply",))
     check_supply(found, vdd)
+    reason = lockup(found, vdd)
+    if reason:
+        raise ComparatorLockup(f"{reason}, see {deck.with_suffix('.log')}")
+    found = results(output, ("supply", "trip", "trip_mv", "vref_mv", "hysteresis_mv", "glitches"))
     if found["glitches"] > 0:
         raise MeasurementError(f"DOUT changed back during the fine ramps, see {deck.with_suffix('.log')}")
     trip = found["trip"]
@@ -300,18 +327,19 @@ def comparator_parameters(header: Path, netlist: Path, folder: Path, vdd: float)
         parameters[time_key(level)] = time_ns
 
     # NOISE ESTIMATE
-    # Input pair only, over the equivalent bandwidth 1/(2 T) of the 1 mV decision time T.
     bandwidth = equivalent_bandwidth(times.get(1.0))
     held = folder / "comparator_held.spice"
     held.write_text(held_copy(netlist.read_text()))
     deck = fill("comparator_noise.sp", folder, {
         "HEADER": header, "NETLIST": netlist, "HELD": held, "OFFSET": f"{parameters['trip_mv'] / 1000:.6g}",
         "BANDWIDTH": f"{bandwidth:.6g}"})
-    found = results(simulate(deck), ("supply", "sense_in_ua", "sense_ref_ua", "noise_rms"))
+    found = results(simulate(deck), ("supply", "sense_in_ua", "sense_ref_ua", "sense_in_v", "sense_ref_v",
+                                     "noise_rms", "noise_low_rms"))
     check_supply(found, vdd)
-    check_noise_bias(found)
+    check_noise_bias(found, vdd)
     parameters["noise_mv"] = 1000 * found["noise_rms"]
     check_noise(parameters["noise_mv"])
+    parameters["noise_low_mv"] = 1000 * found["noise_low_rms"]
     parameters["noise_bandwidth_mhz"] = bandwidth / 1e6
     return parameters
 

@@ -11,6 +11,16 @@ VICTIM = "plate_r2"
 # are low in both, and P1E is high in both, so they leave no net charge on the R2 plate.
 SWING = {"p1": 1, "p1_n": -1, "p1a": 1, "p1a_n": -1, "p1b": 0, "p1b_n": 0, "p2": -1, "p2_n": 1, "p1e": 0}
 
+# The input plate is on VIN in P1A and on V1 in P2, so it swings by VIN - V1, which is taken at the
+# density rows' two inputs with V1 at VDD/2.
+INPUT_PLATE = "plate_in"
+INPUT_FRACTIONS = (0.3, 0.7)
+
+# Nets at the same level in P1A as in the P2 before it. The R2 plate is joined to V2 in P1A and to
+# V1 in P2, the feedback plate floats at V1 through P1A, the input units' bottom plate is held at
+# VSS by P1E in both, and VIN moves by microvolts in a period. Any other coupled net fails the sum.
+STILL = ("v1", "v2", "plate_fb", "bottom_in", "vin", "vdd", "vss")
+
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "a": 1e-18, "meg": 1e6, "k": 1e3, "g": 1e9, "t": 1e12}
 NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[fpnumakgt])?[a-z]*$")
 
@@ -77,9 +87,28 @@ def couplings(body, victim=VICTIM):
     return found
 
 
+def check_known(found):
+    """Fails on a coupled net whose levels in P1A and P2 the sum does not know."""
+    unknown = sorted(net for net in found if net not in SWING and net not in STILL and net != INPUT_PLATE)
+    if unknown:
+        raise MeasurementError(f"{VICTIM} couples to {', '.join(unknown)}, whose levels in P1A and P2 are not known")
+
+
 def weighted_coupling(found):
     """Sum of Cc(plate_r2, X)(X_P1A - X_P2)/VDD over the phase lines, in farads."""
     return sum(found.get(line, 0.0) * swing for line, swing in SWING.items())
+
+
+def input_plate_part(found, fraction):
+    """The input plate's part of the sum at VIN = fraction x VDD and V1 = VDD/2, in farads."""
+    return found.get(INPUT_PLATE, 0.0) * (fraction - 0.5)
+
+
+def worst_input(found):
+    """The input fraction at which the whole sum is largest in magnitude, and the sum there."""
+    sums = {fraction: weighted_coupling(found) + input_plate_part(found, fraction) for fraction in INPUT_FRACTIONS}
+    fraction = max(sums, key=lambda key: abs(sums[key]))
+    return fraction, sums[fraction]
 
 
 def main(argv):
@@ -87,9 +116,18 @@ def main(argv):
     if not path.is_file():
         raise MeasurementError(f"netlist '{path}' is missing")
     found = couplings(subcircuit(path.read_text(), CELL))
+    check_known(found)
     for line in SWING:
         print(f"{line}_ff = {1e15 * found.get(line, 0.0):.4f}")
-    signed = weighted_coupling(found)
+    print(f"{INPUT_PLATE}_ff = {1e15 * found.get(INPUT_PLATE, 0.0):.4f}")
+    for fraction in INPUT_FRACTIONS:
+        label = f"{fraction:g}".replace(".", "p")
+        total = weighted_coupling(found) + input_plate_part(found, fraction)
+        print(f"coupling_at_{label}_ff = {1e15 * total:.4f}")
+    fraction, signed = worst_input(found)
+    print(f"worst_input_fraction = {fraction:g}")
+    print(f"phase_lines_part_ff = {1e15 * weighted_coupling(found):.4f}")
+    print(f"input_plate_part_ff = {1e15 * input_plate_part(found, fraction):.4f}")
     print(f"coupling_signed_ff = {1e15 * signed:.4f}")
     print(f"coupling_ff = {1e15 * abs(signed):.4f}")
 

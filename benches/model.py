@@ -25,6 +25,10 @@ BAND = 3000.0
 # SNDR does not fall monotonically with the dead zone, so the worst of these counts.
 DEAD_ZONE_FRACTIONS = (1.0, 0.5, 0.25, 0.0)
 
+# A comparator that locks up gives a constant bitstream. It carries no tone, so the in-band error
+# is the whole input sine and the SNDR is 0 dB.
+LOCKUP_SNDR_DB = 0.0
+
 
 class MeasurementError(Exception):
     pass
@@ -83,15 +87,23 @@ def run_model(parameters, folder, name, plusargs):
 def main():
     folder, header, netlist, vdd, temp = blocks.run_environment("build/model", ("VDD", "TEMP"))
 
-    parameters = blocks.model_parameters(header, netlist, folder, vdd, temp)
-    for name in ("trip", "vref_shift", "hysteresis", "dead_zone", "comparator_noise", "r2_step", "v2_step",
-                 "in_error0", "fb_error_high", "fb_error_low"):
+    try:
+        parameters = blocks.model_parameters(header, netlist, folder, vdd, temp)
+    except blocks.comparator_runs.ComparatorLockup as lockup:
+        print(f"comparator lockup: {lockup}")
+        print("comparator_lockup = 1")
+        print(f"sndr_db = {LOCKUP_SNDR_DB:.2f}")
+        return
+    print("comparator_lockup = 0")
+    for name in ("trip", "vref_shift", "hysteresis", "dead_zone", "comparator_noise", "comparator_noise_low",
+                 "r2_step", "v2_step", "in_error0", "fb_error_high", "fb_error_low"):
         print(f"{name}_mv = {1e3 * parameters[name]:.4f}")
     for name in ("c1", "c2", "c_in", "c_fb", "c_r2"):
         print(f"{name}_ff = {1e15 * parameters[name]:.3f}")
     for name in ("leak_in_zero", "leak_in_low", "leak_in_high", "leak_fb_high", "leak_fb_low"):
         print(f"{name}_pa = {1e12 * parameters[name]:.4f}")
     print(f"r2_coupled_fc = {1e15 * parameters['r2_coupled']:.5f}")
+    print(f"r2_coupled_in_ff = {1e15 * parameters['r2_coupled_in']:.4f}")
     print(f"start_charge_fc = {1e15 * parameters['start_charge']:.4f}")
 
     worst = None

@@ -96,3 +96,33 @@ def sndr_db(record, fs, f_signal, band, discard=0, length=LENGTH, bitstream=True
     if not noise > 0:
         raise MeasurementError("the band holds no noise or distortion")
     return 10 * np.log10(signal / noise)
+
+
+def peak_and_overload(levels_db, sndr_values_db, drop_db=6.0):
+    """Level of the highest SNDR, that SNDR, and the overload level, all from one amplitude sweep.
+
+    The overload level is the first level above the peak at which SNDR has fallen drop_db below
+    it, interpolated linearly between sweep points. It is None when SNDR stays within drop_db of
+    the peak up to the sweep's last level.
+    """
+    try:
+        levels = np.asarray(levels_db, dtype=float)
+        values = np.asarray(sndr_values_db, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise MeasurementError(f"the sweep is not numeric: {error}") from None
+    if levels.ndim != 1 or levels.shape != values.shape or len(levels) < 3:
+        raise MeasurementError(f"the sweep holds {levels.size} levels and {values.size} SNDR values, "
+                               "where at least three pairs were expected")
+    if not (np.all(np.isfinite(levels)) and np.all(np.isfinite(values))):
+        raise MeasurementError("the sweep holds values that are not finite")
+    order = np.argsort(levels)
+    levels, values = levels[order], values[order]
+    if np.any(np.diff(levels) == 0):
+        raise MeasurementError("the sweep holds one level twice")
+    peak = int(np.argmax(values))
+    target = values[peak] - drop_db
+    for index in range(peak + 1, len(levels)):
+        if values[index] <= target:
+            share = (values[index - 1] - target) / (values[index - 1] - values[index])
+            return levels[peak], values[peak], levels[index - 1] + share * (levels[index] - levels[index - 1])
+    return levels[peak], values[peak], None

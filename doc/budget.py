@@ -20,7 +20,7 @@ SIGNAL_RMS = model.AMPLITUDE / math.sqrt(2)
 LEAKAGE = ("leak_in_table", "leak_fb_high", "leak_fb_low", "leak_r2")
 PLATES = ("in_error0", "in_error1", "in_error2", "in_error3", "fb_error_high", "fb_error_low", "r2_step", "v2_step",
           "p2_step_v1", "p2_step_in", "p2_step_fb", "p2_step_r2")
-COUPLING = ("r2_coupled", "v2_held_high", "v2_held_low")
+COUPLING = ("r2_coupled", "r2_coupled_in", "v2_held_high", "v2_held_low")
 COMPARATOR_STATIC = ("trip", "vref_shift", "hysteresis", "dead_zone", "start_charge")
 CAPACITORS = ("c1", "c2", "c_in", "c_fb", "c_r2")
 TERMS = {
@@ -83,12 +83,12 @@ def decibels(millivolts):
 
 
 def main(argv):
-    if len(argv) != 4:
-        raise SystemExit("usage: budget.py MODEL_RUNS OUTPUT RUN_NAME")
+    if len(argv) not in (4, 5):
+        raise SystemExit("usage: budget.py MODEL_RUNS OUTPUT RUN_NAME [SCRATCH_FOLDER]")
     runs = sorted(Path(argv[1]).glob("model/*/parameters.json"))
     if not runs:
         raise SystemExit(f"budget: no model runs under {argv[1]}")
-    scratch = ROOT / "build" / "budget"
+    scratch = Path(argv[4]) if len(argv) == 5 else ROOT / "build" / "budget"
     scratch.mkdir(parents=True, exist_ok=True)
     corners, table, seen = [], {}, {}
     for path in runs:

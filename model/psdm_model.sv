@@ -49,6 +49,7 @@ module psdm_model #(
 
   // COUPLED CHARGE
   parameter real r2_coupled = 0.0,       // C carried from the V1 side to C2 by the R2 plate each period
+  parameter real r2_coupled_in = 0.0,    // F to the input plate, which brings r2_coupled_in (VIN - V1) in P1A
   parameter real v2_held_high = 0.0,     // F from V2 to the held nets that are high after a one
   parameter real v2_held_low = 0.0,      // F from V2 to the held nets that are high after a zero
   parameter real start_charge = 0.0,     // C that the first evaluation takes from V2, once
@@ -89,31 +90,47 @@ module psdm_model #(
     return in_error0 + x * (in_error1 + x * (in_error2 + x * in_error3));
   endfunction
 
-  // Linear between the table's points, held at its ends
+  // INPUT LEAKAGE TABLE
+  // Between two points of one sign the current is interpolated on its logarithm, because it grows
+  // exponentially toward the ends and a straight line between points overstates it. Where the
+  // sign changes, or a point is under the printed resolution, it is linear. The table is held at
+  // its ends.
+  localparam real LEAK_RESOLUTION = 1.0e-18;
+
   real leak_x [0:63];
   real leak_current [0:63];
   int leak_points;
 
   function automatic real leak_in(input real x);
+    real low, high, fraction;
     if (leak_points == 0) return 0.0;
     if (x <= leak_x[0]) return leak_current[0];
     for (int point = 1; point < leak_points; point++)
-      if (x <= leak_x[point])
-        return leak_current[point - 1] + (x - leak_x[point - 1]) * (leak_current[point] - leak_current[point - 1])
-               / (leak_x[point] - leak_x[point - 1]);
+      if (x <= leak_x[point]) begin
+        low = leak_current[point - 1];
+        high = leak_current[point];
+        fraction = (x - leak_x[point - 1]) / (leak_x[point] - leak_x[point - 1]);
+        if (low * high > 0.0 && (low > 0.0 ? low : -low) > LEAK_RESOLUTION
+            && (high > 0.0 ? high : -high) > LEAK_RESOLUTION)
+          return low * $pow(high / low, fraction);
+        return low + fraction * (high - low);
+      end
     return leak_current[leak_points - 1];
   endfunction
 
   task automatic read_leak_table;
     int file, found;
+    string line;
     real x, current;
     leak_points = 0;
     if (leak_in_table == "") return;
     file = $fopen(leak_in_table, "r");
     if (file == 0) $fatal(1, "psdm_model: cannot read %s", leak_in_table);
-    while (!$feof(file) && leak_points < 64) begin
-      found = $fscanf(file, "%f %f\n", x, current);
-      if (found != 2) break;
+    while ($fgets(line, file) != 0) begin
+      if (line == "\n" || line == "") continue;
+      found = $sscanf(line, "%f %f", x, current);
+      if (found != 2) $fatal(1, "psdm_model: %s holds a line that is not 'x current': %s", leak_in_table, line);
+      if (leak_points == 64) $fatal(1, "psdm_model: %s holds more than 64 points", leak_in_table);
       if (leak_points > 0 && x <= leak_x[leak_points - 1]) $fatal(1, "psdm_model: %s is not in rising x", leak_in_table);
       leak_x[leak_points] = x;
       leak_current[leak_points] = current;
@@ -146,7 +163,9 @@ module psdm_model #(
     last_rise_ns = $realtime;
 
     // P1A: the R2 plate, holding V1 of the last P2, shares with C2
-    shared = (c2 * v2 + c_r2 * plate_r2 + r2_coupled) / (c2 + c_r2) + ktc(c2 + c_r2);
+    // The input plate's coupling charge comes from VIN, and in P2 both plates join V1, so it is not
+    // taken back there as the phase lines' charge is.
+    shared = (c2 * v2 + c_r2 * plate_r2 + r2_coupled + r2_coupled_in * (vin - v1)) / (c2 + c_r2) + ktc(c2 + c_r2);
     shared = shared - (c2 * v2_step + c_r2 * r2_step) / (c2 + c_r2);
     v2 = shared + v2_step;
     plate_r2 = shared + r2_step;

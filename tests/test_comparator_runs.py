@@ -166,9 +166,15 @@ def test_equivalent_bandwidth():
 
 
 def test_noise_bias_and_range_checks():
-    comparator_runs.check_noise_bias({"sense_in_ua": 20.0, "sense_ref_ua": 19.9})
+    bias = {"sense_in_ua": 20.0, "sense_ref_ua": 19.9, "sense_in_v": SUPPLY, "sense_ref_v": SUPPLY}
+    comparator_runs.check_noise_bias(bias, SUPPLY)
     with pytest.raises(MeasurementError):
-        comparator_runs.check_noise_bias({"sense_in_ua": 20.0, "sense_ref_ua": 0.001})
+        comparator_runs.check_noise_bias(dict(bias, sense_ref_ua=0.001), SUPPLY)
+    with pytest.raises(MeasurementError):
+        comparator_runs.check_noise_bias(dict(bias, sense_in_ua=0.001), SUPPLY)
+    for net in ("sense_in_v", "sense_ref_v"):
+        with pytest.raises(MeasurementError):
+            comparator_runs.check_noise_bias(dict(bias, **{net: 0.05}), SUPPLY)
     with pytest.raises(MeasurementError):
         comparator_runs.check_noise(290.0)
 
@@ -178,3 +184,21 @@ def test_command_fails_on_a_missing_header(tmp_path):
                            str(tmp_path / "cells.spice"), str(tmp_path / "runs"), "1.8"], capture_output=True, text=True)
     assert done.returncode != 0
     assert "missing" in done.stderr
+
+
+# LOCKUP
+
+def test_lockup_reads_the_side_that_dout_stayed_on():
+    assert comparator_runs.lockup({"supply": SUPPLY}, SUPPLY) is None
+    assert "stayed low" in comparator_runs.lockup({"lockup": 1.0, "dout_level": 0.01}, SUPPLY)
+    assert "stayed high" in comparator_runs.lockup({"lockup": 1.0, "dout_level": 1.49}, SUPPLY)
+
+
+@pytest.mark.parametrize("found", [{"lockup": 1.0}, {"lockup": 0.0, "dout_level": 0.0}])
+def test_incomplete_lockup_lines_raise(found):
+    with pytest.raises(MeasurementError):
+        comparator_runs.lockup(found, SUPPLY)
+
+
+def test_lockup_is_a_measurement_error_for_benches_that_do_not_take_it():
+    assert issubclass(comparator_runs.ComparatorLockup, MeasurementError)

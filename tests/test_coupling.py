@@ -69,3 +69,48 @@ def test_missing_or_garbled_netlist_fails(tmp_path, text):
 def test_missing_file_fails(tmp_path):
     done = subprocess.run([sys.executable, str(ROOT / "benches" / "coupling.py"), str(tmp_path / "none.spice")], capture_output=True, text=True)
     assert done.returncode != 0
+
+
+# INPUT PLATE
+def printed_figures(done):
+    assert done.returncode == 0, done.stderr
+    return {name: float(value) for name, value in (line.split(" = ") for line in done.stdout.splitlines())}
+
+
+@pytest.mark.parametrize("phase_lines, worst_fraction, signed", [
+    ("C0 plate_r2 P1 0.30f", 0.7, 0.30 - 0.25 + 0.4 * 0.2),
+    ("C0 plate_r2 P1 0.20f", 0.3, 0.20 - 0.25 - 0.4 * 0.2),
+])
+def test_input_plate_counts_at_the_worse_input(tmp_path, phase_lines, worst_fraction, signed):
+    text = NETLIST.replace("C0 plate_r2 P1 0.30f", phase_lines + "\nC6 plate_in plate_r2 0.4f\nC7 plate_r2 v1 3f")
+    text = text.replace("C2 plate_r2 P2\n+ 0.1f\n", "")
+    printed = printed_figures(run(tmp_path, text))
+    assert printed["plate_in_ff"] == pytest.approx(0.4)
+    assert printed["worst_input_fraction"] == worst_fraction
+    assert printed["phase_lines_part_ff"] == pytest.approx(signed - 0.4 * (worst_fraction - 0.5))
+    assert printed["input_plate_part_ff"] == pytest.approx(0.4 * (worst_fraction - 0.5))
+    assert printed["coupling_signed_ff"] == pytest.approx(signed)
+    assert printed["coupling_ff"] == pytest.approx(abs(signed))
+
+
+def test_input_plate_sign_at_each_input():
+    found = {"plate_in": 1e-15}
+    assert coupling.input_plate_part(found, 0.3) == pytest.approx(-0.2e-15)
+    assert coupling.input_plate_part(found, 0.7) == pytest.approx(0.2e-15)
+    assert coupling.worst_input({"plate_in": 1e-15, "p1": 0.1e-15}) == pytest.approx((0.7, 0.3e-15))
+    assert coupling.worst_input({"plate_in": 1e-15, "p1_n": 0.1e-15}) == pytest.approx((0.3, -0.3e-15))
+    assert coupling.worst_input({"p1": 0.1e-15, "plate_in": 1e-15}) == pytest.approx((0.7, 0.3e-15))
+
+
+def test_nets_that_hold_their_level_count_nothing(tmp_path):
+    text = NETLIST.replace("C5 v1 P1 9f", "C5 v1 plate_r2 9f\nC8 plate_fb plate_r2 0.5f\nC9 plate_r2 bottom_in 0.2f")
+    assert printed_figures(run(tmp_path, text))["coupling_ff"] == pytest.approx(0.05)
+
+
+@pytest.mark.parametrize("net", ["FB", "DOUT", "a_120_44#"])
+def test_a_coupled_net_of_unknown_level_fails(tmp_path, net):
+    done = run(tmp_path, NETLIST.replace("C5 v1 P1 9f", f"C5 plate_r2 {net} 0.01f"))
+    assert done.returncode != 0
+    assert "coupling_ff" not in done.stdout
+    with pytest.raises(coupling.MeasurementError):
+        coupling.check_known({net.lower(): 1e-17})

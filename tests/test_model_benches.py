@@ -1,3 +1,4 @@
+import subprocess
 import sys
 from pathlib import Path
 
@@ -126,3 +127,126 @@ def test_run_environment_fails_on_a_missing_entry(tmp_path, monkeypatch, missing
     monkeypatch.delenv(missing)
     with pytest.raises(blocks.MeasurementError):
         blocks.run_environment("unused", ("VDD",))
+
+
+# INPUT LEAKAGE INTERPOLATION
+LEAK_TESTBENCH = ROOT / "tests" / "cases" / "leak_tb.sv"
+STEP = 0.075
+GROWTH = 7.0                    # per step, as the table near the sine's peak
+
+
+def leak_model(tmp_path, table_lines, queries):
+    """The model's leak_in() at each query, from a table written as given."""
+    table = tmp_path / "leak_in.txt"
+    table.write_text("".join(line + "\n" for line in table_lines))
+    (tmp_path / "queries.txt").write_text("".join(f"{x:.6f}\n" for x in queries))
+    (tmp_path / "table.sv").write_text(f'module table_parameter;\n  defparam leak_tb.dut.leak_in_table = "{table}";\n'
+                                      "endmodule\n")
+    binary = tmp_path / "leak.vvp"
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(model.MODEL), str(LEAK_TESTBENCH),
+                               str(tmp_path / "table.sv")], capture_output=True, text=True)
+    assert compiled.returncode == 0, compiled.stderr
+    done = subprocess.run(["vvp", "-n", str(binary), f"+queries={tmp_path / 'queries.txt'}",
+                           f"+answers={tmp_path / 'answers.txt'}"], capture_output=True, text=True)
+    if done.returncode != 0 or "leak_tb: done" not in done.stdout:
+        raise RuntimeError(done.stdout + done.stderr)
+    answers = np.loadtxt(tmp_path / "answers.txt", ndmin=2)
+    assert len(answers) == len(queries)
+    return answers[:, 1]
+
+
+def exponential_table(scale=1e-12):
+    x = np.arange(-6, 7) * STEP
+    return x, scale * GROWTH ** (x / STEP)
+
+
+def test_leakage_follows_an_exponential_between_points(tmp_path):
+    x, current = exponential_table()
+    queries = x[:-1] + STEP * np.array([0.5, 0.2, 0.8] * 4)
+    found = leak_model(tmp_path, [f"{a:.6f} {b:.6e}" for a, b in zip(x, current)], queries)
+    assert found == pytest.approx(1e-12 * GROWTH ** (queries / STEP), rel=1e-4)
+
+
+def test_leakage_is_not_interpolated_on_a_straight_line(tmp_path):
+    # A straight line between points sevenfold apart reads 1.51 times the exponential midway.
+    x, current = exponential_table()
+    middle = x[-2] + STEP / 2
+    found = leak_model(tmp_path, [f"{a:.6f} {b:.6e}" for a, b in zip(x, current)], [middle])[0]
+    straight = (current[-2] + current[-1]) / 2
+    assert found < straight / 1.4
+    assert found == pytest.approx(np.sqrt(current[-2] * current[-1]), rel=1e-4)
+
+
+def test_negative_leakage_keeps_its_sign(tmp_path):
+    x, current = exponential_table(scale=-2e-12)
+    found = leak_model(tmp_path, [f"{a:.6f} {b:.6e}" for a, b in zip(x, current)], [x[3] + STEP / 2])[0]
+    assert found == pytest.approx(-np.sqrt(current[3] * current[4]), rel=1e-4)
+
+
+@pytest.mark.parametrize("low, high", [(-1e-12, 5e-11), (5e-11, -1e-12), (0.0, 4e-11), (4e-11, 0.0)])
+def test_leakage_is_linear_across_a_sign_change_or_zero(tmp_path, low, high):
+    lines = [f"0.300000 {low:.6e}", f"0.375000 {high:.6e}"]
+    found = leak_model(tmp_path, lines, [0.3 + 0.25 * STEP])[0]
+    assert found == pytest.approx(low + 0.25 * (high - low), rel=1e-6)
+
+
+def test_leakage_holds_at_the_table_ends(tmp_path):
+    lines = ["-0.100000 -3.000000e-12", "0.100000 8.000000e-12"]
+    found = leak_model(tmp_path, lines, [-0.5, 0.5])
+    assert found == pytest.approx([-3e-12, 8e-12])
+
+
+@pytest.mark.parametrize("lines", [["0.000000 1.0e-12", "0.075000 oops"], ["0.075000 1.0e-12", "0.000000 2.0e-12"],
+                                   ["0.000000 1.0e-12"]])
+def test_garbled_leakage_table_stops_the_model(tmp_path, lines):
+    with pytest.raises(RuntimeError, match="psdm_model"):
+        leak_model(tmp_path, lines, [0.0])
+
+
+# COMPARATOR LOCKUP
+CASES = ROOT / "tests" / "cases"
+
+
+def model_bench_on(tmp_path, output, status=0):
+    """The model bench with an ngspice that prints the given output for every deck."""
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    printed_output = tmp_path / "ngspice_output.txt"
+    printed_output.write_text(output)
+    fake = tools / "ngspice"
+    fake.write_text(f"#!{sys.executable}\nimport sys\nsys.stdout.write(open({str(printed_output)!r}).read())\n"
+                    f"sys.exit({status})\n")
+    fake.chmod(0o755)
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "cells.spice"
+    header.write_text("* header\n")
+    netlist.write_text("* cells\n")
+    environment = {"PATH": f"{tools}:{Path(sys.executable).parent}:/usr/bin:/bin", "SIGNOFF_DIR": str(tmp_path / "run"),
+                   "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_VDD": "1.5",
+                   "SIGNOFF_TEMP": "85"}
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "model.py")], capture_output=True, text=True,
+                          env=environment)
+
+
+def test_lockup_becomes_a_failing_sndr(tmp_path):
+    done = model_bench_on(tmp_path, (CASES / "comparator_ramps_lockup.log").read_text())
+    assert done.returncode == 0, done.stderr
+    lines = done.stdout.splitlines()
+    assert "comparator_lockup = 1" in lines
+    assert f"sndr_db = {model.LOCKUP_SNDR_DB:.2f}" in lines
+    assert model.LOCKUP_SNDR_DB < 52
+    assert any(line.startswith("comparator lockup: DOUT stayed low") for line in lines)
+
+
+@pytest.mark.parametrize("edit, status", [
+    (lambda text: text, 1),
+    (lambda text: text.replace("result dout_level -5.0086E-08\n", ""), 0),
+    (lambda text: text.replace("result lockup 1", "result lockup yes"), 0),
+    (lambda text: text.replace("result supply 1.5", "result supply 1.8"), 0),
+    (lambda text: text.replace("result lockup 1\nresult dout_level -5.0086E-08\n",
+                               "failed: no trip point within +-40 mV\n"), 0),
+])
+def test_errors_beside_a_lockup_still_stop_the_bench(tmp_path, edit, status):
+    done = model_bench_on(tmp_path, edit((CASES / "comparator_ramps_lockup.log").read_text()), status)
+    assert done.returncode != 0
+    assert "sndr_db" not in done.stdout

@@ -158,3 +158,45 @@ def test_bitstream_file_with_other_characters_or_no_bits_fails(tmp_path, text):
 def test_missing_bitstream_file_fails(tmp_path):
     with pytest.raises(spectrum.MeasurementError, match="missing"):
         spectrum.read_bits(tmp_path / "none.txt")
+
+
+# PEAK AND OVERLOAD
+def sweep(levels):
+    """SNDR rising 1 dB per dB up to +1 dB, 61 dB there, then falling 10 dB per dB."""
+    levels = np.asarray(levels, dtype=float)
+    return np.where(levels <= 1.0, 60.0 + levels, 61.0 - 10.0 * (levels - 1.0))
+
+
+def test_peak_and_overload_of_a_known_sweep():
+    levels = [-6.0, -3.0, 0.0, 1.0, 1.5, 2.0, 3.0]
+    peak_level, peak, overload = spectrum.peak_and_overload(levels, sweep(levels))
+    assert (peak_level, peak) == (1.0, 61.0)
+    assert overload == pytest.approx(1.6)
+
+
+def test_peak_and_overload_in_any_order():
+    levels = np.array([3.0, -6.0, 1.5, 0.0, 2.0, 1.0, -3.0])
+    assert spectrum.peak_and_overload(levels, sweep(levels)) == pytest.approx((1.0, 61.0, 1.6))
+    assert spectrum.peak_and_overload(levels[::-1], sweep(levels)[::-1]) == pytest.approx((1.0, 61.0, 1.6))
+
+
+def test_overload_takes_the_first_fall_after_the_peak():
+    levels = [-10.0, -8.0, 0.0, 1.0, 2.0]
+    values = [40.0, 56.0, 58.0, 57.0, 48.0]
+    _, _, overload = spectrum.peak_and_overload(levels, values)
+    assert overload == pytest.approx(1.0 + 5.0 / 9.0)
+
+
+def test_no_overload_inside_the_sweep():
+    levels = [-6.0, -3.0, 0.0, 1.0]
+    assert spectrum.peak_and_overload(levels, sweep(levels)) == (1.0, 61.0, None)
+    assert spectrum.peak_and_overload([0.0, 1.0, 2.0], [60.0, 59.0, 56.0])[2] is None
+
+
+@pytest.mark.parametrize("levels, values", [([0.0, 1.0], [50.0, 51.0]), ([0.0, 1.0, 2.0], [50.0, 51.0]),
+                                            ([0.0, 1.0, 2.0], [50.0, np.nan, 40.0]),
+                                            ([0.0, 1.0, 1.0], [50.0, 51.0, 40.0]),
+                                            ([0.0, "x", 2.0], [50.0, 51.0, 40.0])])
+def test_short_or_garbled_sweep_fails(levels, values):
+    with pytest.raises(spectrum.MeasurementError):
+        spectrum.peak_and_overload(levels, values)
