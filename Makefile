@@ -13,7 +13,7 @@ CELLS = psdm_loopfilter psdm_comparator psdm_clkgen
 NETLISTS = $(CELLS:%=build/xschem/%.spice)
 LAYOUTS = $(CELLS:%=build/layout/%.gds) build/layout/psdm_core.gds
 
-.PHONY: all venv netlists layout sim test schematic crossings crossings-extracted mismatch coupling-probe picture plots clean
+.PHONY: all venv netlists layout sim test schematic crossings crossings-extracted mismatch rails coupling-probe leakage-check picture plots clean
 all: sim
 
 # PYTHON ENVIRONMENT
@@ -104,10 +104,18 @@ crossings-extracted: venv netlists layout
 mismatch: venv netlists layout
 	signoff run records/mismatch.toml
 
+# The density near the rails at every corner, 24 runs of the density deck.
+rails: venv netlists layout
+	signoff run -j $$(nproc) records/rails.toml
+
 coupling-probe: venv netlists
 	@mkdir -p build/probe
 	sed -e 's/^\*\*\.ends/CPROBE P1 plate_r2 1f\n**.ends/' build/xschem/psdm_loopfilter.spice > build/probe/psdm_loopfilter.spice
 	signoff sim records/coupling_probe.toml density --corner tt --at input_fraction=0.3,0.7
+
+# The switches' leakage into V1 in clocked runs of the extracted leaves, against the model's DC table.
+leakage-check: venv netlists layout
+	signoff run records/leakage.toml
 
 clean:
 	rm -rf build spec

@@ -23,9 +23,9 @@ RCLK clk_source clk 1k
 XDUT clk p1 p1_n p1a p1a_n p1b p1b_n p2 p2_n p1e vdd_dut 0 psdm_clkgen
 
 * LINE LOADS
-* The gates of psdm_loopfilter, each with its channel on a node held at mid-supply
-XP1_N1 mid p1 mid 0 sky130_fd_pr__nfet_01v8_lvt L=0.3 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XP1_P1 mid p1_n mid vdd_load sky130_fd_pr__pfet_01v8_lvt L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The gates of psdm_loopfilter as drawn, each with its channel on a node held at mid-supply
+XP1_N1 mid p1 mid 0 sky130_fd_pr__nfet_01v8_lvt L=0.2 W=2.3 nf=1 ad=0.667 as=0.667 pd=5.18 ps=5.18
+XP1_P1 mid p1_n mid vdd_load sky130_fd_pr__pfet_01v8_lvt L=0.45 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
 XP1A_N1 mid p1a mid 0 sky130_fd_pr__nfet_01v8_lvt L=0.3 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XP1A_P1 mid p1a_n mid vdd_load sky130_fd_pr__pfet_01v8_lvt L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XP1B_N1 mid p1b mid 0 sky130_fd_pr__nfet_01v8_lvt L=0.3 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58

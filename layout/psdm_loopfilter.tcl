@@ -168,8 +168,8 @@ proc draw_psdm_loopfilter {} {
     # The row is mirrored about the array centre. Phase lines enter from below only.
     set devices {
         MN_BOT nfet_01v8 1 0.15 89.59
-        MN_IN1 nfet_01v8_lvt 2 0.2 93.77
-        MP_IN1 pfet_01v8_lvt 1.2 0.35 98.10
+        MN_IN1 nfet_01v8_lvt 2.3 0.2 93.77
+        MP_IN1 pfet_01v8_lvt 1.35 0.45 98.10
         MN_IN2 nfet_01v8_lvt 5 0.3 102.63
         MP_IN2 pfet_01v8_lvt 4 1 106.96
         MN_R21 nfet_01v8_lvt 2 0.3 111.99

@@ -21,19 +21,19 @@ C {iopin.sym} -520 0 0 0 {name=p13 lab=VDD}
 C {iopin.sym} -520 40 0 0 {name=p14 lab=VSS}
 T {TRANSMISSION GATES} 0 -400 0 0 0.3 0.3 {}
 T {Each gate is sized for what it passes and for its off leakage at ff, 85 C. A short lvt PMOS leaks 0.6 uA with gate and source at VDD,} 0 -370 0 0 0.2 0.2 {}
-T {so only the input gate, whose PMOS never sits at VDD, keeps a short lvt PMOS. lvt NMOS at L = 0.3 conduct better at mid-supply than at 0.15.} 0 -350 0 0 0.2 0.2 {}
+T {The input gate's PMOS has its gate at VDD and VIN at its source while P2 holds the plate on v1, so it is 0.45 long, not 0.35. lvt NMOS at L = 0.3 conduct better at mid-supply than at 0.15.} 0 -350 0 0 0.2 0.2 {}
 N -140 -200 20 -200 {lab=VIN}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -170 0 0 {name=MN_IN1 L=0.2 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 160 -170 0 0 {name=MP_IN1 L=0.35 W=1.2 nf=1 mult=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -170 0 0 {name=MN_IN1 L=0.2 W=2.3 nf=1 mult=1 ad=0.667 as=0.667 pd=5.18 ps=5.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 160 -170 0 0 {name=MP_IN1 L=0.45 W=1.35 nf=1 mult=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 20 -200 180 -200 {lab=VIN}
 N 20 -140 180 -140 {lab=plate_in}
 C {lab_pin.sym} -20 -170 0 0 {name=l1 lab=P1}
 C {lab_pin.sym} 140 -170 0 0 {name=l2 lab=P1_N}
 C {lab_pin.sym} 20 -170 0 1 {name=l3 lab=VSS}
 C {lab_pin.sym} 180 -170 0 1 {name=l4 lab=VDD}
-T {VIN in P1. Kept small, because its channel} 300 -210 0 0 0.2 0.2 {}
-T {charge bends with VIN: 0.22 mV from a straight} 300 -190 0 0 0.2 0.2 {}
-T {line at worst, settled to 0.02 mV at ss_cold.} 300 -170 0 0 0.2 0.2 {}
+T {VIN in P1. Kept small, because its channel charge bends with VIN} 300 -210 0 0 0.2 0.2 {}
+T {(0.32 mV from a straight line at ss_cold, extracted). PMOS 0.45 long} 300 -190 0 0 0.2 0.2 {}
+T {leaks 6 times less than at 0.35 into v1 at ff, 85 C, VIN near VDD.} 300 -170 0 0 0.2 0.2 {}
 N 20 -140 20 -100 {lab=plate_in}
 N 20 -100 20 -60 {lab=plate_in}
 N 20 -100 480 -100 {lab=plate_in}
