@@ -86,6 +86,80 @@ own row of 0.35 mV.
   0.9/0.35 gave 0.427 mV at ff_hot. The gate stays at 2/0.2 with 1.2/0.35, and the row stands in
   signoff/pending with its figure. A lasting fix needs the charge to leave through the bottom plate,
   which changes the loop's sign and so the architecture.
+- **Met with the leakage gates.** The input gate of the next section, 2.3/0.2 with a 1.35/0.45 lvt
+  PMOS, reads 0.32 mV at ss_cold and 0.29 mV at ff_hot once extracted, so the row is met at every
+  corner with the same bound. Its figures are in that section's table.
+
+## Leakage at 85 C (design review B2 and B5)
+
+At ff_hot_low the model's DC runs gave 0.55 nA of input-gate leakage into V1 at VIN - V1 = 0.525 V,
+4.2 nA at 0.6 V and 25.5 nA at 0.675 V, and the error budget put the leakage term at 0.49 mV rms.
+Holding the phase lines in each state apart showed where it flows: at 0.675 V, 50 nA in the P2
+state, through MP_IN1, the input gate's 1.2/0.35 lvt PMOS, whose gate is at VDD while VIN sits at
+its source, against 5.4 nA in the P1 state through MP_IN2. The block note's reason for that short
+PMOS, that its source never sits at VDD, was wrong, because VIN reaches VDD.
+
+- **The model overstated the table's current.** It took the table linearly between 75 mV steps of an
+  exponential, 1.6 times too high near the sine's peak. On the logarithm, with the same netlist,
+  sndr at ff_hot_low rose from 53.84 to 55.43 dB and tt stayed at 57.02 dB (signoff sim of the model
+  bench before and after, private output folders).
+- **A clocked check of the table** (`make leakage-check`, records/leakage.toml, on copies of the old
+  leaves) gave 0.056, 0.836 and 4.19 nA at 0.8, 0.86 and 0.9 VDD with FB at V1, within 2 % of the DC
+  table. The feedback gates' terms came out at 0.81 (FB high, 2.16 against 2.68 nA) and 0.88 (FB
+  low) of the table's, because the DC runs count all of P1 as P1B, while in P1A the feedback plate
+  floats at V1 and its gates carry nothing. That term is linear in the bit, so it moves the gain,
+  not the SNDR. It is listed in signoff/pending.
+- **Sizing.** Each attempt below was run on the extracted leaves with the changed devices' lines
+  edited in the extracted loop filter (private ngspice runs of the settling deck at the four
+  corners and of the DC leakage deck at ff_hot_low). Linearity is input_linearity's figure, the
+  worst at the four corners with its corner, and the bound is 0.35 mV. The leakage is the P2-state
+  current into V1 at VIN - V1 = 0.525 V at ff_hot_low.
+
+| Attempt | MN_IN1, MP_IN1 (um) | P2 gates' PMOS | Linearity, mV | Input plate at ss_cold, mV | Leakage, nA |
+|---|---|---|---|---|---|
+| drawn before | 2/0.2, lvt 1.2/0.35 | lvt 4/1 | 0.365 ff_hot | 0.109 | 1.09 |
+| standard PMOS on the P2 gates | 2/0.2, lvt 1.2/0.35 | pfet_01v8 4/1 | 0.362 ff_hot | 0.109, but 7.4 mV left between the plates and V1 | 1.09 |
+| standard PMOS everywhere | 2/0.2, pfet_01v8 1.2/0.35 and 2/0.35 | pfet_01v8 4/1 | 152 ss_cold | 248, the input gate is open near 1 V | under 0.01 |
+| longer lvt PMOS | 2/0.2, lvt 1.2/0.5 | pfet_01v8 4/1 | 0.520 ss_cold | 0.303 | 0.090 |
+| | 2/0.2, lvt 1.6/0.5 | lvt 4/1 | 0.452 ss_cold | 0.249 | 0.106 |
+| | 2/0.2, lvt 2/0.5 | lvt 4/1 | 0.505 ss_cold | 0.235 | 0.126 |
+| | 2.5/0.2, lvt 1.5/0.5 | lvt 4/1 | 0.390 ss_cold | 0.103 | 0.101 |
+| | 2/0.2, lvt 1.2/0.45 | lvt 4/1 | 0.355 ss_cold | 0.228 | 0.160 |
+| | 2/0.2, lvt 1.0/0.4 | lvt 4/1 | 0.384 ff_hot | 0.193 | 0.296 |
+| | 2/0.2, lvt 1.2/0.4 | lvt 4/1 | 0.338 ff_hot | 0.178 | 0.362 |
+| | 2/0.2, lvt 1.35/0.4 | lvt 4/1 | 0.304 ff_hot | 0.168 | 0.410 |
+| | 2/0.2, lvt 1.5/0.4 | lvt 4/1 | 0.305 ss_cold | 0.158 | 0.459 |
+| | 2.3/0.2, lvt 1.2/0.4 | lvt 4/1 | 0.361 ff_hot | 0.102 | 0.362 |
+| | 2/0.2, lvt 1.35/0.45 | lvt 4/1 | 0.351 ss_cold | 0.221 | 0.178 |
+| chosen | 2.3/0.2, lvt 1.35/0.45 | lvt 4/1 | 0.319 ss_cold | 0.123 | 0.178 |
+| | 2.3/0.2, lvt 1.6/0.45 | lvt 4/1 | 0.339 ss_cold | 0.117 | 0.208 |
+| | 2.2/0.2, lvt 1.2/0.45 | lvt 4/1 | 0.339 ss_cold | 0.154 | 0.160 |
+
+- The P2 gates keep their lvt PMOS. Their NMOS has VDD/2 at its source and too little drive at
+  ss_cold, and with a standard PMOS the plates were still 7.4 mV from V1 when P2 ended. MP_IN2 and
+  MP_FB2 stay at 4/1 and were not tried longer, because MP_IN2 leaks only 0.005 nA at 0.525 V in P1
+  (0.7 nA at 0.675 V), and MP_FB2's 2.7 nA with FB high only moves the gain.
+- The input gate needs its lvt PMOS near 1 V at ss_cold, where the lvt NMOS is nearly off, so its
+  PMOS was made longer, from 0.35 to 0.45 um, which cuts the short-channel leakage sixfold. A longer
+  PMOS holds more channel charge and conducts less, which hurt input_linearity at ss_cold (the
+  reading at 0.93 V, where both devices conduct weakly as the gate opens). A wider NMOS, 2.3 um,
+  restored the conduction there. The input plate settles to 0.123 mV at ss_cold against 0.3 mV.
+- The drawn gate (2.3/0.2 with 1.35/0.45), extracted, gave the same figures as its edited netlist:
+  input_linearity 0.295, 0.319, 0.216 and 0.227 mV at ff_hot, ss_cold, ff_hot_low and tt, and sndr
+  55.97 dB at ff_hot_low (signoff sim, private tree). An earlier drawn step, 2/0.2 with 1.35/0.4,
+  gave 55.85 dB with the model of that time.
+- The clocked check after the change (`make leakage-check` on the drawn gate) gave 0.0029, 0.145
+  and 0.806 nA at 0.8, 0.86 and 0.9 VDD, 19, 5.8 and 5.2 times less than before, and within 3 % of
+  the DC table. The feedback terms did not change.
+- **Against the targets.** sndr_margin reads 55.97 dB at ff_hot_low and ff_hot at 1.5 V, 56.20 dB
+  at tt and 57.05 dB at ss_cold (signoff sim of the model bench at the four corners, private output
+  folder), against 55.5 dB. The error budget's leakage term was 0.49 mV rms before, 0.35 mV with
+  the logarithmic table, 0.24 mV with a 1.35/0.4 input PMOS (three seeds each) and 0.18 mV with the
+  drawn gate (eight seeds), against the 0.15 mV aimed at. The same difference of squares reads
+  0.12 mV at tt, where the leakage is far below 0.1 nA, so that much of it is the spread between
+  seeds, which three seeds left at about 0.15 mV. The budget now takes eight seeds, and the target
+  stands in signoff/pending with its best figure.
+
 
 ## Layout
 
@@ -126,6 +200,22 @@ own row of 0.35 mV.
   did not: its LVS of psdm_core passed with the two stray leaves in it, which was not looked into
   further.
 
+- **The comparator's flipped devices turned back on a second layout run.** `make layout` drew each
+  leaf over the cell that Magic loaded from the .mag file that the last run left in build/layout.
+  The comparator's pair and logic PMOS are placed flipped, so a second run in the same folder
+  flipped them back, which failed DRC on metal1 width and spacing and shorted DOUT, DOUTB, FB and
+  VDD in LVS (`signoff run --only drc,lvs` on that GDS). A clean clone never showed it, because its
+  folder starts empty, and it was found when the script was split into one file a cell and the GDS
+  before and after were compared by a KLayout XOR. The layout rule now removes the old .mag and
+  GDS files before Magic runs, and two runs in a row then XOR clean against a run in a fresh folder.
+- **One drawing script a cell.** layout/psdm.tcl was split into psdm_loopfilter.tcl,
+  psdm_comparator.tcl, psdm_clkgen.tcl and psdm_core.tcl, which layout/psdm.tcl sources in turn.
+  No procedure is used by two cells, so there is no file of shared procedures. A KLayout XOR of the
+  four GDS drawn by the old script and by the split one, each in a fresh folder, found no differing
+  shape, text or instance on any layer, and DRC and LVS of psdm_core, psdm_comparator and
+  psdm_clkgen passed again (`signoff run --only drc,lvs`). The two layout fault patches apply to the
+  new files and draw the same faulted layout as before.
+
 ## Real-number model
 
 Each entry below was met while the model was built, on the extracted leaves. The runs are
@@ -161,6 +251,25 @@ whose model they ran.
   comparator with V2 held by a source reads the charge of the first period against that of the
   fourth, and the model takes it from C2 after its first decision.
 
+- **Leakage interpolated on a straight line** (design review B5). See the leakage section: the
+  table is now taken on its logarithm between points of one sign, and linearly across a sign change.
+- **Input plate coupled to the R2 plate** (B4). The 0.43 fF between plate_in and plate_r2 carries
+  Cc (VIN - V1) into V2 each period, which P2 does not take back. The model now adds it, and
+  r2_plate_coupling counts it at 0.3 and 0.7 of VDD (0.0856 fF of the row's 0.0859 fF). In twelve
+  model runs (three seeds, four dead-zone fractions) with and without it, the mean SNDR fell by
+  0.23 dB at tt and 0.33 dB at ss_cold, against a spread of about 1 dB between seeds.
+- **A locked-up comparator stopped the model bench** (B3). The comparator's ramps now widen to
+  VDD/4 either side when the coarse ramp finds no trip, and report a lockup when DOUT never moves
+  after its first decision. The model bench then prints the reason and sndr_db = 0, the SNDR of a
+  bitstream that holds no tone, instead of stopping. On a copy of the extracted comparator with the
+  sense_ref reset removed, the bench printed that DOUT stayed low and sndr_db = 0.00. The sense_in
+  variant of that slip still toggles under ramps of several hundred millivolts, finds no trip
+  within 40 mV, and stops the bench as an error.
+- **Comparator noise from the whole circuit.** The estimate used the input pair's drain currents
+  alone. The sense nodes are now held at VDD through large inductors, which fix the operating point
+  and leave them free in the noise run, so every device adds its noise at the sense outputs. The
+  estimate rose by 4 %, from 0.128 to 0.133 mV at tt.
+
 ## Model fault
 
 The second circuit fault must move a figure of the model and fail sndr by its value, with every
@@ -186,3 +295,25 @@ leaves (`signoff sim` of the model bench).
   ss_cold). It is planted as tests/faults/short_input_pmos.patch. Its build removes build/layout
   first, because the layout script draws over cells that Magic loads from an earlier run, so a
   resized device would otherwise be drawn on top of the old one.
+- **After the leakage work the planted slip was remade.** With the input gate's PMOS at 0.45 um and
+  the leakage table on its logarithm, MP_IN2 at 0.35 um, the shortest lvt length, drawn and
+  netlisted alike so that LVS matches, gave 52.62 dB at ff_hot_low against 55.97 dB for the design
+  (signoff sim of the model bench on a patched copy). That misses the project's sndr_margin row by
+  2.9 dB, while it keeps the specification's 52 dB, so the fault now names sndr_margin. The earlier
+  patch wrote 0.15 um into the schematic and the layout's table, which the kit's generator drew at
+  0.35 um, so LVS of the loop filter reported the difference as well.
+
+## Decimator
+
+- **First codes after a reset were partial and flagged valid** (design review B1 and M2). psdm_sinc3
+  raised `valid` on the first strobe after reset, while its combs still held zeros, so the first
+  three codes were sums over fewer than 190 decisions. The bench missed it, because its reference
+  also counted every decision before reset as zero. The bench now keeps the model running through
+  two resets, builds each reference from the true last 190 decisions, and counts any strobe with
+  `valid` high before the first whole code as a failure. Against the unchanged RTL it printed
+  failures = 6 (`signoff sim signoff/psdm.toml decimator`), the first three strobes after each
+  reset, with codes of 25587, 142379 and 182645 against whole sums of 162082, 172880 and 182646.
+  The newest bit of a code is three edges old, so the taps of the third code still reach the last
+  edge that samples reset high, and the first whole code is the fourth. psdm_sinc3 now holds
+  `valid` low for three strobes after reset, and the same bench printed 0 failures in 600 codes.
+

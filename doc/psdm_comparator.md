@@ -32,7 +32,7 @@ The pair was doubled in width and the latch devices in area to bring the untrimm
 
 ## Layout
 
-The comparator part of layout/psdm.tcl draws the cell with the PDK's device generators. Every device has its own guard ring, with gate contacts on one edge only, so that gate and source or drain straps leave on opposite sides. Straps are metal1 and run to horizontal metal2 tracks in the channels between the rows. Vertical metal3 risers join the channels.
+layout/psdm_comparator.tcl draws the cell with the PDK's device generators. Every device has its own guard ring, with gate contacts on one edge only, so that gate and source or drain straps leave on opposite sides. Straps are metal1 and run to horizontal metal2 tracks in the channels between the rows. Vertical metal3 risers join the channels.
 
 - The input pair is one array of ten lvt fingers of 1.8 / 1.8: a dummy, A A B B B B A A and a dummy, with A on V2 and B on VREF. Both devices share one centroid on the axis x = 0.
 - The foot and the latch NMOS form the next row, and the latch PMOS with the four resets the row above, mirrored about the pair's axis.
