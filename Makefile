@@ -64,7 +64,7 @@ RUNS ?= build/signoff/psdm/spec
 RUN_NAME ?= the last sign-off run in build
 plots: venv
 	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check -r doc/requirements.txt
-	$(VENV)/bin/python doc/plots.py $(RUNS) doc
+	$(VENV)/bin/python doc/plots.py $(RUNS) doc "$(RUN_NAME)"
 	$(VENV)/bin/python doc/budget.py $(RUNS) doc/error_budget.md "$(RUN_NAME)"
 
 # DESIGN RUNS

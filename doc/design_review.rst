@@ -3,11 +3,14 @@ Design review
 
 The plan was reviewed against the specification before any circuit was drawn, by hand calculation
 and with ideal charge-sharing models of the phase sequence. No circuit was simulated in the review.
-Each finding below has the run that covers it. Figures are in the README and the datasheet, from
-the whole sign-off run of ``.ci/run`` on revision fbb000f unless another run is named.
+Each finding below has the run that covers it. The figures in rows R1 to L5 and H1 come from the
+whole sign-off run of ``.ci/run`` on revision fbb000f unless another run is named, and the README
+and the datasheet now give those of revision cdc0782.
 
 H1 comes from the review of the first cut, and L1 to L5 from the review of the plan's layout before
-it was drawn.
+it was drawn. B1 to B5 come from the review of the built design, and M1 to M5 from the review of
+the plan's margins and modes. Where those rows say (run), the run is the whole sign-off run of
+``.ci/run`` on revision cdc0782.
 
 .. list-table::
    :header-rows: 1
@@ -158,3 +161,84 @@ it was drawn.
        psdm_core has its own deck with the flat names, and the density post-processing fails a run
        whose V1 or V2 starts more than 1 mV from VREF.
      - every density run, extracted leaves and extracted core (run)
+   * - B1
+     - After a reset the first codes of psdm_sinc3 carry ``valid`` while its combs still hold
+       zeros, so they are partial sums.
+     - serious
+     - ``valid`` stays low for the first three strobes after reset. The first whole code comes on
+       the 256th rising CLK edge after the last edge that samples reset high.
+     - decimator_bench (M2): 6 failures on the RTL before the fix (design notes), 0 in 600 codes
+       after it (run); decimator_reset, 0 unknown outputs in 268 cycles (run)
+   * - B2
+     - The input gate's 1.2/0.35 lvt PMOS leaks from VIN into V1 near VDD at 85 C, 25.5 nA at
+       VIN - V1 = 0.675 V at ff_hot_low, and the leakage term of the error budget was the largest
+       at 0.49 mV rms.
+     - serious
+     - The input gate is 2.3/0.2 with a 1.35/0.45 lvt PMOS, which leaks six times less in P2. The
+       P2 gates keep their lvt PMOS, which they need at ss_cold. The rows sndr_margin (55.5 dB at
+       1.5 V) and density_rails (0.1 and 0.9 of VDD at ff_hot_low) are the project's own.
+     - sndr_margin, 55.97 dB at ff_hot and ff_hot_low at 1.5 V, 56.20 dB at tt and 57.05 dB at ss_cold (run); density_rails, 0.0023 at 0.9 VDD (run); the error budget's leakage term,
+       0.183 mV rms over eight seeds (0.49 mV before) against the 0.15 mV aimed at, listed in signoff/pending; make rails at every
+       corner (datasheet); make leakage-check, the clocked check of the table, before and after
+       the new gate (design notes)
+   * - B3
+     - A comparator that never returns from a decision makes the block runs raise, so the model
+       bench stops with no figure.
+     - minor
+     - The comparator's ramps report a comparator whose DOUT does not move after its first
+       decision, through ramps of VDD/4 either side. The model bench prints the reason and
+       sndr_db = 0, the SNDR of a bitstream with no tone. Other errors still stop it.
+     - tests/test_model_benches.py, which feeds the bench a made-up ngspice output of such a run;
+       a copy of the extracted comparator with a sense node's reset removed (design notes)
+   * - B4
+     - The clock bench loaded P1 and P1_N with the first cut's switch sizes, and the 0.43 fF from
+       plate_in to plate_r2 was in neither r2_plate_coupling nor the model.
+     - minor
+     - The bench loads every line with the gates as drawn. r2_plate_coupling sums every net
+       coupled to plate_r2, the input plate at VIN = 0.3 and 0.7 of VDD, and fails on a net whose
+       levels it does not know. The model adds Cc_in (VIN - V1) to V2 in P1A.
+     - nonoverlap, 3.08 ns at ff_hot (run); r2_plate_coupling, 0.0859 fF, of which the input plate
+       gives 0.0856 (run); tests/test_coupling.py
+   * - B5
+     - The model took the exponential leakage table linearly between 75 mV steps, up to 1.6 times
+       too high near the sine's peak.
+     - serious
+     - The model interpolates the table on its logarithm between points of one sign, and
+       linearly across a sign change. A clocked run of the extracted loop filter and clock
+       generator checks the DC table once at ff_hot_low.
+     - tests/test_model_benches.py (a sevenfold-per-step exponential at mid-step, which a straight
+       line overstates 1.51 times); sndr at ff_hot_low 53.84 dB before and 55.43 dB after, on the
+       same netlist (design notes); make leakage-check, within 3 % of the table for the input gates
+       and 0.81 to 0.88 of it for the feedback gates, listed in signoff/pending (design notes)
+   * - M1
+     - A 1 ms stop of CLK leaves charge that one of the next sinc3 codes carries with ``valid``.
+     - serious
+     - Waits for the standby mode: the chip resets psdm_sinc3 when CLK resumes, and a record
+       judges the first valid code after the stop. The decimator's whole-code rule of B1 is in
+       place.
+     - not built yet (standby and resume record)
+   * - M2
+     - A bench whose reference starts at reset cannot catch a partial code.
+     - serious
+     - The bench keeps DOUT moving through two resets, builds its reference from the true last
+       190 decisions and fails any strobe with ``valid`` before the first whole code.
+     - decimator_bench, 6 failures on the unchanged RTL and 0 after the fix (design notes, run)
+   * - M3
+     - The new transistor rows at every corner would double the CI time.
+     - serious
+     - density_rails runs in CI at ff_hot_low alone, and make rails records the other corners and
+       inputs. The quarter-rate and standby rows wait for those modes.
+     - the CI time in the README (1727 s on 8 cores); quarter-rate and standby parts not built yet
+   * - M4
+     - SNDR at 1.8 and 1.98 V would use an extrapolated plate fit.
+     - minor
+     - Waits for the rows at each corner's own supply, with the settling levels centred on VDD/2.
+     - not built yet
+   * - M5
+     - Splitting the layout script breaks two fault patches, and after the leakage work the model
+       fault nears the 52 dB row.
+     - minor
+     - Both patches are made again against layout/psdm_loopfilter.tcl. The model fault draws and
+       netlists MP_IN2 at 0.35 um, so LVS matches, and fails sndr_margin.
+     - the fault runs of psdm.toml: p1a_beside_r2_plate failed r2_plate_coupling at 0.84 fF, short_input_pmos failed sndr_margin at 52.62 dB (run)
+

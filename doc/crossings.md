@@ -39,6 +39,17 @@ figures the duty nearer the bound.
 Every figure of the extracted run is met. The P1A row has the least margin: 41.8 ns at
 ff_cold_high and 116.3 ns at ss_passives_low, against 40 and 120 ns.
 
+The input gate changed afterwards, to 2.3/0.2 with a 1.35/0.45 lvt PMOS (revision 5f6ca74), so the
+loop filter's shortest bench, the settling bench, ran again at every crossing on the extracted
+leaves (`signoff sim records/crossings_extracted.toml settling`, revision cdc0782). The other
+benches above did not run again.
+
+| Row | Bound | ss_cold_high | ss_hot_low | ff_cold_high | ff_cold_low | ss_passives_low | ff_passives_high |
+|---|---|---|---|---|---|---|---|
+| plate_settling (mV) | at most 0.3 | 0.0001 | 0.003 | 0.0003 | 0.0001 | 0.010 | 0.097 |
+| input_linearity (mV) | at most 0.35 | 0.24 | 0.16 | 0.25 | 0.19 | 0.21 | 0.22 |
+
+
 ## Misses
 
 - **P1A of 37.3 ns at ff_cold_high, 55 % duty, on the schematic.** The schematic of psdm_clkgen no

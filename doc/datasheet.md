@@ -10,13 +10,15 @@ converting as the cell sags.
 Every figure below names its source: the real-number model (psdm_model), the schematic, the
 extracted leaves (each leaf from its own extraction, joined by spice/psdm_core.spice), or the
 extracted whole modulator (psdm_core, drawn and extracted flat). Unless a figure names another
-run, it comes from the whole sign-off run of `.ci/run` on a clean clone of revision fbb000f.
+run, it comes from the whole sign-off run of `.ci/run` on a clean clone of revision cdc0782. Later
+revisions change only documents, a row of the project's own in signoff/pending and how `make
+plots` names its run, none of which CI's figures depend on.
 
 ## Ports
 
 | Port | Block | Direction | Description |
 |---|---|---|---|
-| VIN | psdm_core | input | 0 to VDD, single-ended, source resistance up to 10 kOhm |
+| VIN | psdm_core | input | 0.02 to 0.98 of VDD with the ones density within 0.04 of VIN/VDD at every corner (make rails), single-ended, source resistance up to 10 kOhm |
 | VREF | psdm_core | input | VDD/2 from the chip, 50 kOhm Thevenin, decoupled with 10 pF |
 | CLK | psdm_core, psdm_sinc3 | input | 1.024 MHz, duty 45 to 55 %, rail to rail |
 | DOUT | psdm_core | output | bitstream, ones density VIN/VDD; changes only inside P1B, about 55 to 130 ns after the rising CLK edge (extracted) |
@@ -25,7 +27,7 @@ run, it comes from the whole sign-off run of `.ci/run` on a clean clone of revis
 | reset | psdm_sinc3 | input | synchronous, active high |
 | dout | psdm_sinc3 | input | DOUT, captured on the rising CLK edge |
 | code[18:0] | psdm_sinc3 | output | unsigned, full scale 2^18 (VIN = VDD), droop not corrected |
-| valid | psdm_sinc3 | output | one CLK period wide, once every 64 periods |
+| valid | psdm_sinc3 | output | one CLK period wide, once every 64 periods, first on the 256th rising CLK edge after the last edge that samples reset high |
 
 The chip's DSP corrects the sinc3 droop. DOUT and DOUTB may each carry 20 fF.
 
@@ -37,7 +39,7 @@ The chip's DSP corrects the sinc3 droop. DOUT and DOUTB may each carry 20 fF.
 | Temperature | -40 to 85 C |
 | Process | tt, ss and ff of the SKY130 models, with the resistor and capacitor corners |
 | Clock | 1.024 MHz, 45 to 55 % duty, 2 ns edges through 1 kOhm in the benches |
-| Input | 0 to VDD through up to 10 kOhm |
+| Input | 0.02 to 0.98 of VDD through up to 10 kOhm, the span that the rails record holds |
 | Signal band | DC to 3 kHz |
 
 The sign-off corners are tt (1.8 V, 27 C), ss_cold (1.5 V, -40 C, resistors and capacitors high),
@@ -48,39 +50,41 @@ ff_hot (1.98 V, 85 C, low) and ff_hot_low (1.5 V, 85 C, low).
 | Row | Specification | Figure | Worst corner | Source |
 |---|---|---|---|---|
 | density_typical, ones density less VIN/VDD at 0.3 and 0.7 VDD | at most 0.02 | 0.0008 | tt, both inputs | extracted leaves |
-| density_typical on the drawn modulator | at most 0.02 | 0.0047 | tt, 0.3 VDD | extracted whole modulator |
+| density_typical on the drawn modulator | at most 0.02 | 0.0008 | tt, both inputs | extracted whole modulator |
 | density_corners, the same at every corner | at most 0.04 | 0.0047 | ss_cold, 0.3 VDD | extracted leaves |
-| power, VDD pin, decimator excluded | at most 6 uW | 3.83 uW | tt, 0.3 VDD | extracted leaves |
+| density_rails (own row), the same at 0.1 and 0.9 VDD | at most 0.04 | 0.0023 | ff_hot_low alone, 0.9 VDD | extracted leaves |
+| power, VDD pin, decimator excluded | at most 6 uW | 3.79 uW | tt, 0.3 VDD | extracted leaves |
 | power on the drawn modulator | at most 6 uW | 4.02 uW | tt, 0.3 VDD | extracted whole modulator |
 | comparator_resolution, 5 mV either side of each sample's trip point, 30 samples at each temperature | at most 488 ns | 9.64 ns | ss_cold, -40 C | extracted leaves and extracted comparator |
 | comparator_resolution_2mv (stretch) | at most 488 ns | 11.43 ns | ss_cold, -40 C | extracted leaves |
 | comparator_offset, untrimmed sigma (reported) | none | 2.30 mV at -40 C, 2.38 mV at 85 C | ss_cold | extracted leaves |
 | nonoverlap, least gap between lines that meet at a plate | at least 0.5 ns | 3.08 ns | ff_hot | extracted leaves and extracted clock generator |
-| sndr, 0.54 V at 400 Hz in 3 kHz, 1.5 V | at least 52 dB | 53.84 dB (57.02 at tt, 56.95 at ss_cold) | ff_hot and ff_hot_low | model, parameters from the extracted leaves |
-| sndr_stretch (stretch) | at least 58 dB | 53.84 dB, missed | ff_hot and ff_hot_low | model |
-| model_agreement, model against transistors at 0.3 and 0.7 VDD | at most 0.01 | 0.0078 | tt 0.7 VDD and ff_hot_low 0.7 VDD | model and extracted leaves |
-| decimator_bench, wrong, missing or extra codes | 0 | 0 of 600 codes | tt | Icarus around the model |
-| decimator_reset, unknown outputs after reset | 0 | 0 | tt | Icarus |
+| sndr, 0.54 V at 400 Hz in 3 kHz, 1.5 V | at least 52 dB | 55.97 dB (56.20 at tt, 57.05 at ss_cold) | ff_hot and ff_hot_low | model, parameters from the extracted leaves |
+| sndr_margin (own row), the same | at least 55.5 dB | 55.97 dB | ff_hot and ff_hot_low | model |
+| sndr_stretch (stretch) | at least 58 dB | 55.97 dB, missed | ff_hot and ff_hot_low | model |
+| model_agreement, model against transistors at 0.3 and 0.7 VDD | at most 0.01 | 0.0078 | ss_cold 0.3 VDD, ff_hot 0.7 VDD, ff_hot_low both | model and extracted leaves |
+| decimator_bench, wrong, missing or early codes | 0 | 0 of 600 codes | tt | Icarus around the model |
+| decimator_reset, unknown outputs after reset | 0 | 0 in 268 cycles | tt | Icarus |
 | decimator_routing | 0 | 0 | | stock flow, sky130hd |
-| decimator_setup, 5 % derate | at least 0 ns | 471.5 ns | ss, -40 C, 1.44 V | OpenSTA on the routed block |
-| decimator_hold, 5 % derate | at least 0 ns | 0.258 ns | ff, -40 C, 1.95 V | OpenSTA on the routed block |
-| plate_settling (own row) | at most 0.3 mV | 0.109 mV | ss_cold | extracted leaves |
-| input_linearity (own row) | at most 0.35 mV | 0.365 mV, missed | ff_hot | extracted leaves |
-| r2_plate_coupling (own row) | at most 0.1 fF | 0.0003 fF | tt | extracted loop filter |
-| p1e_return (own row) | at least 0.5 ns | 2.02 ns | ff_hot | extracted leaves |
+| decimator_setup, 5 % derate | at least 0 ns | 471.7 ns | ss, -40 C, 1.44 V | OpenSTA on the routed block |
+| decimator_hold, 5 % derate | at least 0 ns | 0.259 ns | ff, -40 C, 1.95 V | OpenSTA on the routed block |
+| plate_settling (own row) | at most 0.3 mV | 0.123 mV | ss_cold | extracted leaves |
+| input_linearity (own row) | at most 0.35 mV | 0.319 mV | ss_cold | extracted leaves |
+| r2_plate_coupling (own row), every net coupled to plate_r2, the input plate at 0.3 and 0.7 VDD | at most 0.1 fF | 0.0859 fF | tt, 0.3 VDD | extracted loop filter |
+| p1e_return (own row) | at least 0.5 ns | 2.06 ns | ff_hot | extracted leaves |
 
 The sndr row takes the worst of four runs at 1, 0.5, 0.25 and 0 of the comparator's measured dead
 zone, from 64000 periods after 2000 with a Hann window and fixed seeds. At 1.5 V ff_hot and
-ff_hot_low are the same corner. input_linearity is missed at ff_hot after seven recorded attempts
-and stands in `signoff/pending`. The 58 dB stretch figure is missed at every corner (53.8 to
-57.0 dB), mainly through the open gates' leakage at 85 C and the loop's own quantisation noise.
+ff_hot_low are the same corner. The rows marked own are the project's, beside the specification's.
+sndr_margin holds the same figure at 55.5 dB, which leaves at most about 2 dB to the circuit over
+the ideal loop at any corner. The 58 dB stretch figure is missed at every corner (56.0 to 57.1 dB),
+and the ideal loop with kT/C noise gives only 57.3 to 58.8 dB (error budget).
 
-The agreement bench prints more than its row. The model followed the transistors' first 10 to 26
-decisions at tt, ss_cold and ff_hot, but differed from the first decision at ff_hot_low, where the
-comparator's trip is within 0.1 mV of V2 at the start. The triangular weighting of the same 256
-decisions gave gaps of 0.0002 to 0.0044, and where the plain count differed by 2 of 256 (tt and
-ff_hot_low at 0.7 VDD), the change of C1's charge across the window differed by 0.0068 and 0.0052
-between model and transistors, so those gaps come from the window's ends (design review, L3).
+The agreement bench prints more than its row. The model followed the transistors' first 10 to 29
+decisions at tt, ss_cold 0.3 VDD and ff_hot, 2 at ss_cold 0.7 VDD, and differed from the first
+decision at ff_hot_low, where the comparator's trip is within 0.1 mV of V2 at the start. The
+triangular weighting of the same 256 decisions gave gaps of 0.0001 to 0.0022, so where the plain
+count differed by 2 of 256 the gap comes from the window's ends (design review, L3).
 
 ## Error budget
 
@@ -89,29 +93,54 @@ alone over the ideal loop, which has the nominal capacitor ratios, the kT/C nois
 event and no other effect, and its error is the root of the difference of squares against that
 loop's. Without the noise the ideal loop falls into idle tones, and any term that dithers it then
 seems to cost more than its own power. kT/C itself is worked out from the input and feedback
-units' capacitance, as white noise over half the clock. Each figure is the mean power of three
-seeds. The table is written by doc/budget.py from the parameters of the sndr runs of the whole
-sign-off run of revision fbb000f. The comparator's dead zone runs at its measured value here, while
-the sndr row takes the worst of four fractions of it.
+units' capacitance, as white noise over half the clock. Each figure is the mean power of eight
+seeds. The table is doc/error_budget.md, written by doc/budget.py from the parameters of the sndr
+runs of the whole sign-off run of revision cdc0782. The comparator's dead zone runs at its measured
+value here, while the sndr row takes the worst of four fractions of it.
 
 | Term, mV rms at the input (dB for the term alone) | ff_hot_low, ff_hot | ss_cold | tt |
 |---|---|---|---|
-| quantisation of the ideal loop with kT/C noise | 0.506 (57.6) | 0.427 (59.0) | 0.480 (58.0) |
+| quantisation of the ideal loop with kT/C noise | 0.521 (57.3) | 0.440 (58.8) | 0.476 (58.1) |
 | kT/C of the input and feedback units, worked out | 0.008 (93.8) | 0.006 (96.7) | 0.007 (95.1) |
-| comparator dead zone, hysteresis, trip and VREF | 0.236 (64.2) | 0.425 (59.1) | 0.314 (61.7) |
-| comparator noise (estimate) | 0.128 (69.5) | 0.197 (65.8) | 0.103 (71.4) |
-| leakage | 0.492 (57.8) | 0.000 (inf) | 0.153 (67.9) |
-| capacitor ratio | 0.078 (73.7) | 0.154 (67.9) | 0.000 (inf) |
-| plates after their gates open | 0.207 (65.3) | 0.157 (67.7) | 0.000 (inf) |
+| comparator dead zone, hysteresis, trip and VREF | 0.215 (65.0) | 0.352 (60.7) | 0.329 (61.3) |
+| comparator noise (estimate) | 0.208 (65.3) | 0.209 (65.2) | 0.169 (67.1) |
+| leakage | 0.183 (66.4) | 0.000 (inf) | 0.124 (69.8) |
+| capacitor ratio | 0.000 (inf) | 0.031 (81.8) | 0.000 (inf) |
+| plates after their gates open | 0.000 (inf) | 0.152 (68.0) | 0.146 (68.4) |
 | coupled charge (L1, L2) | 0.000 (inf) | 0.000 (inf) | 0.000 (inf) |
-| root sum of squares | 0.787 (53.7) | 0.671 (55.1) | 0.603 (56.0) |
-| whole model, mean of three seeds | 0.658 (55.3) | 0.532 (57.1) | 0.558 (56.7) |
+| root sum of squares | 0.628 (55.7) | 0.621 (55.8) | 0.633 (55.6) |
+| whole model, mean of 8 seeds | 0.588 (56.3) | 0.545 (56.9) | 0.566 (56.6) |
 
 The terms do not add exactly, because each changes the loop's idle pattern as well as adding its
-own power, and a term under about 0.1 mV is within the scatter of three records (the table prints 0
-where its difference of squares came out negative). kT/C is small because ten units sample the input
-and the feedback, well inside the 0.05 mV that we budgeted for it. Leakage is the largest term at
-85 C, and the comparator's static terms at ss_cold.
+own power. The spread between seeds sets a floor under each term: leakage reads 0.124 mV at tt,
+where the gates leak far under 0.1 nA, and a term under about 0.1 mV cannot be told from zero (the
+table prints 0 where its difference of squares came out negative). kT/C is small because ten units
+sample the input and the feedback, well inside the 0.05 mV that we budgeted for it.
+
+At 85 C the leakage term is 0.183 mV, against 0.49 mV before the input gate's PMOS went from 0.35
+to 0.45 um and the model took its leakage table on the logarithm. That misses the 0.15 mV we aimed
+at, and much of what is left is the floor above, so it stands in signoff/pending. The comparator's
+static terms and its noise estimate are now the largest terms after quantisation.
+
+## Inputs near the rails
+
+The off gates leak most with VIN near VDD at 85 C, so the ones density was also recorded near both
+rails at every corner, on the extracted leaves, with the density rows' window (`make rails`,
+records/rails.toml, on revision 8c21796, whose circuits and benches are those of the run above).
+Each cell gives the density and, in parentheses, its distance from VIN/VDD. Every point is within
+the 0.04 of density_corners, so the input range that holds is at least 0.02 to 0.98 of VDD. The
+record did not go closer to the rails. The row density_rails holds 0.1 and 0.9 of VDD at
+ff_hot_low in CI.
+
+| Corner | 0.02 VDD | 0.05 VDD | 0.1 VDD | 0.9 VDD | 0.95 VDD | 0.98 VDD |
+|---|---|---|---|---|---|---|
+| tt | 0.0234 (0.0034) | 0.0547 (0.0047) | 0.1016 (0.0016) | 0.9023 (0.0023) | 0.9492 (0.0008) | 0.9805 (0.0005) |
+| ss_cold | 0.0234 (0.0034) | 0.0508 (0.0008) | 0.0977 (0.0023) | 0.8984 (0.0016) | 0.9492 (0.0008) | 0.9805 (0.0005) |
+| ff_hot | 0.0234 (0.0034) | 0.0508 (0.0008) | 0.0977 (0.0023) | 0.8984 (0.0016) | 0.9492 (0.0008) | 0.9844 (0.0044) |
+| ff_hot_low | 0.0195 (0.0005) | 0.0508 (0.0008) | 0.1016 (0.0016) | 0.9023 (0.0023) | 0.9492 (0.0008) | 0.9883 (0.0083) |
+
+The largest distance is 0.0083, at ff_hot_low and 0.98 VDD, about two decisions of the 256
+counted.
 
 ## Untrimmed DC offset
 
@@ -121,9 +150,9 @@ fixed-seed samples at ss_cold, -40 and 85 C, extracted. An offset Vos moves the 
 the input), and three sigma for 0.0095, within the 0.02 of density_typical.
 
 The density run with mismatch (`make mismatch`, records/mismatch.toml, 10 samples at each input, tt,
-extracted leaves, revision a442a03, whose leaves are unchanged since) gave a worst distance from
-VIN/VDD of 0.0086 and a standard deviation of 0.0037 at 0.3 VDD and 0.0032 at 0.7 VDD. That spread
-also holds the window's end term of up to about 0.007, so it is wider than the offset alone gives.
+extracted leaves, on the circuits of revision cdc0782) gave a worst distance from VIN/VDD of 0.0109
+and a standard deviation of 0.0041 at 0.3 VDD and 0.0051 at 0.7 VDD. That spread also holds the
+window's end term of up to about 0.007, so it is wider than the offset alone gives.
 
 ## Curves
 
@@ -133,7 +162,17 @@ The output of the model at the worst corner, ff_hot_low at 1.5 V, for the sndr r
 
 ![SNDR against input amplitude](model_sndr_amplitude.png)
 
-SNDR against the sine's amplitude at the same corner, 0 dB being 0.54 V. It peaks at -3 dB (0.38 V, 56.5 dB) and falls fast above 0.54 V, where the loop nears its overload at about 0.6 VDD peak to peak.
+SNDR against the sine's amplitude at the same corner, 0 dB being 0.54 V. The amplitude at which
+SNDR peaks and the overload amplitude at every corner come from the same sweep, in
+doc/sndr_amplitude.md (written by doc/plots.py):
+
+| Corner | VDD | SNDR at 0.54 V | Peak SNDR | Amplitude at the peak | Overload amplitude |
+|---|---|---|---|---|---|
+| ff_hot_low, ff_hot | 1.5 V | 55.97 dB | 57.29 dB | 0.429 V (-2.0 dB) | 0.695 V (+2.2 dB) |
+| ss_cold | 1.5 V | 57.05 dB | 59.36 dB | 0.382 V (-3.0 dB) | 0.717 V (+2.5 dB) |
+| tt | 1.5 V | 56.20 dB | 58.23 dB | 0.642 V (+1.5 dB) | 0.725 V (+2.6 dB) |
+
+Each corner's model ran a 400 Hz sine about VDD/2 at -12, -9, -6, -4, -3, -2, -1, 0, 0.5, 1, 1.5, 2, 2.5 dB re 0.54 V and at full scale (VDD/2), with the dead-zone fraction that gave its lowest SNDR and noise on (seed 1). The overload amplitude is the first amplitude above the peak at which the SNDR has fallen 6 dB below the peak, interpolated between sweep points. Above 0.54 V the input plate's charge error is extrapolated from the fit over 0.21 to 1.29 V.
 
 ![Density error against VIN](model_density.png)
 
@@ -142,22 +181,28 @@ Ones density over the specification's window (64 periods discarded, 256 counted)
 ![The drawn modulator core](psdm_core.png)
 
 The drawn core is 243.9 x 120.0 um (29275 um2). The plots are drawn by doc/plots.py (`make plots`)
-from the runs of the whole sign-off run of revision fbb000f, and the layout picture by layout/picture.py (`make picture`).
+from the runs of the whole sign-off run of revision cdc0782, and the layout picture by layout/picture.py (`make picture`).
 
 ## Decimator
 
 psdm_sinc3 is a third-order CIC with R = 64 and 19-bit registers that wrap, so its combs recover
 the exact sum. A code is the sum of 190 captured decisions weighted by the sinc3 response, whose
-weights add up to 2^18, and comes with a one-period `valid` pulse once every 64 periods. The
-decimator bench checks each code against that sum, worked out in the bench from the same bits.
+weights add up to 2^18, and comes with a one-period `valid` pulse once every 64 periods.
+
+After a reset the first three strobes carry partial codes with `valid` low, because their taps
+still reach decisions from before the reset. The first whole code comes with `valid` on the 256th
+rising CLK edge after the last edge that samples reset high, 250.0 us at 1.024 MHz. The decimator
+bench keeps the model's bitstream running through two resets and checks each code against the sum
+of the true last 190 decisions, those before reset included, so a partial code flagged valid fails
+it.
 
 | Figure | Result | Source |
 |---|---|---|
-| decimator_bench, codes against the bench's own sum over the same bits | 0 failures in 600 codes | Icarus around psdm_model, tt |
-| decimator_reset, unknown outputs after reset from an unknown state | 0 | Icarus, tt |
+| decimator_bench, codes against the sum of the true last 190 decisions, through two resets | 0 failures in 600 codes | Icarus around psdm_model, tt |
+| decimator_reset, unknown outputs after reset from an unknown state | 0 in 268 cycles | Icarus, tt |
 | decimator_routing, violations after detailed routing | 0 | stock flow, sky130hd |
-| decimator_setup, setup slack at ss, -40 C, 1.44 V, 5 % derate | 471.5 ns | OpenSTA on the routed block |
-| decimator_hold, hold slack at ff, -40 C, 1.95 V, 5 % derate | 0.258 ns | OpenSTA on the routed block |
+| decimator_setup, setup slack at ss, -40 C, 1.44 V, 5 % derate | 471.7 ns | OpenSTA on the routed block |
+| decimator_hold, hold slack at ff, -40 C, 1.95 V, 5 % derate | 0.259 ns | OpenSTA on the routed block |
 
-Synthesis gives 837 cells, and the routed block holds 9547 um2 of cells at 47 % utilisation
+Synthesis gives 854 cells, and the routed block holds 9574 um2 of cells at 47 % utilisation
 (the flow bench's reports in the same run).

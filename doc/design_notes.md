@@ -151,6 +151,12 @@ PMOS, that its source never sits at VDD, was wrong, because VIN reaches VDD.
 - The clocked check after the change (`make leakage-check` on the drawn gate) gave 0.0029, 0.145
   and 0.806 nA at 0.8, 0.86 and 0.9 VDD, 19, 5.8 and 5.2 times less than before, and within 3 % of
   the DC table. The feedback terms did not change.
+- **The schematic misses input_linearity at ff_hot.** `make schematic` on revision cdc0782 read
+  0.357 mV at ff_hot on the schematic of the loop filter, against 0.35 mV, where the drawn and
+  extracted cell reads 0.295 mV. With the gate before it the order was the other way round, 0.21 mV
+  on the schematic and 0.365 mV extracted. The schematic carries no wire loads, so the two differ
+  only by the extracted wiring, and the product is the drawn cell, which meets the row at every
+  corner and crossing. The schematic's figure is listed in signoff/pending.
 - **Against the targets.** sndr_margin reads 55.97 dB at ff_hot_low and ff_hot at 1.5 V, 56.20 dB
   at tt and 57.05 dB at ss_cold (signoff sim of the model bench at the four corners, private output
   folder), against 55.5 dB. The error budget's leakage term was 0.49 mV rms before, 0.35 mV with
