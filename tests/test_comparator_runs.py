@@ -6,6 +6,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
 
 import comparator_runs  # noqa: E402
 from comparator_runs import MeasurementError  # noqa: E402
@@ -180,7 +181,7 @@ def test_noise_bias_and_range_checks():
 
 
 def test_command_fails_on_a_missing_header(tmp_path):
-    done = subprocess.run([sys.executable, str(ROOT / "benches" / "comparator_runs.py"), str(tmp_path / "nokit.spice"),
+    done = subprocess.run([sys.executable, str(ROOT / "model" / "comparator_runs.py"), str(tmp_path / "nokit.spice"),
                            str(tmp_path / "cells.spice"), str(tmp_path / "runs"), "1.8"], capture_output=True, text=True)
     assert done.returncode != 0
     assert "missing" in done.stderr

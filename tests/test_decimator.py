@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "rtl"))
 
 import decimator  # noqa: E402
 
@@ -42,7 +42,7 @@ def test_no_code_or_no_checked_cycle_fails():
 
 def test_missing_simulator_fails(tmp_path):
     environment = dict(os.environ, PATH="", SIGNOFF_DIR=str(tmp_path))
-    result = subprocess.run([sys.executable, str(ROOT / "benches" / "decimator.py")],
+    result = subprocess.run([sys.executable, str(ROOT / "rtl" / "decimator.py")],
                             capture_output=True, text=True, env=environment, cwd=ROOT)
     assert result.returncode != 0
     assert "failures" not in result.stdout
@@ -65,7 +65,7 @@ def run_variant(tmp_path, *edits):
         rtl = rtl.replace(old, new)
     variant = tmp_path / "psdm_sinc3.sv"
     variant.write_text(rtl)
-    sources = ["benches/decimator_tb.sv", decimator.MODEL, str(variant)]
+    sources = ["rtl/decimator_tb.sv", decimator.MODEL, str(variant)]
     return decimator.run_bench("decimator_tb", sources, decimator.RUNS["decimator_tb"][1], tmp_path)
 
 

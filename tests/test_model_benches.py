@@ -7,6 +7,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
 
 import agreement  # noqa: E402
 import blocks  # noqa: E402
@@ -224,7 +225,7 @@ def model_bench_on(tmp_path, output, status=0):
     environment = {"PATH": f"{tools}:{Path(sys.executable).parent}:/usr/bin:/bin", "SIGNOFF_DIR": str(tmp_path / "run"),
                    "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_VDD": "1.5",
                    "SIGNOFF_TEMP": "85"}
-    return subprocess.run([sys.executable, str(ROOT / "benches" / "model.py")], capture_output=True, text=True,
+    return subprocess.run([sys.executable, str(ROOT / "model" / "model.py")], capture_output=True, text=True,
                           env=environment)
 
 

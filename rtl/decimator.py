@@ -12,9 +12,9 @@ MODEL = "model/psdm_model.sv"
 
 # Each top with its sources and the counts its run prints
 RUNS = {
-    "decimator_tb": (["benches/decimator_tb.sv", MODEL, DECIMATOR],
+    "decimator_tb": (["rtl/decimator_tb.sv", MODEL, DECIMATOR],
                      ("codes", "early_strobes", "full_scale_codes", "zero_codes", "failures")),
-    "decimator_reset_tb": (["benches/decimator_reset_tb.sv", DECIMATOR],
+    "decimator_reset_tb": (["rtl/decimator_reset_tb.sv", DECIMATOR],
                            ("checked_cycles", "unknown_outputs")),
 }
 PRINTED = ("failures", "codes", "early_strobes", "full_scale_codes", "zero_codes", "unknown_outputs",

@@ -5,7 +5,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-BENCHES = Path(__file__).resolve().parent
+BENCHES = Path(__file__).resolve().parents[1] / "benches"
 CELL = "psdm_comparator"
 HELD = "psdm_comparator_held"
 SENSE_NETS = ("sense_in", "sense_ref")

@@ -4,6 +4,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import blocks  # noqa: E402
@@ -11,7 +12,7 @@ import spectrum  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 MODEL = ROOT / "model" / "psdm_model.sv"
-TESTBENCH = ROOT / "benches" / "model_tb.sv"
+TESTBENCH = ROOT / "model" / "model_tb.sv"
 
 # SINE RECORD
 # 64000 periods after 2000 put 400 Hz on bin 25.

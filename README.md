@@ -182,9 +182,9 @@ alone, and the other corners and inputs near the rails are `make rails`.
 | `layout/psdm.tcl` | the Magic script that runs the four cell scripts and writes the GDS |
 | `layout/psdm_loopfilter.tcl`, `psdm_comparator.tcl`, `psdm_clkgen.tcl`, `psdm_core.tcl` | one drawing script a cell, each with its own helpers |
 | `layout/picture.py` | renders doc/psdm_core.png from the core's GDS |
-| `benches/` | density (with its Python post-processing, and a deck for the flat core), comparator, clockgen, settling and coupling; the clocked leakage check (leakage.py); the model and agreement benches with their block runs (blocks.py, comparator_runs.py and its decks), the SNDR measurement (spectrum.py), and the decimator's benches |
-| `model/psdm_model.sv` | the real-number model |
-| `rtl/psdm_sinc3.sv` | the decimator |
+| `benches/` | the ngspice decks (density with its Python post-processing and a deck for the flat core, comparator with the decks of the model's comparator runs, clockgen, settling) and the coupling sum; the clocked leakage check (leakage.py) |
+| `model/` | the real-number model (psdm_model.sv) with its testbench, the block runs that make its parameters (blocks.py, comparator_runs.py), the model and agreement benches and the SNDR measurement (spectrum.py) |
+| `rtl/` | the decimator (psdm_sinc3.sv) with its two benches and the script that runs them |
 | `flow/` | the stock OpenROAD flow's configuration and the script that runs it and times the routed block |
 | `signoff/` | the locked limits, the four sign-off configurations and the pending list |
 | `records/` | the configurations of the crossings, mismatch, rails, leakage and coupling records, outside CI |
