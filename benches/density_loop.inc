@@ -3,6 +3,8 @@
 .param tdelay=200n
 .param discard=64
 .param counted=256
+* The step bounds the simulator's largest step, so a slower clock can take a longer one.
+.param tstep=10n
 .csparam supply={vdd}
 .csparam count_start={tdelay+discard*tclk}
 .csparam count_end={tdelay+(discard+counted)*tclk}
@@ -28,5 +30,5 @@ cdoutb doutb 0 20f
 * truncation tolerance of 40 takes a third less time than the default 7, and at tt and 0.3 VDD it
 * gave the same first 296 of 320 decisions and the same count. 200 parted at decision 45.
 .options reltol=1e-5 trtol=40
-.tran 10n {tdelay+(discard+counted)*tclk+10n}
+.tran {tstep} {tdelay+(discard+counted)*tclk+tstep}
 .save v(clk_src) v(dout) v(vin_src) v(bench_vdd) v(vref) i(vsupply)
