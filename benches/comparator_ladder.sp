@@ -4,7 +4,7 @@ psdm_comparator overdrive ladder about the trip point for the real-number model
 .include @NETLIST@
 
 * TIMING
-.param period = 976.5625n
+.param period = @PERIOD@
 .param p1b_delay = 80n
 .param edge = 0.3n
 .param p1b_width = {period/2 - p1b_delay - edge}

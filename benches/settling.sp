@@ -46,8 +46,38 @@ cdoutb doutb 0 20f
 * P2 of the last period, the charge on the input units (top plate less bottom plate) and on the
 * feedback units is read, and the step of the R2 plate when its P1A gate opens.
 .control
+
+* LEVELS
+* The fixed set keeps 0.21 to 1.29 V at any supply, and the centred set spans VDD/2 +- 0.54 V at
+* the run's own supply. A level that both sets hold is run once, so at 1.5 V there are seven.
 let levels = vector(7)*0.18 + 0.21
-let input_charge = vector(7)
+let centred_levels = vector(7)*0.18 + supply/2 - 0.54
+let run_levels = vector(length(levels) + length(centred_levels))
+let count = 0
+let index = 0
+while index < length(run_levels)
+  if index < length(levels)
+    let candidate = levels[index]
+  else
+    let candidate = centred_levels[index - length(levels)]
+  end
+  let seen = 0
+  let other = 0
+  while other < count
+    if abs(run_levels[other] - candidate) < 1e-6
+      let seen = 1
+    end
+    let other = other + 1
+  end
+  if seen = 0
+    let run_levels[count] = candidate
+    let count = count + 1
+  end
+  let index = index + 1
+end
+let run_levels = run_levels[0,count-1]
+let input_charge = vector(count)
+
 let feedback_charge_error = 0
 let r2_step_worst = 0
 let input_worst = 0
@@ -55,8 +85,8 @@ let feedback_worst = 0
 let share_worst = 0
 let half = supply/2
 let index = 0
-while index < length(levels)
-  let level = levels[index]
+while index < count
+  let level = run_levels[index]
   alterparam vin = $&level
   reset
   run
@@ -186,13 +216,41 @@ while index < length(levels)
 end
 
 * INPUT CHARGE AGAINST A STRAIGHT LINE
+* Each set's charges are looked up among the levels run, then fitted on their own.
+let fixed_charge = vector(length(levels))
+let centred_charge = vector(length(centred_levels))
+let index = 0
+while index < count
+  let other = 0
+  while other < length(levels)
+    if abs(levels[other] - run_levels[index]) < 1e-6
+      let fixed_charge[other] = input_charge[index]
+    end
+    let other = other + 1
+  end
+  let other = 0
+  while other < length(centred_levels)
+    if abs(centred_levels[other] - run_levels[index]) < 1e-6
+      let centred_charge[other] = input_charge[index]
+    end
+    let other = other + 1
+  end
+  let index = index + 1
+end
+
 let level_mean = mean(levels)
-let charge_mean = mean(input_charge)
-let slope = mean((levels - level_mean)*(input_charge - charge_mean))/mean((levels - level_mean)^2)
-let residual = abs(input_charge - charge_mean - slope*(levels - level_mean))
+let charge_mean = mean(fixed_charge)
+let slope = mean((levels - level_mean)*(fixed_charge - charge_mean))/mean((levels - level_mean)^2)
+let residual = abs(fixed_charge - charge_mean - slope*(levels - level_mean))
 let input_linearity_mv = 1000*vecmax(residual)
 let input_gain_error = slope - 1
 let input_offset_mv = 1000*(charge_mean - slope*level_mean)
+
+let level_mean = mean(centred_levels)
+let charge_mean = mean(centred_charge)
+let slope = mean((centred_levels - level_mean)*(centred_charge - charge_mean))/mean((centred_levels - level_mean)^2)
+let residual = abs(centred_charge - charge_mean - slope*(centred_levels - level_mean))
+let input_linearity_centred_mv = 1000*vecmax(residual)
 
 let input_error_mv = 1000*input_worst
 let feedback_error_mv = 1000*feedback_worst
@@ -208,6 +266,7 @@ let feedback_charge_mv = 1000*feedback_charge_error
 let r2_step_mv = 1000*r2_step_worst
 print input_error_mv feedback_error_mv share_error_mv plate_error_mv
 print input_linearity_mv input_gain_error input_offset_mv feedback_charge_mv r2_step_mv
+print input_linearity_centred_mv
 .endc
 
 .end

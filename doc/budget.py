@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
 
+import blocks  # noqa: E402
 import model  # noqa: E402
 import spectrum  # noqa: E402
 
@@ -38,6 +39,7 @@ TERMS = {
 # leakage term read 0.15 mV at tt, 27 C), so each term is the mean of eight.
 SEEDS = tuple(range(1, 9))
 BOLTZMANN = 1.380649e-23
+SUPPLY = 1.5
 
 
 def ideal(parameters):
@@ -54,8 +56,7 @@ def error_mv(parameters, folder, name):
     powers = []
     for seed in SEEDS:
         bits, _ = model.run_model(dict(parameters, seed=seed), folder, name,
-                                  [f"periods={model.PERIODS}", f"vdd={vdd}", f"offset={vdd / 2}",
-                                   f"amplitude={model.AMPLITUDE}", f"frequency={model.FREQUENCY}"])
+                                  model.sine_plusargs(vdd, blocks.FULL_RATE_TCLK))
         sndr = spectrum.sndr_db(bits, model.SAMPLE_RATE, model.FREQUENCY, model.BAND, discard=model.DISCARD)
         powers.append((SIGNAL_RMS * 10 ** (-sndr / 20)) ** 2)
     rms = math.sqrt(sum(powers) / len(powers))
@@ -90,9 +91,14 @@ def decibels(millivolts):
 def main(argv):
     if len(argv) not in (4, 5):
         raise SystemExit("usage: budget.py MODEL_RUNS OUTPUT RUN_NAME [SCRATCH_FOLDER]")
-    runs = sorted(Path(argv[1]).glob("model/*/parameters.json"))
+    # The budget is made at 1.5 V and the full rate, where the sndr rows are.
+    runs = []
+    for path in sorted(Path(argv[1]).glob("model/*/parameters.json")):
+        found = json.loads(path.read_text())
+        if found["vdd"] == SUPPLY and found.get("tclk", blocks.FULL_RATE_TCLK) == blocks.FULL_RATE_TCLK:
+            runs.append(path)
     if not runs:
-        raise SystemExit(f"budget: no model runs under {argv[1]}")
+        raise SystemExit(f"budget: no model runs at {SUPPLY} V and the full rate under {argv[1]}")
     scratch = Path(argv[4]) if len(argv) == 5 else ROOT / "build" / "budget"
     scratch.mkdir(parents=True, exist_ok=True)
     # Each distinct corner runs in its own process and scratch folder. ff_hot at 1.5 V is ff_hot_low.
@@ -102,7 +108,8 @@ def main(argv):
         parameters = {key: value for key, value in json.loads(path.read_text()).items() if not isinstance(value, dict)}
         key = json.dumps({name: value for name, value in parameters.items() if name != "leak_in_table"}, sort_keys=True)
         if key in labels_by_key:
-            labels_by_key[key].append(corner)
+            if corner not in labels_by_key[key]:
+                labels_by_key[key].append(corner)
             continue
         labels_by_key[key] = [corner]
         folder = scratch / corner

@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
 
+import blocks  # noqa: E402
 import density  # noqa: E402
 import model  # noqa: E402
 import spectrum  # noqa: E402
@@ -25,6 +26,12 @@ FRACTIONS = np.round(np.arange(0.10, 0.901, 0.02), 3)
 TABLE_LEVELS_DB = (-12, -9, -6, -4, -3, -2, -1, 0, 0.5, 1, 1.5, 2, 2.5)
 OVERLOAD_DROP_DB = 6.0
 
+# The sweeps reach both rails, beyond the model's own plate fit, so the settling sweep is run
+# again on each run's cells over the whole supply.
+WIDE_LEVELS = 11
+WIDENED = {}
+SUPPLY = 1.5
+
 
 def printed(path, name):
     found = re.findall(rf"^{re.escape(name)} = (\S+)$", Path(path).read_text(), re.MULTILINE)
@@ -33,19 +40,45 @@ def printed(path, name):
     return float(found[0])
 
 
+def run_parameters(run):
+    parameters = json.loads((run / "parameters.json").read_text())
+    return {key: value for key, value in parameters.items() if not isinstance(value, dict)}
+
+
 def corner_runs(folder):
-    """Parameters and SNDR of each corner's model run."""
+    """Parameters and SNDR of each corner's model run at 1.5 V and the full-rate clock."""
     runs = {}
     for run in sorted(Path(folder).glob("model/*")):
         log = run / "command.log"
         if not (run / "parameters.json").is_file() or not log.is_file():
             raise SystemExit(f"plots: {run} holds no finished model run")
-        parameters = json.loads((run / "parameters.json").read_text())
-        parameters = {key: value for key, value in parameters.items() if not isinstance(value, dict)}
+        parameters = run_parameters(run)
+        if parameters["vdd"] != SUPPLY or parameters.get("tclk", blocks.FULL_RATE_TCLK) != blocks.FULL_RATE_TCLK:
+            continue
         runs[run.name] = (parameters, printed(log, "sndr_db"), log)
     if not runs:
-        raise SystemExit(f"plots: no model runs under {folder}")
+        raise SystemExit(f"plots: no model runs at {SUPPLY} V and the full rate under {folder}")
     return runs
+
+
+def widened(parameters, run, folder):
+    """The run's parameters with the plate terms from a settling sweep over 0 to VDD on its cells."""
+    if run in WIDENED:
+        return WIDENED[run]
+    for name in ("header.spice", "cells.spice"):
+        if not (run / name).is_file():
+            raise SystemExit(f"plots: {run} holds no {name} for the settling sweep")
+    vdd = parameters["vdd"]
+    scratch = Path(folder) / run.name
+    scratch.mkdir(parents=True, exist_ok=True)
+    try:
+        plates = blocks.plate_terms((run / "header.spice").resolve(), (run / "cells.spice").resolve(), scratch, vdd,
+                                    np.linspace(0.0, vdd, WIDE_LEVELS),
+                                    parameters.get("tclk", blocks.FULL_RATE_TCLK))
+    except blocks.MeasurementError as error:
+        raise SystemExit(f"plots: {error}") from None
+    WIDENED[run] = dict(parameters, **{key: value for key, value in plates.items() if not key.startswith("input_")})
+    return WIDENED[run]
 
 
 def worst_fraction(log):
@@ -59,9 +92,7 @@ def worst_fraction(log):
 def sine_bits(parameters, fraction, amplitude, folder, name):
     trial = dict(parameters, dead_zone=fraction * parameters["dead_zone"], noise=True, seed=1)
     vdd = parameters["vdd"]
-    bits, _ = model.run_model(trial, folder, name,
-                              [f"periods={model.PERIODS}", f"vdd={vdd}", f"offset={vdd / 2}",
-                               f"amplitude={amplitude}", f"frequency={model.FREQUENCY}"])
+    bits, _ = model.run_model(trial, folder, name, model.sine_plusargs(vdd, blocks.FULL_RATE_TCLK, amplitude))
     return bits
 
 
@@ -93,6 +124,7 @@ def amplitude_table(runs, run_name, folder, path):
     rows = []
     for names in same_corners(runs):
         parameters, _, log = runs[names[0]]
+        parameters = widened(parameters, log.parent, folder)
         vdd = parameters["vdd"]
         full_scale = 20 * np.log10(vdd / 2 / model.AMPLITUDE)
         levels = sorted({level for level in TABLE_LEVELS_DB if level < full_scale} | {round(full_scale, 2)})
@@ -100,7 +132,7 @@ def amplitude_table(runs, run_name, folder, path):
         peak_level, peak, overload = spectrum.peak_and_overload([level for level, _ in points],
                                                                 [value for _, value in points], OVERLOAD_DROP_DB)
         at_test = dict(points)[0]
-        label = ", ".join(name.split("_vdd")[0] for name in names)
+        label = ", ".join(dict.fromkeys(name.split("_vdd")[0] for name in names))
         overload_text = volts(overload) if overload is not None else f"above {volts(levels[-1])}, full scale"
         rows.append(f"| {label} | {vdd:g} V | {at_test:.2f} dB | {peak:.2f} dB | {volts(peak_level)} | {overload_text} |")
         print(f"{label}: peak {peak:.2f} dB at {peak_level:+.1f} dB, overload "
@@ -113,8 +145,8 @@ def amplitude_table(runs, run_name, folder, path):
              "with the dead-zone fraction that gave its lowest SNDR and noise on (seed 1). The overload "
              f"amplitude is the first amplitude above the "
              f"peak at which the SNDR has fallen {OVERLOAD_DROP_DB:g} dB below the peak, interpolated between "
-             "sweep points. Above 0.54 V the input plate's charge error is extrapolated from the fit over 0.21 "
-             "to 1.29 V."]
+             "sweep points. The input plate's charge error is fitted over "
+             f"{WIDE_LEVELS} levels from 0 to VDD for these sweeps, where the SNDR rows fit it over VDD/2 +- 0.54 V."]
     Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -157,7 +189,8 @@ def density_plot(parameters, transistor_points, folder, path):
     errors = []
     for fraction in FRACTIONS:
         bits, _ = model.run_model(dict(parameters, noise=False), folder, "dc_sweep",
-                                  [f"periods={density.DISCARD + density.COUNTED}", f"vdd={vdd}",
+                                  [f"periods={density.DISCARD + density.COUNTED}",
+                                   f"period_ns={1e9 * blocks.FULL_RATE_TCLK:.9g}", f"vdd={vdd}",
                                    f"offset={fraction * vdd}", "amplitude=0"])
         errors.append(density.ones_density(np.asarray(bits)) - fraction)
     figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
@@ -192,7 +225,7 @@ def main(argv):
     bits = sine_bits(parameters, fraction, model.AMPLITUDE, scratch, "spectrum")
     spectrum_plot(bits, corner.split("_vdd")[0], sndr, output / "model_spectrum.png")
 
-    points = amplitude_sweep(parameters, fraction, AMPLITUDES_DB, scratch)
+    points = amplitude_sweep(widened(parameters, log.parent, scratch), fraction, AMPLITUDES_DB, scratch)
     for level, value in points:
         print(f"{corner}: {level:+.1f} dB, SNDR {value:.2f} dB")
     amplitude_plot(points, corner.split("_vdd")[0], output / "model_sndr_amplitude.png")
@@ -202,11 +235,10 @@ def main(argv):
 
     # DENSITY AT TT
     # The agreement run at tt holds the model's parameters at 1.8 V.
-    typical = runs_folder / "agreement" / "tt_input_fraction_0.3" / "parameters.json"
-    if not typical.is_file():
-        raise SystemExit(f"plots: {typical} is missing")
-    typical_parameters = {key: value for key, value in json.loads(typical.read_text()).items()
-                          if not isinstance(value, dict)}
+    typical = runs_folder / "agreement" / "tt_input_fraction_0.3"
+    if not (typical / "parameters.json").is_file():
+        raise SystemExit(f"plots: {typical / 'parameters.json'} is missing")
+    typical_parameters = widened(run_parameters(typical), typical, scratch)
     transistor_points = []
     for run in sorted(runs_folder.glob("density/tt_input_fraction_*")):
         fraction = float(run.name.rsplit("_", 1)[1])

@@ -15,12 +15,8 @@ import spectrum  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 DENSITY = ROOT / "benches" / "density.sp"
-TCLK_NS = 976.5625
+TCLK_NS = 1e9 * blocks.FULL_RATE_TCLK
 TDELAY_NS = 200.0
-
-# The settling sweep takes its seven levels and the DC input, so that the fit passes through the
-# level in use and the last period ends with FB at each rail at some level.
-SETTLING_LEVELS = tuple(0.21 + 0.18 * index for index in range(7))
 
 
 class MeasurementError(Exception):
@@ -77,10 +73,14 @@ def main():
     folder, header, netlist, vdd, temp, input_fraction = blocks.run_environment(
         "build/agreement", ("VDD", "TEMP", "INPUT_FRACTION"))
     level = input_fraction * vdd
+    if blocks.clock_period() != blocks.FULL_RATE_TCLK:
+        raise MeasurementError("the agreement bench runs the density deck at the full-rate clock alone")
 
     # BLOCK RUNS
+    # The settling sweep takes the centred levels and the DC input, so that the fit passes through
+    # the level in use and the last period ends with FB at each rail at some level.
     parameters = blocks.model_parameters(header, netlist, folder, vdd, temp,
-                                         levels=sorted(set(SETTLING_LEVELS) | {round(level, 6)}))
+                                         levels=blocks.centred_levels(vdd) + [round(level, 6)])
 
     # TRANSISTORS
     output = blocks.run_deck(transistor_deck(header, netlist, input_fraction), folder, "transistors")
@@ -95,7 +95,7 @@ def main():
     # MODEL, NOISE OFF
     model_bits, model_output = model.run_model(
         dict(parameters, noise=False), folder, "dc",
-        [f"periods={len(transistor_bits)}", f"vdd={vdd}", f"offset={level}", "amplitude=0",
+        [f"periods={len(transistor_bits)}", f"period_ns={TCLK_NS:.9g}", f"vdd={vdd}", f"offset={level}", "amplitude=0",
          f"window_start={edges[0]}", f"window_end={edges[1]}"])
     model_start, model_end = model_window(model_output)
 

@@ -26,6 +26,11 @@ INNER = ("v1", "plate_in", "plate_fb", "plate_r2")
 HIGH_AFTER_ONE = ("dout", "q")
 HIGH_AFTER_ZERO = ("doutb", "fb", "qb")
 
+# CLOCK AND INPUT RANGE
+FULL_RATE_TCLK = 976.5625e-9    # s, 1.024 MHz
+CENTRED_SPAN = 0.54             # V either side of VDD/2, the sine's peak
+CENTRED_COUNT = 7
+
 
 class MeasurementError(Exception):
     pass
@@ -49,6 +54,25 @@ def run_environment(default_folder, numbers):
         except (KeyError, ValueError):
             raise MeasurementError(f"SIGNOFF_{name} is missing or not a number") from None
     return (folder, *paths, *values)
+
+
+def clock_period():
+    """The clock period in s: SIGNOFF_TCLK when the run sets it, else the full rate."""
+    text = os.environ.get("SIGNOFF_TCLK")
+    if text is None:
+        return FULL_RATE_TCLK
+    try:
+        period = float(text)
+    except ValueError:
+        raise MeasurementError(f"SIGNOFF_TCLK reads '{text}', not a period in seconds") from None
+    if not (np.isfinite(period) and period > 0):
+        raise MeasurementError(f"SIGNOFF_TCLK reads '{text}', not a positive period")
+    return period
+
+
+def centred_levels(vdd):
+    """Seven equal steps over VDD/2 +- 0.54 V, the range that the model's sine covers."""
+    return [round(vdd / 2 + step, 6) for step in np.linspace(-CENTRED_SPAN, CENTRED_SPAN, CENTRED_COUNT)]
 
 
 # NGSPICE
@@ -211,27 +235,31 @@ def leakage(header, netlist, folder, vdd):
 
 
 # COMPARATOR START
-def start_charge(header, netlist, folder):
+def start_charge(header, netlist, folder, tclk=FULL_RATE_TCLK):
     """Charge that the comparator's first evaluation takes from V2 beyond what a later one takes.
 
     The loop starts with the comparator's inner nodes at their operating point, and its first
     evaluation leaves the pair's tail and channel where later resets leave them, which moves V2
     once. V2 is held at VDD/2 by a source here, with VREF as in the loop, and the source's charge
     over the first period is compared with that over the fourth, up to the run's end 6 ns before
-    that period's, in the reset phase.
+    that period's, in the reset phase. The reset phase lasts half the run's period.
     """
+    first_end = 200e-9 + tclk
+    later_start = 200e-9 + 3 * tclk
+    stop = 200e-9 + 4 * tclk - 6.25e-9
     deck = preamble("charge of the comparator's first evaluation", header, netlist)
     deck += ("vsupply vdd 0 {vdd}\nrtop vdd vref 100k\nrbottom vref 0 100k\ncref vref 0 10p\n"
              "vv2 v2 0 {vdd/2}\n"
-             "vp1b p1b_source 0 pulse(0 {vdd} 280n 0.3n 0.3n {976.5625n/2 - 80.3n} 976.5625n)\n"
+             f".param tclk={tclk:.9e}\n"
+             "vp1b p1b_source 0 pulse(0 {vdd} 280n 0.3n 0.3n {tclk/2 - 80.3n} {tclk})\n"
              "rp1b p1b_source p1b 1k\n"
              f"xcmp v2 vref p1b dout doutb fb vdd 0 {COMPARATOR}\n"
              "cdout dout 0 20f\ncdoutb doutb 0 20f\ncfb fb 0 1.1p\n"
              ".ic v(vref)={vdd/2} v(xcmp.q)=0 v(xcmp.qb)={vdd}\n"
-             ".options reltol=1e-5\n.tran 1n 4.1u\n.save i(vv2)\n"
+             f".options reltol=1e-5\n.tran 1n {stop:.9e}\n.save i(vv2)\n"
              ".control\nrun\n"
-             "meas tran first integ i(vv2) from=0 to=1.1765625u\n"
-             "meas tran later integ i(vv2) from=3.1296875u to=4.1u\n"
+             f"meas tran first integ i(vv2) from=0 to={first_end:.9e}\n"
+             f"meas tran later integ i(vv2) from={later_start:.9e} to={stop:.9e}\n"
              "let start_fc = 1e15*(later - first)\nprint start_fc\n.endc\n.end\n")
     return 1e-15 * printed(run_deck(deck, folder, "start"), "start_fc")
 
@@ -246,23 +274,32 @@ P2_LINE = re.compile(r"^vin (\S+) V: as P2 opens V1 (\S+) mV, input units (\S+) 
                      r"R2 plate (\S+) mV$", re.MULTILINE)
 
 
-def plate_terms(header, netlist, folder, vdd, levels=None):
-    """The settling bench's sweep on the same cells: each plate's charge after its gates open."""
+def plate_terms(header, netlist, folder, vdd, levels, tclk=FULL_RATE_TCLK):
+    """The settling bench's sweep on the same cells at the given levels: each plate's charge after
+    its gates open, and the input plate's charge error fitted over those levels.
+
+    The deck's fixed and centred sets are both replaced by the levels, which it then runs once each.
+    """
+    levels = sorted(set(round(float(level), 6) for level in levels))
+    if len(levels) < 2:
+        raise MeasurementError("the plate fit needs at least two input levels")
     deck = SETTLING.read_text()
-    if ".include ../spice/psdm_core.spice" not in deck or not re.search(r"^\.param vdd=\S+$", deck, re.MULTILINE):
-        raise MeasurementError("the settling deck no longer has the lines that this run replaces")
+    for pattern in (r"^\.param vdd=\S+$", r"^\.param tclk=\S+$", r"^let levels = .*$", r"^let centred_levels = .*$"):
+        if len(re.findall(pattern, deck, re.MULTILINE)) != 1:
+            raise MeasurementError(f"the settling deck no longer has one line '{pattern}' that this run replaces")
+    if ".include ../spice/psdm_core.spice" not in deck:
+        raise MeasurementError("the settling deck no longer includes ../spice/psdm_core.spice")
     deck = deck.replace(".include ../spice/psdm_core.spice",
                         f".include {header}\n.include {netlist}\n.include {CORE}")
     deck = re.sub(r"^\.param vdd=\S+$", "", deck, flags=re.MULTILINE)
-    if levels is not None:
-        if not re.search(r"^let levels = .*$", deck, re.MULTILINE):
-            raise MeasurementError("the settling deck has no line of input levels")
-        deck = re.sub(r"^let levels = .*$", "compose levels values " + " ".join(f"{level:.6f}" for level in levels)
-                      + "\nlet input_charge = vector(length(levels))", deck, count=1, flags=re.MULTILINE)
+    deck = re.sub(r"^\.param tclk=\S+$", f".param tclk={tclk:.9e}", deck, flags=re.MULTILINE)
+    deck = re.sub(r"^let levels = .*$", "compose levels values " + " ".join(f"{level:.6f}" for level in levels),
+                  deck, flags=re.MULTILINE)
+    deck = re.sub(r"^let centred_levels = .*$", "let centred_levels = levels", deck, flags=re.MULTILINE)
     deck = deck.replace(".control\n", ".control\nset num_threads=1\n", 1)
     output = run_deck(deck, folder, "settling")
     rows = LEVEL_LINE.findall(output)
-    expected = 7 if levels is None else len(levels)
+    expected = len(levels)
     if len(rows) != expected:
         raise MeasurementError(f"the settling run printed {len(rows)} input levels, where {expected} were expected")
     opening = P2_LINE.findall(output)
@@ -274,12 +311,16 @@ def plate_terms(header, netlist, folder, vdd, levels=None):
     low = [float(row[4]) for row in rows if row[5] == "low"]
     if not high or not low:
         raise MeasurementError("the settling run ended with FB at one rail at every level, so one rail has no reading")
+    if np.max(np.abs(np.sort(table[:, 0]) - np.array(levels))) > 1e-5:
+        raise MeasurementError("the settling run printed other input levels than it was given")
     x = table[:, 0] - vdd / 2
     degree = min(3, len(x) - 1)
     fit = np.polynomial.polynomial.polyfit(x, table[:, 1] * 1e-3, degree)
     fit = list(fit) + [0.0] * (4 - len(fit))
     return {
         "in_error0": fit[0], "in_error1": fit[1], "in_error2": fit[2], "in_error3": fit[3],
+        "in_fit_low": float(np.min(table[:, 0])),
+        "in_fit_high": float(np.max(table[:, 0])),
         "fb_error_high": 1e-3 * float(np.mean(high)),
         "fb_error_low": 1e-3 * float(np.mean(low)),
         "r2_step": 1e-3 * float(np.mean(table[:, 3])),
@@ -313,19 +354,23 @@ def coupled_charge(netlist, vdd):
 
 
 # ALL OF THEM
-def model_parameters(header, netlist, folder, vdd, temp, levels=None):
-    """Every parameter of psdm_model at one corner, from the cells that the sign-off run gave."""
+def model_parameters(header, netlist, folder, vdd, temp, levels=None, tclk=FULL_RATE_TCLK):
+    """Every parameter of psdm_model at one corner and clock period, from the cells that the
+    sign-off run gave. The plate fit covers the levels given, by default VDD/2 +- 0.54 V."""
     folder = Path(folder)
-    parameters = {"vdd": vdd, "kelvin": temp + 273.15}
+    parameters = {"vdd": vdd, "kelvin": temp + 273.15, "tclk": tclk}
+    if levels is None:
+        levels = centred_levels(vdd)
 
     # The comparator goes first, because a comparator that locks up also spoils the other runs.
     (folder / "comparator").mkdir(exist_ok=True)
-    comparator = comparator_runs.comparator_parameters(Path(header), Path(netlist), folder / "comparator", vdd)
+    comparator = comparator_runs.comparator_parameters(Path(header), Path(netlist), folder / "comparator", vdd,
+                                                       tclk)
     parameters.update(capacitances(header, netlist, folder))
     parameters.update(leakage(header, netlist, folder, vdd))
     parameters.update(coupled_charge(netlist, vdd))
-    parameters["start_charge"] = start_charge(header, netlist, folder)
-    plates = plate_terms(header, netlist, folder, vdd, levels)
+    parameters["start_charge"] = start_charge(header, netlist, folder, tclk)
+    plates = plate_terms(header, netlist, folder, vdd, levels, tclk)
     parameters.update({key: value for key, value in plates.items() if not key.startswith("input_")})
     parameters.update({
         "trip": 1e-3 * comparator["trip_mv"],

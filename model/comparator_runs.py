@@ -13,6 +13,7 @@ SENSE_NETS = ("sense_in", "sense_ref")
 LADDER_MV = (2.0, 1.0, 0.5, 0.2, 0.1)
 FIRST_MV = -5.0                 # decision 0, so the ladder starts after a low decision
 BOUND_NS = 300.0                # decisions after it leave the feedback plate too little of P1B
+FULL_RATE_PERIOD = 976.5625e-9  # s, 1.024 MHz
 
 SUPPLY_TOLERANCE = 1e-3
 MISSING = -0.5                  # the ladder deck leaves an unread level at -1 V
@@ -271,8 +272,10 @@ def check_noise(noise_mv):
 
 # BLOCK RUNS
 
-def comparator_parameters(header: Path, netlist: Path, folder: Path, vdd: float) -> dict:
-    """Comparator parameters for the real-number model, at V2, in mV and ns.
+def comparator_parameters(header: Path, netlist: Path, folder: Path, vdd: float,
+                          period: float = FULL_RATE_PERIOD) -> dict:
+    """Comparator parameters for the real-number model, at V2, in mV and ns, with P1B clocked at
+    the given period in s. The reset phase and VREF's recovery between kicks follow the period.
 
     trip_mv and hysteresis_mv come from up and down ramps through 1 MOhm onto 10 pF, as in
     comparator.sp, and vref_mv is VREF at those decisions less VDD/2. dead_zone_mv is the smallest overdrive of LADDER_MV about that trip point that
@@ -291,6 +294,9 @@ def comparator_parameters(header: Path, netlist: Path, folder: Path, vdd: float)
     1 kHz, where the noise acts as a drift of the trip point.
     """
     header, netlist, folder = Path(header).resolve(), Path(netlist).resolve(), Path(folder).resolve()
+    if not (math.isfinite(period) and period > 0):
+        raise MeasurementError(f"the clock period {period!r} s is not a positive number")
+    period_text = f"{period:.9e}"
     for path in (header, netlist):
         if not path.is_file():
             raise MeasurementError(f"{path} is missing")
@@ -299,7 +305,7 @@ def comparator_parameters(header: Path, netlist: Path, folder: Path, vdd: float)
     parameters = {}
 
     # TRIP POINT AND HYSTERESIS
-    deck = fill("comparator_ramps.sp", folder, {"HEADER": header, "NETLIST": netlist})
+    deck = fill("comparator_ramps.sp", folder, {"HEADER": header, "NETLIST": netlist, "PERIOD": period_text})
     output = simulate(deck)
     found = results(output, ("supply",))
     check_supply(found, vdd)
@@ -317,8 +323,8 @@ def comparator_parameters(header: Path, netlist: Path, folder: Path, vdd: float)
     # DEAD ZONE AND DECISION TIMES
     signed = sequence()
     deck = fill("comparator_ladder.sp", folder, {
-        "HEADER": header, "NETLIST": netlist, "TRIP": f"{trip:.7g}", "BOUND": f"{BOUND_NS:g}", "DECISIONS": len(signed),
-        "STEPS": steps(signed)})
+        "HEADER": header, "NETLIST": netlist, "PERIOD": period_text, "TRIP": f"{trip:.7g}", "BOUND": f"{BOUND_NS:g}",
+        "DECISIONS": len(signed), "STEPS": steps(signed)})
     output = simulate(deck)
     check_supply(results(output, ("supply",)), vdd)
     smallest, times = dead_zone(judge(signed, decision_rows(output, len(signed)), vdd))
@@ -345,16 +351,17 @@ def comparator_parameters(header: Path, netlist: Path, folder: Path, vdd: float)
 
 
 def main(argv):
-    if len(argv) != 5:
-        print("usage: comparator_runs.py HEADER NETLIST FOLDER VDD", file=sys.stderr)
+    if len(argv) not in (5, 6):
+        print("usage: comparator_runs.py HEADER NETLIST FOLDER VDD [TCLK]", file=sys.stderr)
         return 2
     try:
         vdd = float(argv[4])
+        period = float(argv[5]) if len(argv) == 6 else FULL_RATE_PERIOD
     except ValueError:
-        print(f"comparator_runs: VDD '{argv[4]}' is not a number", file=sys.stderr)
+        print(f"comparator_runs: VDD '{argv[4]}' or TCLK is not a number", file=sys.stderr)
         return 2
     try:
-        parameters = comparator_parameters(Path(argv[1]), Path(argv[2]), Path(argv[3]), vdd)
+        parameters = comparator_parameters(Path(argv[1]), Path(argv[2]), Path(argv[3]), vdd, period)
     except MeasurementError as error:
         print(f"comparator_runs: {error}", file=sys.stderr)
         return 1

@@ -15,7 +15,8 @@ MODEL = ROOT / "model" / "psdm_model.sv"
 TESTBENCH = ROOT / "model" / "model_tb.sv"
 
 # SINE RECORD
-# 64000 periods after 2000 put 400 Hz on bin 25.
+# 64000 periods after 2000 put 400 Hz on bin 25 at the full rate. The tone and the band follow
+# the clock, so a 256 kHz clock gives 100 Hz in 750 Hz, again on bin 25.
 SAMPLE_RATE = 1.024e6
 PERIODS = 66000
 DISCARD = 2000
@@ -33,6 +34,21 @@ LOCKUP_SNDR_DB = 0.0
 
 class MeasurementError(Exception):
     pass
+
+
+def sine_plan(tclk):
+    """Sample rate, tone and band in Hz for a clock period in s."""
+    if not (tclk > 0):
+        raise MeasurementError(f"the clock period {tclk!r} s is not positive")
+    scale = 1 / (tclk * SAMPLE_RATE)
+    return SAMPLE_RATE * scale, FREQUENCY * scale, BAND * scale
+
+
+def sine_plusargs(vdd, tclk, amplitude=AMPLITUDE):
+    """The testbench's plusargs for the sine record at a clock period in s."""
+    _, frequency, _ = sine_plan(tclk)
+    return [f"periods={PERIODS}", f"period_ns={1e9 * tclk:.9g}", f"vdd={vdd}", f"offset={vdd / 2}",
+            f"amplitude={amplitude}", f"frequency={frequency:.9g}"]
 
 
 def model_parameter_names():
@@ -87,9 +103,12 @@ def run_model(parameters, folder, name, plusargs):
 
 def main():
     folder, header, netlist, vdd, temp = blocks.run_environment("build/model", ("VDD", "TEMP"))
+    tclk = blocks.clock_period()
+    sample_rate, frequency, band = sine_plan(tclk)
+    print(f"tclk_ns = {1e9 * tclk:.5f}")
 
     try:
-        parameters = blocks.model_parameters(header, netlist, folder, vdd, temp)
+        parameters = blocks.model_parameters(header, netlist, folder, vdd, temp, tclk=tclk)
     except blocks.comparator_runs.ComparatorLockup as lockup:
         print(f"comparator lockup: {lockup}")
         print("comparator_lockup = 1")
@@ -106,14 +125,15 @@ def main():
     print(f"r2_coupled_fc = {1e15 * parameters['r2_coupled']:.5f}")
     print(f"r2_coupled_in_ff = {1e15 * parameters['r2_coupled_in']:.4f}")
     print(f"start_charge_fc = {1e15 * parameters['start_charge']:.4f}")
+    print(f"in_fit_low_v = {parameters['in_fit_low']:.4f}")
+    print(f"in_fit_high_v = {parameters['in_fit_high']:.4f}")
 
     worst = None
-    plusargs = [f"periods={PERIODS}", f"vdd={vdd}", f"offset={vdd / 2}", f"amplitude={AMPLITUDE}",
-                f"frequency={FREQUENCY}"]
+    plusargs = sine_plusargs(vdd, tclk)
     for fraction in DEAD_ZONE_FRACTIONS:
         trial = dict(parameters, dead_zone=fraction * parameters["dead_zone"], noise=True, seed=1)
         bits, _ = run_model(trial, folder, f"sine_{int(round(100 * fraction))}", plusargs)
-        sndr = spectrum.sndr_db(bits, SAMPLE_RATE, FREQUENCY, BAND, discard=DISCARD)
+        sndr = spectrum.sndr_db(bits, sample_rate, frequency, band, discard=DISCARD)
         print(f"sndr_dead_zone_{int(round(100 * fraction))}_db = {sndr:.2f}")
         worst = sndr if worst is None else min(worst, sndr)
     print(f"sndr_db = {worst:.2f}")

@@ -3,9 +3,8 @@
 
 module model_tb;
 
-  // Plusargs: periods, vdd, offset, amplitude, frequency (Hz), window_start,
+  // Plusargs: periods, period_ns, vdd, offset, amplitude, frequency (Hz), window_start,
   // window_end (rising edges at which V1 and V2 are written) and the output file bits.
-  localparam real PERIOD_NS = 976.5625;
   localparam real START_NS = 200.0;      // first rising edge, as in the transistor benches
 
   logic clk = 1'b0;
@@ -13,13 +12,14 @@ module model_tb;
   logic dout, doutb;
 
   int periods = 0;
+  real period_ns = 0.0;
   int window_start = -1;
   int window_end = -1;
   real supply = 0.0;
   real offset = -1.0;
   real amplitude = 0.0;
   real frequency = 0.0;
-  real high_ns = PERIOD_NS / 2;
+  real high_ns;
   string path = "bits.txt";
   int file;
 
@@ -37,6 +37,8 @@ module model_tb;
 
   initial begin
     if (!$value$plusargs("periods=%d", periods) || periods < 1) $fatal(1, "model_tb: no +periods");
+    if (!$value$plusargs("period_ns=%f", period_ns) || !(period_ns > 0.0)) $fatal(1, "model_tb: no +period_ns");
+    high_ns = period_ns / 2;
     if (!$value$plusargs("vdd=%f", supply) || supply <= 0.0) $fatal(1, "model_tb: no +vdd");
     if (supply != dut.vdd) $fatal(1, "model_tb: +vdd=%g differs from the model's vdd %g", supply, dut.vdd);
     void'($value$plusargs("offset=%f", offset));
@@ -60,7 +62,7 @@ module model_tb;
       if (edge_index > 0) $fwrite(file, "%0d\n", dout);
       #(high_ns);
       clk = 1'b0;
-      #(PERIOD_NS - high_ns);
+      #(period_ns - high_ns);
     end
     $fclose(file);
     $display("model_tb: %0d decisions written", periods);

@@ -27,6 +27,8 @@ module psdm_model #(
   parameter real in_error1 = 0.0,
   parameter real in_error2 = 0.0,
   parameter real in_error3 = 0.0,
+  parameter real in_fit_low = 0.0,       // VIN range of the levels that the fit was made over
+  parameter real in_fit_high = 0.0,
   parameter real fb_error_high = 0.0,    // feedback units less VDD
   parameter real fb_error_low = 0.0,     // feedback units less VSS
   // A gate takes its channel from the nodes that it joins and gives it back, split, as it opens.
@@ -66,6 +68,7 @@ module psdm_model #(
 );
 
   localparam real BOLTZMANN = 1.380649e-23;
+  localparam real FIT_TOLERANCE = 1.0e-3;  // V, the printed levels' rounding and more
 
   real v1, v2;                           // C1 and C2
   real plate_in, plate_fb, plate_r2;
@@ -187,6 +190,13 @@ module psdm_model #(
 
   // END OF P1, THEN P2
   always @(negedge clk) begin
+    // A cubic outside its levels can be far off, so the model stops there. A model with every
+    // in_error term zero holds no fit and takes any VIN, as the ideal loops of the error budget do.
+    if ((in_error0 != 0.0 || in_error1 != 0.0 || in_error2 != 0.0 || in_error3 != 0.0)
+        && (vin < in_fit_low - FIT_TOLERANCE || vin > in_fit_high + FIT_TOLERANCE))
+      $fatal(1, "psdm_model: VIN %.6f V at %0t is outside %.6f to %.6f V, the levels of the plate fit",
+             vin, $realtime, in_fit_low, in_fit_high);
+
     // The input and feedback units leave their sources
     fb_level = decision ? 0.0 : vdd;
     plate_in = vin + in_error(vin) + ktc(c_in);

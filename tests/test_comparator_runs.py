@@ -149,15 +149,37 @@ def test_held_copy_adds_the_sense_nodes():
 
 def test_templates_take_every_marker(tmp_path):
     values = {"HEADER": "h", "NETLIST": "n", "HELD": "x", "TRIP": "0.75", "OFFSET": "0", "DECISIONS": "3",
-              "STEPS": "+ 0 0", "BANDWIDTH": "1e7", "BOUND": "300"}
-    used = {"comparator_ramps.sp": ("HEADER", "NETLIST"),
-            "comparator_ladder.sp": ("HEADER", "NETLIST", "TRIP", "BOUND", "DECISIONS", "STEPS"),
+              "STEPS": "+ 0 0", "BANDWIDTH": "1e7", "BOUND": "300", "PERIOD": "9.765625e-07"}
+    used = {"comparator_ramps.sp": ("HEADER", "NETLIST", "PERIOD"),
+            "comparator_ladder.sp": ("HEADER", "NETLIST", "PERIOD", "TRIP", "BOUND", "DECISIONS", "STEPS"),
             "comparator_noise.sp": ("HEADER", "NETLIST", "HELD", "OFFSET", "BANDWIDTH")}
     for template, keys in used.items():
         deck = comparator_runs.fill(template, tmp_path, {key: values[key] for key in keys})
         assert "@" not in deck.read_text()
     with pytest.raises(MeasurementError):
         comparator_runs.fill("comparator_ramps.sp", tmp_path, {"HEADER": "h"})
+
+
+@pytest.mark.parametrize("template", ["comparator_ramps.sp", "comparator_ladder.sp"])
+def test_clocked_decks_take_the_period(tmp_path, template):
+    values = {"HEADER": "h", "NETLIST": "n", "PERIOD": "3.906250000e-06", "TRIP": "0.75", "BOUND": "300",
+              "DECISIONS": "3", "STEPS": "+ 0 0"}
+    keys = [key for key in values if f"@{key}@" in (comparator_runs.BENCHES / template).read_text()]
+    text = comparator_runs.fill(template, tmp_path, {key: values[key] for key in keys}).read_text()
+    assert "PERIOD" in keys
+    assert ".param period = 3.906250000e-06" in text
+    assert "976.5625n" not in text
+    with pytest.raises(MeasurementError):
+        comparator_runs.fill(template, tmp_path, {key: values[key] for key in keys if key != "PERIOD"})
+
+
+@pytest.mark.parametrize("period", [0.0, -9.765625e-7, float("nan")])
+def test_a_period_that_is_not_positive_raises(tmp_path, period):
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text("* nokit\n")
+    with pytest.raises(MeasurementError, match="period"):
+        comparator_runs.comparator_parameters(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path / "runs",
+                                              SUPPLY, period)
 
 
 def test_equivalent_bandwidth():

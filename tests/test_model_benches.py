@@ -1,3 +1,4 @@
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -208,7 +209,7 @@ def test_garbled_leakage_table_stops_the_model(tmp_path, lines):
 CASES = ROOT / "tests" / "cases"
 
 
-def model_bench_on(tmp_path, output, status=0):
+def model_bench_on(tmp_path, output, status=0, tclk=None):
     """The model bench with an ngspice that prints the given output for every deck."""
     tools = tmp_path / "tools"
     tools.mkdir()
@@ -225,6 +226,8 @@ def model_bench_on(tmp_path, output, status=0):
     environment = {"PATH": f"{tools}:{Path(sys.executable).parent}:/usr/bin:/bin", "SIGNOFF_DIR": str(tmp_path / "run"),
                    "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_VDD": "1.5",
                    "SIGNOFF_TEMP": "85"}
+    if tclk is not None:
+        environment["SIGNOFF_TCLK"] = tclk
     return subprocess.run([sys.executable, str(ROOT / "model" / "model.py")], capture_output=True, text=True,
                           env=environment)
 
@@ -251,3 +254,179 @@ def test_errors_beside_a_lockup_still_stop_the_bench(tmp_path, edit, status):
     done = model_bench_on(tmp_path, edit((CASES / "comparator_ramps_lockup.log").read_text()), status)
     assert done.returncode != 0
     assert "sndr_db" not in done.stdout
+
+
+# CLOCK PERIOD
+FULL_NS = 976.5625
+LEAK_CURRENT = 50e-12
+
+
+def leaking_model(tmp_path, period_ns):
+    """V1 and V2 at rising edges 10 and 30 of a model whose only term is a constant leak into V1.
+
+    With no plate capacitance V1 shares with nothing, so it moves by the leak alone.
+    """
+    parameters = dict(vdd=1.5, noise=False, c_in=0.0, c_fb=0.0, c_r2=0.0, leak_fb_high=LEAK_CURRENT,
+                      leak_fb_low=LEAK_CURRENT)
+    _, output = model.run_model(parameters, tmp_path, f"leak_{int(period_ns)}",
+                                ["periods=40", f"period_ns={period_ns}", "vdd=1.5", "amplitude=0",
+                                 "window_start=10", "window_end=30"])
+    found = {int(edge): (float(v1), float(v2)) for edge, v1, v2 in
+             re.findall(r"^window (\d+) v1 = (\S+) v2 = (\S+)$", output, re.MULTILINE)}
+    assert sorted(found) == [10, 30]
+    return found[10], found[30]
+
+
+def test_leakage_per_period_follows_the_period(tmp_path):
+    drifts = {}
+    for period_ns in (FULL_NS, 4 * FULL_NS):
+        start, end = leaking_model(tmp_path, period_ns)
+        drifts[period_ns] = end[0] - start[0]
+        assert end[1] == pytest.approx(start[1], abs=1e-12)
+    # 20 periods of the leak on the default 10.5 pF C1; V1 is written to 1 nV.
+    expected = 20 * FULL_NS * 1e-9 * LEAK_CURRENT / 10.5e-12
+    assert drifts[FULL_NS] == pytest.approx(expected, rel=1e-4)
+    assert drifts[4 * FULL_NS] == pytest.approx(4 * expected, rel=1e-4)
+
+
+@pytest.mark.parametrize("period", [None, "0", "-976.5625"])
+def test_the_testbench_needs_a_period(tmp_path, period):
+    plusargs = ["periods=4", "vdd=1.5", "amplitude=0"] + ([f"period_ns={period}"] if period is not None else [])
+    with pytest.raises(model.MeasurementError):
+        model.run_model({"vdd": 1.5}, tmp_path, "no_period", plusargs)
+    assert "no +period_ns" in (tmp_path / "no_period.log").read_text()
+
+
+def test_sine_plan_follows_the_clock():
+    assert model.sine_plan(blocks.FULL_RATE_TCLK) == pytest.approx((1.024e6, 400.0, 3000.0))
+    assert model.sine_plan(3.90625e-6) == pytest.approx((256e3, 100.0, 750.0))
+    for tclk in (blocks.FULL_RATE_TCLK, 3.90625e-6):
+        rate, frequency, _ = model.sine_plan(tclk)
+        assert frequency * (model.PERIODS - model.DISCARD) / rate == pytest.approx(25.0)
+    with pytest.raises(model.MeasurementError):
+        model.sine_plan(0.0)
+
+
+def test_sine_plusargs_carry_the_period_and_tone():
+    found = dict(arg.split("=") for arg in model.sine_plusargs(1.5, 3.90625e-6))
+    assert float(found["period_ns"]) == pytest.approx(3906.25)
+    assert float(found["frequency"]) == pytest.approx(100.0)
+    assert float(found["offset"]) == pytest.approx(0.75)
+
+
+def test_clock_period_reads_signoff_tclk(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_TCLK", raising=False)
+    assert blocks.clock_period() == blocks.FULL_RATE_TCLK
+    monkeypatch.setenv("SIGNOFF_TCLK", "3.90625e-6")
+    assert blocks.clock_period() == pytest.approx(3.90625e-6)
+
+
+@pytest.mark.parametrize("text", ["", "256kHz", "0", "-3.90625e-6", "nan", "inf"])
+def test_garbled_signoff_tclk_stops_the_model_bench(tmp_path, text):
+    done = model_bench_on(tmp_path, (CASES / "comparator_ramps_lockup.log").read_text(), tclk=text)
+    assert done.returncode != 0
+    assert "SIGNOFF_TCLK" in done.stderr
+    assert "sndr_db" not in done.stdout
+
+
+# RANGE OF THE PLATE FIT
+FIT = {"in_error0": -2e-4, "in_error1": 1e-3, "in_error2": 2e-3, "in_fit_low": 0.21, "in_fit_high": 1.29}
+
+
+def sine_run(tmp_path, parameters, offset, amplitude, periods=200):
+    return model.run_model(dict(parameters, vdd=1.5, noise=False), tmp_path, "range",
+                           [f"periods={periods}", f"period_ns={FULL_NS}", "vdd=1.5", f"offset={offset}",
+                            f"amplitude={amplitude}", "frequency=4000"])
+
+
+def test_sine_to_the_ends_of_the_fit_runs(tmp_path):
+    bits, _ = sine_run(tmp_path, FIT, 0.75, 0.54)
+    assert len(bits) == 200
+
+
+@pytest.mark.parametrize("offset, amplitude", [(0.75, 0.545), (1.3, 0.0), (0.2, 0.0)])
+def test_vin_outside_the_fit_stops_the_model(tmp_path, offset, amplitude):
+    with pytest.raises(model.MeasurementError):
+        sine_run(tmp_path, FIT, offset, amplitude)
+    assert "outside 0.210000 to 1.290000 V" in (tmp_path / "range.log").read_text()
+
+
+def test_a_fit_without_its_range_stops_the_model(tmp_path):
+    with pytest.raises(model.MeasurementError):
+        sine_run(tmp_path, {"in_error1": 1e-3}, 0.75, 0.0)
+
+
+def test_a_model_without_a_fit_takes_any_input(tmp_path):
+    bits, _ = sine_run(tmp_path, {}, 0.75, 0.74)
+    assert len(bits) == 200
+
+
+# SETTLING LEVELS
+SETTLING = ROOT / "benches" / "settling.sp"
+
+
+def settling_levels(tmp_path, vdd):
+    """The levels that the settling deck runs at a supply, from its own control lines."""
+    text = SETTLING.read_text()
+    start = text.index("* LEVELS\n")
+    end = text.index("let input_charge = vector(count)\n")
+    deck = (f"* settling levels\n.param vdd={vdd}\n.csparam supply={{vdd}}\nr1 a 0 1k\nv1 a 0 1\n.control\nop\n"
+            + text[start:end] + "print count\nlet index = 0\nwhile index < count\n  let level = run_levels[index]\n"
+            "  echo \"level $&level\"\n  let index = index + 1\nend\n.endc\n.end\n")
+    (tmp_path / "levels.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "levels.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return [float(line.split()[1]) for line in done.stdout.splitlines() if line.startswith("level ")]
+
+
+def test_settling_levels_at_1v5_are_the_seven_fixed_ones(tmp_path):
+    assert settling_levels(tmp_path, 1.5) == pytest.approx([0.21 + 0.18 * index for index in range(7)], abs=1e-6)
+
+
+def test_settling_levels_at_1v8_add_the_centred_seven(tmp_path):
+    fixed = [0.21 + 0.18 * index for index in range(7)]
+    centred = [0.36 + 0.18 * index for index in range(7)]
+    assert settling_levels(tmp_path, 1.8) == pytest.approx(fixed + centred, abs=1e-6)
+
+
+def test_centred_levels():
+    assert blocks.centred_levels(1.5) == pytest.approx([0.21 + 0.18 * index for index in range(7)])
+    assert blocks.centred_levels(1.98) == pytest.approx([0.45 + 0.18 * index for index in range(7)])
+
+
+def settling_output(levels, in_error_mv):
+    """Printed lines of a settling run, with the input charge less VIN given for each level."""
+    lines = []
+    for index, level in enumerate(levels):
+        rail = "high" if index % 2 else "low"
+        lines.append(f"vin {level:g} V: as P2 opens V1 -0.4 mV, input units -1.8 mV, feedback plate -1.8 mV, "
+                     "R2 plate -7 mV")
+        lines.append(f"vin {level:g} V: before opening input 0.01 mV, feedback 0.02 mV; after opening input charge "
+                     f"less VIN {in_error_mv(level):.6f} mV; feedback charge less its rail 3 mV at FB {rail}; "
+                     "R2 plate step -7.4 mV; V2 step -0.08 mV")
+    return "\n".join(lines) + "\n"
+
+
+def test_plate_terms_run_the_given_levels_at_the_period(tmp_path, monkeypatch):
+    decks = []
+    levels = blocks.centred_levels(1.8)
+
+    def fake_run(deck, folder, name):
+        decks.append(deck)
+        return settling_output(levels, lambda level: 0.5 + 2.0 * (level - 0.9) - 3.0 * (level - 0.9) ** 2)
+
+    monkeypatch.setattr(blocks, "run_deck", fake_run)
+    found = blocks.plate_terms("header.spice", "cells.spice", tmp_path, 1.8, levels, 3.90625e-6)
+    deck = decks[0]
+    assert "compose levels values 0.360000 0.540000 0.720000 0.900000 1.080000 1.260000 1.440000" in deck
+    assert "let centred_levels = levels" in deck
+    assert ".param tclk=3.906250000e-06" in deck and "976.5625n" not in deck
+    assert (found["in_fit_low"], found["in_fit_high"]) == pytest.approx((0.36, 1.44))
+    assert [found[f"in_error{index}"] for index in range(4)] == pytest.approx([0.5e-3, 2e-3, -3e-3, 0.0], abs=1e-9)
+
+
+def test_plate_terms_fail_when_other_levels_come_back(tmp_path, monkeypatch):
+    monkeypatch.setattr(blocks, "run_deck",
+                        lambda deck, folder, name: settling_output(blocks.centred_levels(1.5), lambda level: 0.1))
+    with pytest.raises(blocks.MeasurementError):
+        blocks.plate_terms("header.spice", "cells.spice", tmp_path, 1.8, blocks.centred_levels(1.8))
