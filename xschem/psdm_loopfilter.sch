@@ -90,8 +90,8 @@ C {lab_pin.sym} 1920 20 0 1 {name=l14 lab=VSS}
 T {bottom-plate switch, nfet_01v8 1/0.15: small, because its own channel charge} 1980 -60 0 0 0.2 0.2 {}
 T {divides between the units and the VIN-dependent resistance of the input gate} 1980 -40 0 0 0.2 0.2 {}
 N -140 120 20 120 {lab=FB}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 150 0 0 {name=MN_FB1 L=0.3 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 160 150 0 0 {name=MP_FB1 L=0.35 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 150 0 0 {name=MN_FB1 L=0.3 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 160 150 0 0 {name=MP_FB1 L=0.35 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 20 120 180 120 {lab=FB}
 N 20 180 180 180 {lab=plate_fb}
 C {lab_pin.sym} -20 150 0 0 {name=l15 lab=P1B}
@@ -99,7 +99,9 @@ C {lab_pin.sym} 140 150 0 0 {name=l16 lab=P1B_N}
 C {lab_pin.sym} 20 150 0 1 {name=l17 lab=VSS}
 C {lab_pin.sym} 180 150 0 1 {name=l18 lab=VDD}
 T {FB in P1B: passes rails only, so a} 300 110 0 0 0.2 0.2 {}
-T {standard PMOS 4/0.35 with 3 pA off} 300 130 0 0 0.2 0.2 {}
+T {standard PMOS 2/0.35 with 3 pA off. Half width,} 300 130 0 0 0.2 0.2 {}
+T {because its channel charge couples} 300 150 0 0 0.2 0.2 {}
+T {into the input plate with the bit} 300 170 0 0 0.2 0.2 {}
 N 20 180 20 220 {lab=plate_fb}
 N 20 220 20 260 {lab=plate_fb}
 N 20 220 480 220 {lab=plate_fb}

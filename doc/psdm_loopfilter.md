@@ -27,7 +27,7 @@ Every MIM has its top plate (c0, metal4) on the switched or loop net (plate_in, 
 | MN_IN1, MP_IN1 | nfet_01v8_lvt 2.3 / 0.2, pfet_01v8_lvt 1.35 / 0.45 | little channel charge, so the input charge stays within 0.35 mV of a straight line; the PMOS at 0.45 um for 0.18 nA into v1 at VIN - v1 = 0.525 V at ff, 85 C, 1.5 V; the input plate settles to 0.12 mV at ss_cold |
 | MN_IN2, MN_FB2 | nfet_01v8_lvt 5 / 0.3 | carries mid-supply at ss_cold |
 | MP_IN2, MP_FB2 | pfet_01v8_lvt 4 / 1 | 6 nA off at ff, 85 C |
-| MN_FB1, MP_FB1 | nfet_01v8_lvt 3 / 0.3, pfet_01v8 4 / 0.35 | passes rails only, 3 pA off |
+| MN_FB1, MP_FB1 | nfet_01v8_lvt 1.5 / 0.3, pfet_01v8 2 / 0.35 | passes rails only, 3 pA off; half the first width, because its channel charge reaches the input plate through their 35 fF with the sign of the bit, which the input charge's straight line reads as 0.39 to 0.55 mV of scatter |
 | MN_R21, MN_R22 | nfet_01v8_lvt 2 / 0.3 | moves one unit, and its injection lands on V2 |
 | MP_R21, MP_R22 | pfet_01v8_lvt 1 / 1 | as above, low leakage |
 | MN_BOT | nfet_01v8 1 / 0.15 | small channel charge |
@@ -46,7 +46,7 @@ B A B A B
 D A B A D
 ```
 
-- Each row of the map has a channel below it. A unit reaches the channel with a metal4 tab from its top plate, onto a metal3 island, and from there onto a metal2 track. The plate_in and plate_fb tracks run the whole width of the array and leave on opposite sides to their own trunks, so the two plates see mirror-image wiring. The transistor row is mirrored about the array centre as well, except that the input gate is smaller than the feedback gate (2.3/0.2 against 3/0.3 for the NMOS).
+- Each row of the map has a channel below it. A unit reaches the channel with a metal4 tab from its top plate, onto a metal3 island, and from there onto a metal2 track. The plate_in and plate_fb tracks run the whole width of the array and leave on opposite sides to their own trunks, so the two plates see mirror-image wiring. The transistor row is mirrored about the array centre as well, except for the gates' own sizes (2.3/0.2 for the input NMOS against 1.5/0.3 for the feedback NMOS).
 - Bottom plates drop onto metal2 tracks under each row, VSS low and bottom_in high, beside the MIM.
 - Units keep 1.2 um of metal3 between them and from every island, because the kit wants 1.34 um from a MIM to any other metal3. This sets the pitch of 9.9 x 11.04 um.
 - The C unit taps its top plate above the channel tracks and runs down to MP_R21 on a metal1 line under the centre column, whose units have their bottom plates at VSS. Two metal1 lines at VSS run beside it. No phase line enters the array.
