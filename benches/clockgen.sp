@@ -1,14 +1,14 @@
 psdm_clkgen non-overlap, P1A length and power
 
-.param period=976.5625n
+.param tclk=976.5625n
 * Change the duty with --at, for example signoff sim signoff/psdm.toml clockgen --at duty=0.45,0.55
 .param duty=0.5
 .param tdelay=100n
 .param edge=2n
 .param half={vdd/2}
-.param rise2={tdelay + 2*period}
-.param fall2={tdelay + 2*period + duty*period}
-.param tstop={tdelay + 3*period}
+.param rise2={tdelay + 2*tclk}
+.param fall2={tdelay + 2*tclk + duty*tclk}
+.param tstop={tdelay + 3*tclk}
 
 * SUPPLIES
 * The bench's own supply feeds every load so that VDUT carries the generator's current alone.
@@ -17,7 +17,7 @@ VLOAD vdd_load 0 {vdd}
 VMID mid 0 {vdd/2}
 
 * CLOCK
-VCLK clk_source 0 pulse(0 {vdd} {tdelay} {edge} {edge} {duty*period - edge} {period})
+VCLK clk_source 0 pulse(0 {vdd} {tdelay} {edge} {edge} {duty*tclk - edge} {tclk})
 RCLK clk_source clk 1k
 
 XDUT clk p1 p1_n p1a p1a_n p1b p1b_n p2 p2_n p1e vdd_dut 0 psdm_clkgen
@@ -28,8 +28,8 @@ XP1_N1 mid p1 mid 0 sky130_fd_pr__nfet_01v8_lvt L=0.2 W=2.3 nf=1 ad=0.667 as=0.6
 XP1_P1 mid p1_n mid vdd_load sky130_fd_pr__pfet_01v8_lvt L=0.45 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
 XP1A_N1 mid p1a mid 0 sky130_fd_pr__nfet_01v8_lvt L=0.3 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XP1A_P1 mid p1a_n mid vdd_load sky130_fd_pr__pfet_01v8_lvt L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XP1B_N1 mid p1b mid 0 sky130_fd_pr__nfet_01v8_lvt L=0.3 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XP1B_P1 mid p1b_n mid vdd_load sky130_fd_pr__pfet_01v8 L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XP1B_N1 mid p1b mid 0 sky130_fd_pr__nfet_01v8_lvt L=0.3 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XP1B_P1 mid p1b_n mid vdd_load sky130_fd_pr__pfet_01v8 L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XP2_N1 mid p2 mid 0 sky130_fd_pr__nfet_01v8_lvt L=0.3 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XP2_N2 mid p2 mid 0 sky130_fd_pr__nfet_01v8_lvt L=0.3 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XP2_N3 mid p2 mid 0 sky130_fd_pr__nfet_01v8_lvt L=0.3 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -107,7 +107,7 @@ CW9 p1e 0 6f
 
 * P1A LENGTH AND POWER
 .meas tran p1a_ns param='(p1a_end_t - p1a_start_t)*1e9 + 0*(p1a_end_t + p1a_start_t)'
-.meas tran idd avg i(VDUT) from={rise2 - 20n} to={rise2 + period - 20n}
+.meas tran idd avg i(VDUT) from={rise2 - 20n} to={rise2 + tclk - 20n}
 .meas tran power_uw param='-idd*vdd*1e6 + 0*idd'
 
 .end

@@ -3,7 +3,9 @@
 .param tdelay=200n
 .param discard=64
 .param counted=256
-* The step bounds the simulator's largest step, so a slower clock can take a longer one.
+* The step bounds the simulator's largest step, so a slower clock can take a longer one. At 256 kHz,
+* tt and 0.3 VDD, 40n gave the same 320 decisions as 10n in three quarters of the time, and 100n took
+* no less than 40n.
 .param tstep=10n
 .csparam supply={vdd}
 .csparam count_start={tdelay+discard*tclk}
