@@ -239,9 +239,6 @@ def figures(runs, table, dc, vdd):
         states = runs[f"fb_{rail}"]
         found[f"fb_{rail}"] = feedback_term(states, reference)
         found[f"table_fb_{rail}"] = dc[f"leak_fb_{rail}"]
-        # The DC table's weighting, P1B for the whole of P1 and half the period each
-        found[f"fb_{rail}_as_dc"] = 0.5 * sum(states["current"][state] - reference["current"][state]
-                                              for state in ("p1b", "p2"))
     return found
 
 
@@ -255,7 +252,8 @@ def main():
     cases["fb_high"] = (FEEDBACK_FRACTION * vdd, vdd)
     (folder / "dc").mkdir(exist_ok=True)
     with ThreadPoolExecutor(PARALLEL_RUNS) as pool:
-        dc = pool.submit(blocks.leakage, header, netlist, folder / "dc", vdd)
+        p1a_share = blocks.p1a_length(header, netlist, folder / "dc") / blocks.FULL_RATE_TCLK
+        dc = pool.submit(blocks.leakage, header, netlist, folder / "dc", vdd, p1a_share)
         pending = {name: pool.submit(clocked_run, header, probe, folder, vdd, f"clocked_{name}", vin, fb)
                    for name, (vin, fb) in cases.items()}
         dc = dc.result()

@@ -17,6 +17,7 @@ import comparator_runs  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 CORE = ROOT / "spice" / "psdm_core.spice"
 SETTLING = ROOT / "benches" / "settling.sp"
+CLOCKGEN = ROOT / "benches" / "clockgen.sp"
 
 LOOPFILTER = "psdm_loopfilter"
 COMPARATOR = "psdm_comparator"
@@ -134,7 +135,32 @@ def preamble(title, header, netlist):
 # PHASE LINES
 # Each state holds the lines at DC: off is P low and P_N high. P1E stays high, so the input units'
 # bottom plate sits at VSS as it does in both phases.
-STATES = {"p1": ("p1", "p1b"), "p2": ("p2",)}
+STATES = {"p1a": ("p1", "p1a"), "p1b": ("p1", "p1b"), "p2": ("p2",)}
+
+
+def state_weights(p1a_share):
+    """Each state's share of the period: P1A as measured, the rest of P1 in P1B, P2 for half."""
+    if not 0.0 < p1a_share < 0.5:
+        raise MeasurementError(f"P1A takes {p1a_share:.4g} of the period, which is no part of P1")
+    return {"p1a": p1a_share, "p1b": 0.5 - p1a_share, "p2": 0.5}
+
+
+# CLOCK PHASES
+def p1a_length(header, netlist, folder, tclk=FULL_RATE_TCLK):
+    """P1A's length in s, from the clock bench on the same cells at the clock period."""
+    deck = CLOCKGEN.read_text()
+    if len(re.findall(r"^\.param tclk=\S+$", deck, re.MULTILINE)) != 1:
+        raise MeasurementError("the clock deck no longer has one line '.param tclk=' that this run replaces")
+    deck = re.sub(r"^\.param tclk=\S+$", f".param tclk={tclk:.9e}", deck, flags=re.MULTILINE)
+    title, body = deck.split("\n", 1)
+    folder = Path(folder) / "clock"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    output = run_deck(f"{title}\n.include {header}\n.include {netlist}\n{body}", folder, "clockgen")
+    length = 1e-9 * printed(output, "p1a_ns")
+    if not 0.0 < length < tclk / 2:
+        raise MeasurementError(f"P1A reads {1e9 * length:.3f} ns, not a part of P1")
+    return length
 
 
 def phase_sources(on):
@@ -185,11 +211,11 @@ def capacitances(header, netlist, folder):
 
 
 # LEAKAGE
-def leakage(header, netlist, folder, vdd):
+def leakage(header, netlist, folder, vdd, p1a_share):
     """Current of the open gates into the V1 side, averaged over a period.
 
-    V1 is held at VDD/2 and the current of its source is read by DC runs, half in the P1 state and
-    half in the P2 state. VIN is stepped about V1 in 19 steps over 0.9 VDD for the input gates'
+    V1 is held at VDD/2 and the current of its source is read by DC runs in the P1A, P1B and P2
+    states, each weighted by its share of the period. VIN is stepped about V1 in 19 steps over 0.9 VDD for the input gates'
     table, FB is set to each rail for the feedback gates, and V2 is set 0.1 V either side of V1 for
     the R2 gates. ngspice prints six digits, so a current under about 1e-19 A of the 3e-14 A
     through V1 reads as none.
@@ -217,8 +243,9 @@ def leakage(header, netlist, folder, vdd):
                      f"let leak_{state}_{index} = i(vv1)\nprint leak_{state}_{index}\n")
     deck += ".endc\n.end\n"
     output = run_deck(deck, folder, "leakage")
-    current = np.array([[printed(output, f"leak_{state}_{index}") for index in range(len(cases))]
-                        for state in ("p1", "p2")]).mean(axis=0)
+    weights = state_weights(p1a_share)
+    current = sum(weights[state] * np.array([printed(output, f"leak_{state}_{index}") for index in range(len(cases))])
+                  for state in STATES)
     count = len(steps)
     centre = current[count // 2]
     table = Path(folder) / "leak_in.txt"
@@ -367,7 +394,8 @@ def model_parameters(header, netlist, folder, vdd, temp, levels=None, tclk=FULL_
     comparator = comparator_runs.comparator_parameters(Path(header), Path(netlist), folder / "comparator", vdd,
                                                        tclk)
     parameters.update(capacitances(header, netlist, folder))
-    parameters.update(leakage(header, netlist, folder, vdd))
+    parameters["p1a_ns"] = 1e9 * p1a_length(header, netlist, folder, tclk)
+    parameters.update(leakage(header, netlist, folder, vdd, 1e-9 * parameters["p1a_ns"] / tclk))
     parameters.update(coupled_charge(netlist, vdd))
     parameters["start_charge"] = start_charge(header, netlist, folder, tclk)
     plates = plate_terms(header, netlist, folder, vdd, levels, tclk)

@@ -125,6 +125,7 @@ def main():
     print(f"r2_coupled_fc = {1e15 * parameters['r2_coupled']:.5f}")
     print(f"r2_coupled_in_ff = {1e15 * parameters['r2_coupled_in']:.4f}")
     print(f"start_charge_fc = {1e15 * parameters['start_charge']:.4f}")
+    print(f"p1a_ns = {parameters['p1a_ns']:.2f}")
     print(f"in_fit_low_v = {parameters['in_fit_low']:.4f}")
     print(f"in_fit_high_v = {parameters['in_fit_high']:.4f}")
 

@@ -199,5 +199,5 @@ def test_figures_pair_each_run_with_its_table_entry(tmp_path):
     assert found["table_086"] == pytest.approx(1e-9 * 2 ** 7.2, rel=1e-6)
     assert found["fb_low"] == pytest.approx(0.4 * -1e-9 + 0.5 * -1e-9)
     assert found["fb_high"] == pytest.approx(0.1 * 1e-9 + 0.4 * 5e-9)
-    assert found["fb_high_as_dc"] == pytest.approx(0.5 * 5e-9)
+    assert "fb_high_as_dc" not in found
     assert found["table_fb_low"] == -1e-10 and found["table_fb_high"] == 3e-9

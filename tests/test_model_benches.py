@@ -430,3 +430,25 @@ def test_plate_terms_fail_when_other_levels_come_back(tmp_path, monkeypatch):
                         lambda deck, folder, name: settling_output(blocks.centred_levels(1.5), lambda level: 0.1))
     with pytest.raises(blocks.MeasurementError):
         blocks.plate_terms("header.spice", "cells.spice", tmp_path, 1.8, blocks.centred_levels(1.8))
+
+
+# LEAKAGE WEIGHTING
+def test_state_weights_give_p1a_its_measured_share():
+    weights = blocks.state_weights(0.06)
+    assert weights == pytest.approx({"p1a": 0.06, "p1b": 0.44, "p2": 0.5})
+    assert sum(weights.values()) == pytest.approx(1.0)
+    assert blocks.state_weights(0.015)["p1b"] == pytest.approx(0.485)
+
+
+@pytest.mark.parametrize("share", [0.0, -0.01, 0.5, 0.7])
+def test_state_weights_refuse_a_p1a_outside_p1(share):
+    with pytest.raises(blocks.MeasurementError):
+        blocks.state_weights(share)
+
+
+def test_p1a_length_needs_the_clock_decks_period_line(tmp_path, monkeypatch):
+    deck = tmp_path / "clockgen.sp"
+    deck.write_text("clock bench\n.param period=976.5625n\n.end\n")
+    monkeypatch.setattr(blocks, "CLOCKGEN", deck)
+    with pytest.raises(blocks.MeasurementError, match="tclk"):
+        blocks.p1a_length("header.spice", "cells.spice", tmp_path)

@@ -323,3 +323,56 @@ leaves (`signoff sim` of the model bench).
   edge that samples reset high, and the first whole code is the fourth. psdm_sinc3 now holds
   `valid` low for three strobes after reset, and the same bench printed 0 failures in 600 codes.
 
+
+## Modes, supply range and views
+
+These entries were met while adding the quarter-rate mode, standby and the rows at each corner's
+own supply. The runs are `signoff sim` of one bench in a private output folder on the extracted
+leaves, unless an entry says otherwise.
+
+- **The model's files moved beside the model.** Its Python and testbench went from benches/ to
+  model/, and the decimator's benches to rtl/. The model bench at tt and 1.5 V printed every
+  parameter and figure alike on revision 0502c47 and on the moved files of revision e8f5f86 (sndr_db
+  56.20 dB in both).
+- **input_linearity_centred read 0.385 mV at ff_hot** against 0.35 mV, once the settling bench also
+  swept VDD/2 +- 0.54 V at 1.98 V (0.45 to 1.53 V). The residuals from the straight line followed the
+  rail that FB held in each level's last period, not VIN. With a step in the bit fitted beside the
+  line, the step came out at 0.39 to 0.55 mV and the rest at 0.057 mV. The feedback gate leaves
+  -8.2 mV on its plate at FB low and +7.0 mV at FB high, and the 35 fF between plate_fb and plate_in
+  carries about 0.5 mV of that onto the input plate. It is linear in the bit, so the loop sees it as
+  a feedback level, but the row reads it as bending, and the model's plate fit took it in too. Two
+  changes were tried on the extracted loop filter with only the changed devices' lines edited
+  (private runs of the settling deck):
+
+  | Attempt | input_linearity_centred at ff_hot | input_linearity at ss_cold | plate_settling at ss_cold |
+  |---|---|---|---|
+  | as built, feedback gate 3/0.3 and 4/0.35 | 0.385 mV | 0.3185 mV | 0.123 mV |
+  | feedback gate at half width, 1.5/0.3 and 2/0.35 | 0.195 mV | 0.269 mV | 0.155 mV |
+  | as built, with half-size complementary dummies on plate_fb | 0.127 mV | 0.248 mV | 0.124 mV |
+
+  Both hold. The half-width gate was drawn, because it needs no new devices and halves the charge
+  that P1B and P1B_N switch. On its private runs input_linearity was 0.156 mV at tt (0.227 before)
+  and 0.112 mV at ff_hot_low (0.213 before).
+- **The DC leakage runs counted all of P1 as P1B.** In P1A the feedback plate floats at V1 and its
+  gates carry nothing, so the model's feedback terms were 1.14 to 1.24 times the clocked check's.
+  The block runs now read P1A's length from the clock bench on the extracted clock generator at the
+  corner and clock, and weight the P1A, P1B and P2 states by their shares of the period. The model
+  also takes that P1A length for its decision time (87.7 ns at ff_hot_low, where it had 60 ns at
+  every corner). `make leakage-check` then gave 0.957 (FB low) and 0.983 (FB high) of the table
+  for the feedback terms, and 1.00 to 1.03 for the input gates (records/leakage.toml, output folder
+  build/sim/lead-leakage).
+- **A longer step for the 256 kHz clock.** The density deck's step bounds ngspice's largest step. At
+  tt, 0.3 VDD and 256 kHz, 40 ns and 100 ns gave the same 320 decisions as 10 ns, in 4 min 26 s and
+  4 min 23 s of CPU against 5 min 50 s. The quarter-rate rows take 40 ns, which costs about what a
+  full-rate run does.
+- **P1A is longer at 256 kHz:** 69.9 ns at tt, 128.0 ns at ss_cold, 53.3 ns at ff_hot and 95.7 ns at
+  ff_hot_low, against 64.8, 115.1, 51.3 and 87.7 ns at 1.024 MHz (clock bench on the extracted clock
+  generator). The ramp is held at VSS through P2, and its stack's inner nodes discharge further in
+  the longer P2 (private probe on the schematic). At 256 kHz P1B still has about 1.8 us, so the
+  upper end of P1A's 40 to 120 ns window, which is there for P1B at 1.024 MHz, does not bind.
+- **The model at 256 kHz.** VREF recovers between the comparator's kicks, so vref_shift falls from
+  0.87 to 0.085 mV at ff_hot_low, and the first evaluation's charge from 1.39 to 0.90 fC. In four
+  seeds at two dead-zone fractions at ff_hot_low and 1.5 V, on the circuit before the feedback gate
+  was halved, leakage cost 0.37 dB at 1.024 MHz and
+  0.31 dB at 256 kHz, against a spread between seeds of 0.8 to 1.7 dB, because most of it is the
+  feedback gates' nearly constant term, which the loop returns through its feedback.
