@@ -12,8 +12,9 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CELLS = psdm_loopfilter psdm_comparator psdm_clkgen
 NETLISTS = $(CELLS:%=build/xschem/%.spice)
 LAYOUTS = $(CELLS:%=build/layout/%.gds) build/layout/psdm_core.gds
+VIEWS = build/layout/psdm_core.lef build/layout/psdm_core_blackbox.v
 
-.PHONY: all venv netlists layout sim test schematic crossings crossings-extracted mismatch rails coupling-probe leakage-check picture plots clean
+.PHONY: all venv netlists layout sim test schematic crossings crossings-extracted mismatch rails quarter-rate coupling-probe leakage-check resume startup picture plots clean
 all: sim
 
 # PYTHON ENVIRONMENT
@@ -45,12 +46,27 @@ build/spice/psdm_core.spice: spice/psdm_core.spice $(NETLISTS)
 # Magic loads a cell from the .mag file left in its folder by the last run and draws over it, which
 # turns the comparator's flipped devices back, so the old files are removed first. Magic also exits
 # with 0 after an error in the script, and only a missing GDS shows it.
-layout: $(LAYOUTS)
+layout: $(LAYOUTS) $(VIEWS)
 $(LAYOUTS) &: layout/psdm.tcl $(CELLS:%=layout/%.tcl) layout/psdm_core.tcl
 	@mkdir -p build/layout
 	rm -f build/layout/*.mag $(LAYOUTS)
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/psdm.tcl </dev/null
 	@for file in $(LAYOUTS); do test -s $$file || { echo "Magic wrote no $$file"; exit 1; }; done
+
+# VIEWS FOR INTEGRATION
+# The core's LEF abstract from the cells that the layout left in build/layout, and a blackbox
+# module with the LEF's pins in the schematic's order, which Icarus and Yosys must both read.
+build/layout/psdm_core.lef: $(LAYOUTS) layout/psdm_core_lef.tcl
+	rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/psdm_core_lef.tcl </dev/null
+	@test -s $@ || { echo "Magic wrote no $@"; exit 1; }
+
+build/layout/psdm_core_blackbox.v: build/layout/psdm_core.lef spice/psdm_core.spice layout/blackbox.py
+	rm -f $@
+	python3 layout/blackbox.py build/layout/psdm_core.lef spice/psdm_core.spice $@.new
+	iverilog -g2012 -s psdm_core -o /dev/null $@.new
+	yosys -q -p 'read_verilog $@.new; hierarchy -check -top psdm_core; select -assert-count 7 =psdm_core/x:*; select -assert-count 2 =psdm_core/i:* =psdm_core/o:* %i'
+	mv $@.new $@
 
 # The picture needs KLayout's Python module, which the machine's PYTHON_EXE carries.
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
@@ -108,6 +124,11 @@ mismatch: venv netlists layout
 rails: venv netlists layout
 	signoff run -j $$(nproc) records/rails.toml
 
+# The density at 0.3 and 0.7 of VDD at every corner and the power at tt, from a 256 kHz clock,
+# eight runs of the density deck.
+quarter-rate: venv netlists layout
+	signoff run -j $$(nproc) records/quarter_rate.toml
+
 coupling-probe: venv netlists
 	@mkdir -p build/probe
 	sed -e 's/^\*\*\.ends/CPROBE P1 plate_r2 1f\n**.ends/' build/xschem/psdm_loopfilter.spice > build/probe/psdm_loopfilter.spice
@@ -116,6 +137,14 @@ coupling-probe: venv netlists
 # The switches' leakage into V1 in clocked runs of the extracted leaves, against the model's DC table.
 leakage-check: venv netlists layout
 	signoff run records/leakage.toml
+
+# The first sinc3 codes after CLK stops for 1 ms at 0.9 of VDD, at ff_hot_low.
+resume: venv netlists layout
+	signoff run -j 1 records/resume.toml
+
+# The periods from empty capacitors to a settled ones density, two corners and two inputs.
+startup: venv netlists layout
+	signoff run -j 2 records/startup.toml
 
 clean:
 	rm -rf build spec
