@@ -244,14 +244,38 @@ proc draw_psdm_core {} {
     core_port VIN 1 metal2 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}] input signal
     lassign [core_pin xcmp VREF] x y
     core_port VREF 2 metal2 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$outer_shield_x + 0.5}] [expr {$y + 0.15}] input signal
+
+    # The other ports escape straight down to the core's bottom edge, which the comparator sets, so
+    # that a router reaches every pin from outside. Each label sits on its strap at the edge, and the
+    # LEF takes the whole strap as the pin. DOUT and DOUTB leave at the comparator's left end, away
+    # from V2, and VSS rises to metal4 because metal3 under its rail is taken.
+    set edge [lindex [core_bounds xcmp] 1]
     lassign [core_pin xclk CLK] x y
-    core_port CLK 3 metal2 [expr {$x - 0.14}] [expr {$y - 0.3}] [expr {$x + 0.14}] [expr {$y + 0.1}] input signal
+    core_vertical metal2 $x $edge [expr {$y + 0.1}] 0.14
+    core_port CLK 3 metal2 [expr {$x - 0.14}] $edge [expr {$x + 0.14}] [expr {$edge + 0.5}] input signal
+
     lassign [core_pin xcmp DOUT] x y
-    core_port DOUT 4 metal2 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.3}] [expr {$y + 0.15}] output signal
+    set strap [expr {$x + 2.85}]
+    core_via m3contact $strap $y
+    core_vertical metal3 $strap $edge $y
+    core_port DOUT 4 metal3 [expr {$strap - 0.15}] $edge [expr {$strap + 0.15}] [expr {$edge + 0.5}] output signal
     lassign [core_pin xcmp DOUTB] x y
-    core_port DOUTB 5 metal2 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.3}] [expr {$y + 0.15}] output signal
-    core_port VDD 6 metal3 [expr {$vdd_x - 0.26}] [expr {$filter_bottom - 1.86}] [expr {$vdd_x + 0.26}] [expr {$filter_bottom - 1.34}] bidirectional power
-    core_port VSS 7 metal2 [expr {$vss_x - 0.2}] [expr {$filter_bottom - 0.8}] [expr {$vss_x + 0.2}] [expr {$filter_bottom - 0.2}] bidirectional ground
+    set strap [expr {$x + 1.65}]
+    core_via m3contact $strap $y
+    core_vertical metal3 $strap $edge $y
+    core_port DOUTB 5 metal3 [expr {$strap - 0.15}] $edge [expr {$strap + 0.15}] [expr {$edge + 0.5}] output signal
+
+    set y [expr {$filter_bottom - 1.6}]
+    core_vertical metal3 $vdd_x $edge [expr {$y + 0.26}] 0.26
+    core_port VDD 6 metal3 [expr {$vdd_x - 0.26}] $edge [expr {$vdd_x + 0.26}] [expr {$edge + 0.5}] bidirectional power
+
+    set strap [expr {$vss_x + 9.65}]
+    set y [expr {$filter_bottom - 0.5}]
+    core_via m3contact $strap $y
+    core_paint metal4 [expr {$strap - 0.26}] [expr {$y - 0.26}] [expr {$strap + 0.26}] [expr {$y + 0.26}]
+    core_paint via3 [expr {$strap - 0.2}] [expr {$y - 0.2}] [expr {$strap + 0.2}] [expr {$y + 0.2}]
+    core_vertical metal4 $strap $edge [expr {$y + 0.26}] 0.3
+    core_port VSS 7 metal4 [expr {$strap - 0.3}] $edge [expr {$strap + 0.3}] [expr {$edge + 0.5}] bidirectional ground
 
     # INNER NETS THAT BENCHES NAME
     foreach {net instance pin} {v2 xlf V2 fb xlf FB p1b xlf P1B} {
