@@ -90,19 +90,25 @@ sim: venv netlists layout
 comma = ,
 
 # TESTS AS IN CI
-# The four configurations run side by side, each in its own folder under build/signoff. psdm.toml
-# holds three quarters of the work and takes every core, and the others take 3, 2 and 1 tenths of
-# them, at least one each, for the first ten minutes or so until they end.
-CONFIG_SHARES = psdm:10 psdm_comparator:3 psdm_core:2 psdm_clkgen:1
+# The four configurations run side by side, each in its own folder under build/signoff, with the
+# tests beside them. psdm.toml holds three quarters of the work and sets CI's time, so it takes
+# every core at normal priority. The others take 5, 2 and 1 tenths of the cores at nice 3, about
+# half the weight, which leaves psdm.toml most of the machine and still ends each of their runs
+# well within signoff's time-out for a run.
+CONFIG_SHARES = psdm:10:0 psdm_comparator:5:3 psdm_core:2:3 psdm_clkgen:1:3
 
 test: venv netlists layout
-	$(VENV)/bin/python -m pytest -q tests
-	@cores=$$(nproc); for pair in $(CONFIG_SHARES); do \
-	  name=$${pair%%:*}; share=$${pair#*:}; jobs=$$(( (cores * share + 5) / 10 )); [ $$jobs -ge 1 ] || jobs=1; \
-	  ( signoff run -j $$jobs signoff/$$name.toml > build/signoff-$$name.log 2>&1; echo $$? > build/signoff-$$name.status ) & \
+	@cores=$$(nproc); \
+	( nice -n 3 $(VENV)/bin/python -m pytest -q tests > build/pytest.log 2>&1; echo $$? > build/pytest.status ) & \
+	for entry in $(CONFIG_SHARES); do \
+	  name=$${entry%%:*}; rest=$${entry#*:}; share=$${rest%%:*}; niceness=$${rest#*:}; \
+	  jobs=$$(( (cores * share + 5) / 10 )); [ $$jobs -ge 1 ] || jobs=1; \
+	  ( nice -n $$niceness signoff run -j $$jobs signoff/$$name.toml > build/signoff-$$name.log 2>&1; \
+	    echo $$? > build/signoff-$$name.status ) & \
 	done; wait; status=0; \
-	for pair in $(CONFIG_SHARES); do \
-	  name=$${pair%%:*}; echo "=== signoff run signoff/$$name.toml"; cat build/signoff-$$name.log; \
+	echo "=== pytest tests"; cat build/pytest.log; test "$$(cat build/pytest.status)" = 0 || status=1; \
+	for entry in $(CONFIG_SHARES); do \
+	  name=$${entry%%:*}; echo "=== signoff run signoff/$$name.toml"; cat build/signoff-$$name.log; \
 	  test "$$(cat build/signoff-$$name.status)" = 0 || status=1; \
 	done; exit $$status
 

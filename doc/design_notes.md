@@ -376,3 +376,24 @@ leaves, unless an entry says otherwise.
   was halved, leakage cost 0.37 dB at 1.024 MHz and
   0.31 dB at 256 kHz, against a spread between seeds of 0.8 to 1.7 dB, because most of it is the
   feedback gates' nearly constant term, which the loop returns through its feedback.
+- **The standby current was still falling after CLK stopped**: 0.406 nA over 20 to 60 us against
+  0.381 nA over 100 to 200 us at tt. The bench averages 100 to 200 us after the last falling edge,
+  and prints the difference between the two halves of that window (0.002 nA at tt, 0.0003 nA at
+  ff_hot). The held decision sets the current, about twice as much with DOUT high as low, and a
+  sweep of VIN over 0.1 to 0.9 of VDD gave one value for each held decision, so the row takes 0.3 and
+  0.7 of VDD, whose runs hold opposite decisions at tt and ff_hot. Nothing forces them to, and the
+  bench prints the held decision beside the figure.
+- **Only VIN and VREF of the LEF reached the block's edge.** CLK, DOUT, DOUTB, VDD and VSS were
+  labels on the leaves' pins inside the core, and the obstructions over them left a router no way
+  in, although signoff's lef check passed. VDD was a 0.52 um square of metal3. Each now escapes
+  straight down to the bottom edge on a strap that carries its label, CLK on metal2 under the clock
+  generator, DOUT and DOUTB on metal3 at the comparator's left end, away from V2, VDD on metal3 and
+  VSS on metal4, because metal3 under its rail is taken. The corridors were checked clear in the
+  GDS first, and DRC, LVS and the lef check of psdm_core passed (`signoff run
+  signoff/psdm_core.toml --only drawn`).
+- **A sweep where several parameters were meant.** `signoff sim ... --at input_fraction=0.3,tclk=3.90625e-6`
+  reads as a sweep of input_fraction over three values and starts as many simulations at once.
+  Each parameter needs its own `--at`.
+- **The resume bench keeps the 10 ns step through the 1 ms stop.** The run is 8 min 50 s of CPU for
+  640 clocked periods and the stop, so no longer step was needed, and none had to be shown to give
+  the same decisions.

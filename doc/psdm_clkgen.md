@@ -24,7 +24,7 @@ Every other line and its complement has its own minimum inverter. The true line 
 |---|---|---|---|
 | CLK | input | | |
 | P1, P1_N | output | CLK high | input plate to VIN |
-| P1A, P1A_N | output | first 51 to 116 ns of P1 (extracted) | R2 plate to V2 |
+| P1A, P1A_N | output | first 51 to 116 ns of P1 at 1.024 MHz, 53 to 128 ns at 256 kHz (extracted) | R2 plate to V2 |
 | P1B, P1B_N | output | rest of P1, after the gap | feedback plate to FB, comparator foot and reset |
 | P2, P2_N | output | CLK low | input, feedback and R2 plates to V1 |
 | P1E | output | all of P1 and P2, low from the falling CLK edge until after P1 and P1_N end | bottom-plate switch of the input units |
@@ -57,7 +57,7 @@ benches/clockgen.sp drives CLK from a 2 ns pulse through 1 kOhm at 1.024 MHz. Th
 - P1E drives the bottom-plate switch, an nfet_01v8 of 1/0.15 um with drain and source at VSS as in the loop
 - line wires are estimated as in psdm_core, 6 fF, or 8 fF on P1B, P2 and P2_N
 
-Two periods are allowed for start-up, and every figure is taken in the third period. A gap runs from the end of one line's conduction to the start of the other's. A line conducts while its true line is above VDD/2 or its complementary line is below VDD/2. The bench prints each pair under its own name, gap_ns as the least of them, p1a_ns and power_uw. The gap from P1E falling to the first of P1 and P1_N ending (gap_p1e_p1) is part of gap_ns. The bench also prints how P1E returns: p1e_after_p1_ns from the later of P1 and P1_N ending to P1E rising, p1e_before_p2_ns from P1E rising to the first of P2 and P2_N starting, and p1e_low_v, the lowest P1E from just before the rising CLK edge to the falling one. The duty is a .param and is changed with `--at duty=0.45,0.55`.
+Two periods are allowed for start-up, and every figure is taken in the third period. A gap runs from the end of one line's conduction to the start of the other's. A line conducts while its true line is above VDD/2 or its complementary line is below VDD/2. The bench prints each pair under its own name, gap_ns as the least of them, p1a_ns and power_uw. The gap from P1E falling to the first of P1 and P1_N ending (gap_p1e_p1) is part of gap_ns. The bench also prints how P1E returns: p1e_after_p1_ns from the later of P1 and P1_N ending to P1E rising, p1e_before_p2_ns from P1E rising to the first of P2 and P2_N starting, and p1e_low_v, the lowest P1E from just before the rising CLK edge to the falling one. The duty is a .param and is changed with `--at duty=0.45,0.55`, and so is the clock period, tclk, which the quarter-rate rows set to 3.90625 us.
 
 ngspice can return the other argument of min() or max() when one of its measures has failed. Every expression therefore adds zero times the sum of its inputs, so a missing crossing leaves gap_ns failed instead of carrying a value. We checked this by pointing one crossing at a net that never switches, in a private copy of the deck, for a true line, a complementary line and a P1A edge, and again for the P1E edge.
 
