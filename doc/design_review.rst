@@ -213,10 +213,13 @@ the plan's margins and modes. Where those rows say (run), the run is the whole s
    * - M1
      - A 1 ms stop of CLK leaves charge that one of the next sinc3 codes carries with ``valid``.
      - serious
-     - Waits for the standby mode: the chip resets psdm_sinc3 when CLK resumes, and a record
-       judges the first valid code after the stop. The decimator's whole-code rule of B1 is in
-       place.
-     - not built yet (standby and resume record)
+     - The chip resets psdm_sinc3 while CLK is stopped, so that its first valid code after a resume
+       holds only decisions taken after it (the whole-code rule of B1). A record judges that code
+       after a 1 ms stop at 0.9 of VDD at ff_hot_low.
+     - make resume on the extracted leaves: V1 rose by 118 mV over the stop, the loop worked it off
+       within about 32 periods, and the first valid code read 0.9028 of full scale, 0.0028 from
+       VIN/VDD against 0.02 (design notes); the same decisions without the reset gave a valid code
+       0.011 high; standby_power at tt and ff_hot (run)
    * - M2
      - A bench whose reference starts at reset cannot catch a partial code.
      - serious
@@ -226,14 +229,22 @@ the plan's margins and modes. Where those rows say (run), the run is the whole s
    * - M3
      - The new transistor rows at every corner would double the CI time.
      - serious
-     - density_rails runs in CI at ff_hot_low alone, and make rails records the other corners and
-       inputs. The quarter-rate and standby rows wait for those modes.
-     - the CI time in the README (1727 s on 8 cores); quarter-rate and standby parts not built yet
+     - CI runs the quarter-rate densities at ff_hot_low alone, the quarter-rate power at tt, the
+       standby power at tt and ff_hot, and the rail densities at ff_hot_low. The model rows and the
+       clock rows, which are short, run at every corner. make quarter-rate, make rails, make resume
+       and make startup record the rest. The quarter-rate runs take a 40 ns step, which gave the
+       same 320 decisions as 10 ns, so a quarter-rate run costs about what a full-rate one does.
+     - the CI time in the README (1899 s on 8 cores for revision 1734179, before make test gave psdm.toml most of the cores); the step comparison in the design notes
    * - M4
      - SNDR at 1.8 and 1.98 V would use an extrapolated plate fit.
      - minor
-     - Waits for the rows at each corner's own supply, with the settling levels centred on VDD/2.
-     - not built yet
+     - The settling bench also sweeps VDD/2 +- 0.54 V at the run's own supply, and the model's plate
+       fit is made over that range and stops the model when VIN leaves it. input_linearity keeps its
+       range, and input_linearity_centred holds the centred one to the same 0.35 mV. That row first
+       read 0.385 mV at ff_hot, because the feedback gate's channel charge reached the input plate
+       with the sign of the bit, and the feedback gate went to half its width (design notes).
+     - sndr_own_supply, 58.98 dB at tt (1.8 V) and 58.64 dB at ff_hot (1.98 V) (run); input_linearity_centred, 0.189 mV at ff_hot and 0.267 mV at worst (ss_cold) (run);
+       tests/test_model_benches.py, which stops the model on a VIN outside its fit
    * - M5
      - Splitting the layout script breaks two fault patches, and after the leakage work the model
        fault nears the 52 dB row.

@@ -30,7 +30,7 @@ flow on sky130hd. The datasheet is doc/datasheet.md.
 
 | Phase | Input plate | Feedback plate | R2 plate | Comparator |
 |---|---|---|---|---|
-| P1A, first 51 to 116 ns of P1 (extracted) | on VIN | | on V2 | reset |
+| P1A, first 51 to 116 ns of P1 at 1.024 MHz, 53 to 128 ns at 256 kHz (extracted) | on VIN | | on V2 | reset |
 | P1B, rest of P1 | on VIN | on FB | | decides on the rising edge, holds |
 | P2 | on V1 | on V1 | on V1 | reset |
 
@@ -48,33 +48,40 @@ that V2 and FB meet it on the right, where V2 runs between two VSS shields.
 ## Results
 
 Figures of the extracted and model columns come from the whole sign-off run of `.ci/run` on a
-clean clone of revision cdc0782, on this 8-core machine, with an empty HOME and a bare PATH.
-Later revisions change only documents, a row of the project's
-own in signoff/pending and how `make plots` names its run, none of which CI's figures depend on. `signoff/psdm.toml` simulates the three leaves from their
-own extractions, joined by spice/psdm_core.spice. `signoff/psdm_core.toml` simulates the whole
-drawn modulator extracted flat, and `psdm_comparator.toml` and `psdm_clkgen.toml` each hold their
-block alone. The schematic column is `make schematic` (`signoff sim` of the same benches with
-`--schematic`) on the circuits of revision cdc0782, outside CI. Rows marked own are the project's,
-beside the specification's.
+clean clone of revision 1734179, on this 8-core machine, with an empty HOME. Revision 7b3b173
+changes only how `make test` schedules the four configurations, and the later ones only
+documents. `signoff/psdm.toml` simulates the three leaves from their own extractions, joined by
+spice/psdm_core.spice. `signoff/psdm_core.toml` simulates the whole drawn modulator extracted
+flat, and `psdm_comparator.toml` and `psdm_clkgen.toml` each hold their block alone. The schematic
+column is `make schematic` on the circuits of revision cdc0782, before the feedback gate went to
+half width, except the settling rows, which are from the schematic of revision f43aa62. Rows
+marked own are the project's, beside the specification's.
 
 | Row | Specification | Schematic | Extracted leaves | Extracted core or block | Corner of the worst figure |
 |---|---|---|---|---|---|
-| density_typical, distance of the ones density from VIN/VDD | at most 0.02 | 0.0008 | 0.0008 | 0.0008 | tt, both inputs |
-| density_corners, the same at every corner | at most 0.04 | 0.0047 | 0.0047 | | schematic ff_hot_low 0.3 VDD, extracted ss_cold 0.3 VDD |
-| density_rails (own), the same at 0.1 and 0.9 of VDD | at most 0.04 | 0.0055 | 0.0023 | | ff_hot_low alone, 0.9 VDD |
-| power, VDD pin | at most 6 uW | 2.67 uW | 3.79 uW | 4.02 uW | tt, 0.3 VDD |
+| density_typical, distance of the ones density from VIN/VDD | at most 0.02 | 0.0008 | 0.0008 | 0.0031 | tt, 0.3 VDD |
+| density_corners, the same at every corner | at most 0.04 | 0.0047 | 0.0031 | | ss_cold, 0.7 VDD |
+| density_rails (own), the same at 0.1 and 0.9 of VDD | at most 0.04 | 0.0055 | 0.0023 | | ff_hot_low alone, 0.1 VDD |
+| power, VDD pin | at most 6 uW | 2.67 uW | 3.65 uW | 4.03 uW | tt, 0.3 VDD |
 | comparator_resolution, slower decision at 5 mV either side of the trip point, 60 mismatch samples | at most 488 ns | 4.75 ns | 9.64 ns | 9.64 ns | ss_cold |
 | comparator_resolution_2mv (stretch) | at most 488 ns | 5.36 ns | 11.43 ns | | ss_cold |
 | comparator_offset, untrimmed sigma of 30 samples (reported) | none | 1.65 / 1.92 mV | 2.30 / 2.38 mV | | ss_cold, -40 / 85 C |
 | nonoverlap, least gap between clock lines that meet at a plate | at least 0.5 ns | 2.30 ns | 3.08 ns | 3.08 ns | ff_hot |
-| plate_settling (own), plate error before its gate opens | at most 0.3 mV | 0.079 mV | 0.123 mV | | schematic ff_hot, extracted ss_cold |
-| input_linearity (own), input charge after the gates open against a straight line | at most 0.35 mV | 0.357 mV, missed | 0.319 mV | | schematic ff_hot, extracted ss_cold |
+| plate_settling (own), plate error before its gate opens | at most 0.3 mV | 0.079 mV | 0.154 mV | | schematic ff_hot, extracted ss_cold |
+| input_linearity (own), input charge after the gates open against a straight line, 0.21 to 1.29 V | at most 0.35 mV | 0.355 mV, missed | 0.267 mV | | schematic ff_hot, extracted ss_cold |
+| input_linearity_centred (own), the same over VDD/2 +- 0.54 V | at most 0.35 mV | 0.253 mV | 0.267 mV | | schematic tt, extracted ss_cold |
 | r2_plate_coupling (own), sum of Cc(plate_r2, X)(X_P1A - X_P2)/VDD over every coupled net | at most 0.1 fF | 0 (no wiring) | 0.0859 fF | | tt, 0.3 VDD |
 | p1e_return (own), P1E rises after P1 and P1_N end | at least 0.5 ns | 1.50 ns | 2.06 ns | | ff_hot |
-| sndr, model at 1.5 V, worst of four dead-zone fractions | at least 52 dB | | 55.97 dB (model) | | ff_hot and ff_hot_low; 56.20 at tt, 57.05 at ss_cold |
-| sndr_margin (own), the same | at least 55.5 dB | | 55.97 dB (model) | | ff_hot and ff_hot_low |
-| sndr_stretch (stretch) | at least 58 dB | | 55.97 dB, missed (model) | | ff_hot and ff_hot_low |
-| model_agreement, model against the extracted leaves | at most 0.01 | | 0.0078 | | ss_cold 0.3 VDD, ff_hot 0.7 VDD, ff_hot_low both |
+| sndr, model at 1.5 V, worst of four dead-zone fractions | at least 52 dB | | 56.05 dB (model) | | ff_hot and ff_hot_low; 56.73 at tt, 56.23 at ss_cold |
+| sndr_margin (own), the same | at least 55.5 dB | | 56.05 dB (model) | | ff_hot and ff_hot_low |
+| sndr_stretch (stretch) | at least 58 dB | | 56.05 dB, missed (model) | | ff_hot and ff_hot_low |
+| sndr_own_supply (own), the same at each corner's own supply | at least 52 dB | | 56.05 dB (model) | | ff_hot_low; 58.98 at tt (1.8 V), 58.64 at ff_hot (1.98 V) |
+| sndr_quarter (own), 100 Hz in 750 Hz at 256 kHz, 1.5 V | at least 52 dB | | 55.22 dB (model) | | ff_hot and ff_hot_low; 56.09 at tt, 56.93 at ss_cold |
+| density_quarter (own), density at 0.3 and 0.7 VDD at 256 kHz | at most 0.04 | | 0.0070 | | ff_hot_low alone, 0.7 VDD |
+| power_quarter (own), VDD pin at 256 kHz | at most 1.2 uW | | 0.940 uW | | tt, 0.3 VDD |
+| nonoverlap_quarter and p1e_return_quarter (own), at 256 kHz | at least 0.5 ns | | 3.08 and 2.07 ns | | ff_hot |
+| standby_power (own), VDD pin with CLK held low | at most 6 uW | | 0.225 uW (113 nA) | | ff_hot, DOUT held high; 0.0013 uW at tt |
+| model_agreement, model against the extracted leaves | at most 0.01 | | 0.0078 | | ff_hot and ff_hot_low, 0.7 VDD |
 | decimator_bench, wrong, missing or early codes in Icarus around the model | 0 | | 0 of 600 | | tt |
 | decimator_reset, unknown outputs after reset | 0 | | 0 | | tt |
 | decimator_routing, violations after detailed routing | 0 | | 0 (stock flow) | | |
@@ -83,16 +90,21 @@ beside the specification's.
 
 The sign-off verdicts are SIGNOFF PASS for all four configurations, psdm, psdm_core,
 psdm_comparator and psdm_clkgen, with zero DRC errors in Magic's full rules and the kit's KLayout
-deck and an LVS match for each drawn block. Only SIGNOFF PASS is signed off. signoff/pending still
-lists a target of the project's own (the error budget's leakage term, 0.183 against 0.15 mV), a
-model term known to be high (the feedback gates' leakage), and the stretch SNDR, none of which
-gates a row.
+deck, an LVS match for each drawn block, and the lef check of the core's LEF passed. Only SIGNOFF
+PASS is signed off. signoff/pending still lists a target of the project's own (the error budget's
+leakage term, 0.183 against 0.15 mV, from the run of cdc0782), the schematic's input_linearity
+and the stretch SNDR, none of which gates a row.
 
-The schematic misses input_linearity at ff_hot, 0.357 mV against 0.35 mV, where the drawn and
-extracted loop filter, the product that is signed off, reads 0.295 mV. The schematic carries no wire
+The schematic misses input_linearity at ff_hot, 0.355 mV against 0.35 mV, where the drawn and
+extracted loop filter, the product that is signed off, reads 0.092 mV. The schematic carries no wire
 loads, because the drawn cell's extraction supplies them. The miss is listed in signoff/pending.
 
-More figures of the same runs:
+The whole of `.ci/run` took 1899 s on a clean clone of 1734179 (218 CPU minutes). The spec check
+of psdm.toml took 1532 s and its four faults 318 s, which set the time, while the other three
+configurations shared the cores with it. `make test` therefore runs them at nice 3 from revision
+7b3b173 on, so that psdm.toml keeps most of the machine. The faults were all caught again.
+
+More figures, from the whole sign-off run of revision cdc0782 and the records that name their revision, before the feedback gate went to half width:
 
 - The densities of the extracted leaves were 0.3008 and 0.6992 at tt, 0.3047 and 0.6992 at
   ss_cold, 0.2969 and 0.6992 at ff_hot, 0.2969 and 0.7031 at ff_hot_low, and 0.1016 and 0.9023 at
@@ -146,6 +158,46 @@ cell gives 41.8 ns against 40 ns.
 | DOUTB | output | complement of DOUT |
 | VDD, VSS | supply | 1.5 to 1.98 V, -40 to 85 C |
 
+## Modes
+
+| Mode | CLK | Band | Code | Power at tt, 1.8 V | SNDR, worst corner at 1.5 V | Run |
+|---|---|---|---|---|---|---|
+| full rate | 1.024 MHz | 3 kHz | 16 kS/s | 3.65 uW (extracted leaves) | 56.05 dB (model) | sign-off run of 1734179 |
+| quarter rate | 256 kHz | 750 Hz | 4 kS/s | 0.94 uW (extracted leaves) | 55.22 dB (model) | sign-off run of 1734179 |
+| standby | held low | | | 0.0013 uW (extracted leaves) | | sign-off run of 1734179 |
+
+The specification's rows, 52 dB among them, are the full-rate mode's. The quarter-rate and standby
+rows are the project's own. After a stop the chip must reset psdm_sinc3 (Integration below).
+
+## Integration
+
+psdm_core is a block of 243.9 x 120.03 um. `make layout` writes its LEF abstract,
+build/layout/psdm_core.lef (CLASS BLOCK, obstructions over everything but the pins, wells tied
+inside), and a blackbox module with its power pins, build/layout/psdm_core_blackbox.v, both from
+the drawn core. Neither is committed. signoff's lef check runs on the LEF in psdm_core.toml.
+
+| Pin | Direction | Layer | Where, um from the lower left corner | Edge |
+|---|---|---|---|---|
+| VIN | input | met2 | x 0 to 94.18, y 43.15 to 43.65 | west |
+| VREF | input | met2 | x 229.97 to 243.9, y 24.70 to 25.00 | east |
+| CLK | input | met2 | x 92.72 to 93.00, y 0 to 14.72 | south |
+| DOUT | output | met3 | x 178.15 to 178.45, y 0 to 9.25 | south |
+| DOUTB | output | met3 | x 176.95 to 177.25, y 0 to 9.95 | south |
+| VDD | power | met3 | x 70.59 to 71.11, y 0 to 28.95 | south |
+| VSS | ground | met4 | x 81.70 to 82.30, y 0 to 30.05 | south |
+
+- The supply is 1.5 to 1.98 V, and VDD and VSS carry a few microamperes. The modulator is
+  ratiometric, so VIN should come from a bridge or divider on the same VDD, through at most
+  10 kOhm.
+- VREF must be VDD/2 from a source of at most 50 kOhm Thevenin, decoupled with 10 pF to VSS.
+- CLK is rail to rail at 1.024 MHz or 256 kHz, with a duty of 45 to 55 %. DOUT changes only
+  inside P1B, so psdm_sinc3 captures it on the rising CLK edge.
+- CLK may be held low for standby. psdm_sinc3 must then be held in reset while CLK is stopped and
+  through at least the first rising edge after it resumes, and its first valid code, 256 edges
+  after the last edge that samples reset high, holds only decisions taken after the resume.
+- C1, C2 and the units need no reset at power-up. The density settles within 371 periods of empty
+  capacitors (datasheet).
+
 ## Running it
 
 The project needs the machine's own tools: `signoff` (the sign-off command), ngspice, xschem, Magic,
@@ -158,21 +210,14 @@ the SKY130 PDK under PDK_ROOT. numpy, scipy and pytest go into build/venv, which
 | `make` | netlists the schematics, draws the layout and runs the density bench at tt at both inputs |
 | `make test` | the project's tests and the four sign-off configurations side by side, as CI runs them |
 | `make sim BENCH=comparator CORNER=ss_cold` | one bench at one corner while designing |
-| `make layout`, `make picture` | the layout into build/layout, and doc/psdm_core.png from it |
+| `make layout`, `make picture` | the layout, the core's LEF and its blackbox module into build/layout, and doc/psdm_core.png from the layout |
 | `make schematic` | the benches of psdm.toml on the schematics, for the schematic column |
-| `make crossings`, `make crossings-extracted`, `make mismatch`, `make rails`, `make leakage-check`, `make coupling-probe` | the records outside CI |
+| `make crossings`, `make crossings-extracted`, `make mismatch`, `make rails`, `make quarter-rate`, `make resume`, `make startup`, `make leakage-check`, `make coupling-probe` | the records outside CI |
 | `make plots RUNS=... RUN_NAME=...` | the datasheet's plots and error budget from the spec folder of a whole run of psdm.toml |
 | `bash .ci/run` | CI: installs what it uses, then `make test`, and prints `signoff/pending` |
 
 The last line of each `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is on the pending list, which CI accepts and prints.
-The whole of `.ci/run` took 1727 s (29 minutes) on a clean clone of cdc0782 with an empty HOME
-and a bare PATH on this 8-core machine, with 177 CPU minutes of user and system time in all (bash's time), so a 2-core machine needs about
-90 minutes. The spec check of psdm.toml took 1392 s and its four faults 288 s. That is within the 30 minutes we aim at on 8 cores, but with little to spare,
-so the agreement bench's block runs are the first place to cut (about 12 of its 48 CPU minutes,
-from private runs of that bench at tt and ff_hot_low). density_rails runs in CI at ff_hot_low
-alone, and the other corners and inputs near the rails are `make rails`.
-
 ## Files
 
 | Path | Contents |
@@ -182,12 +227,13 @@ alone, and the other corners and inputs near the rails are `make rails`.
 | `layout/psdm.tcl` | the Magic script that runs the four cell scripts and writes the GDS |
 | `layout/psdm_loopfilter.tcl`, `psdm_comparator.tcl`, `psdm_clkgen.tcl`, `psdm_core.tcl` | one drawing script a cell, each with its own helpers |
 | `layout/picture.py` | renders doc/psdm_core.png from the core's GDS |
-| `benches/` | the ngspice decks (density with its Python post-processing and a deck for the flat core, comparator with the decks of the model's comparator runs, clockgen, settling) and the coupling sum; the clocked leakage check (leakage.py) |
+| `layout/psdm_core_lef.tcl`, `layout/blackbox.py` | the Magic script that writes the core's LEF, and the script that writes the blackbox module from the LEF's pins |
+| `benches/` | the ngspice decks (density with its Python post-processing and a deck for the flat core, comparator with the decks of the model's comparator runs, clockgen, settling, standby, and the resume and start-up records with their post-processing and the Icarus bench that plays the resume's decisions into psdm_sinc3) and the coupling sum; the clocked leakage check (leakage.py) |
 | `model/` | the real-number model (psdm_model.sv) with its testbench, the block runs that make its parameters (blocks.py, comparator_runs.py), the model and agreement benches and the SNDR measurement (spectrum.py) |
 | `rtl/` | the decimator (psdm_sinc3.sv) with its two benches and the script that runs them |
 | `flow/` | the stock OpenROAD flow's configuration and the script that runs it and times the routed block |
 | `signoff/` | the locked limits, the four sign-off configurations and the pending list |
-| `records/` | the configurations of the crossings, mismatch, rails, leakage and coupling records, outside CI |
+| `records/` | the configurations of the crossings, mismatch, rails, quarter-rate, resume, start-up, leakage and coupling records, outside CI |
 | `tests/` | tests of the measurements (density, coupling, spectrum, comparator runs, model benches, leakage check, decimator bench), their made-up inputs in tests/cases/, and the planted faults |
 | `doc/datasheet.md` | the datasheet, with doc/plots.py and doc/budget.py, which draw its plots and write doc/error_budget.md and doc/sndr_amplitude.md |
 | `doc/design_review.rst` | the reviews of the plan, the first cut and the built design, each case with the run that covers it |

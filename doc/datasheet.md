@@ -10,9 +10,10 @@ converting as the cell sags.
 Every figure below names its source: the real-number model (psdm_model), the schematic, the
 extracted leaves (each leaf from its own extraction, joined by spice/psdm_core.spice), or the
 extracted whole modulator (psdm_core, drawn and extracted flat). Unless a figure names another
-run, it comes from the whole sign-off run of `.ci/run` on a clean clone of revision cdc0782. Later
-revisions change only documents, a row of the project's own in signoff/pending and how `make
-plots` names its run, none of which CI's figures depend on.
+run, it comes from the whole sign-off run of `.ci/run` on a clean clone of revision 1734179.
+Revision 7b3b173 changes only how `make test` schedules the configurations, and later revisions
+only documents. The error budget, the plots, the amplitude table, the rails and the mismatch
+record come from runs of revision cdc0782, before the feedback gate went to half width, and say so.
 
 ## Ports
 
@@ -20,11 +21,11 @@ plots` names its run, none of which CI's figures depend on.
 |---|---|---|---|
 | VIN | psdm_core | input | 0.02 to 0.98 of VDD with the ones density within 0.04 of VIN/VDD at every corner (make rails), single-ended, source resistance up to 10 kOhm |
 | VREF | psdm_core | input | VDD/2 from the chip, 50 kOhm Thevenin, decoupled with 10 pF |
-| CLK | psdm_core, psdm_sinc3 | input | 1.024 MHz, duty 45 to 55 %, rail to rail |
+| CLK | psdm_core, psdm_sinc3 | input | 1.024 MHz or 256 kHz, duty 45 to 55 %, rail to rail, may be held low (Modes) |
 | DOUT | psdm_core | output | bitstream, ones density VIN/VDD; changes only inside P1B, about 55 to 130 ns after the rising CLK edge (extracted) |
 | DOUTB | psdm_core | output | complement of DOUT |
 | VDD, VSS | psdm_core | supply | 1.5 to 1.98 V |
-| reset | psdm_sinc3 | input | synchronous, active high |
+| reset | psdm_sinc3 | input | synchronous, active high; held while CLK is stopped and through the first rising edge after it resumes |
 | dout | psdm_sinc3 | input | DOUT, captured on the rising CLK edge |
 | code[18:0] | psdm_sinc3 | output | unsigned, full scale 2^18 (VIN = VDD), droop not corrected |
 | valid | psdm_sinc3 | output | one CLK period wide, once every 64 periods, first on the 256th rising CLK edge after the last edge that samples reset high |
@@ -38,9 +39,9 @@ The chip's DSP corrects the sinc3 droop. DOUT and DOUTB may each carry 20 fF.
 | Supply VDD | 1.5 to 1.98 V |
 | Temperature | -40 to 85 C |
 | Process | tt, ss and ff of the SKY130 models, with the resistor and capacitor corners |
-| Clock | 1.024 MHz, 45 to 55 % duty, 2 ns edges through 1 kOhm in the benches |
+| Clock | 1.024 MHz, or 256 kHz in the quarter-rate mode, 45 to 55 % duty, 2 ns edges through 1 kOhm in the benches, or held low for standby |
 | Input | 0.02 to 0.98 of VDD through up to 10 kOhm, the span that the rails record holds |
-| Signal band | DC to 3 kHz |
+| Signal band | DC to 3 kHz, or to 750 Hz at 256 kHz |
 
 The sign-off corners are tt (1.8 V, 27 C), ss_cold (1.5 V, -40 C, resistors and capacitors high),
 ff_hot (1.98 V, 85 C, low) and ff_hot_low (1.5 V, 85 C, low).
@@ -50,26 +51,31 @@ ff_hot (1.98 V, 85 C, low) and ff_hot_low (1.5 V, 85 C, low).
 | Row | Specification | Figure | Worst corner | Source |
 |---|---|---|---|---|
 | density_typical, ones density less VIN/VDD at 0.3 and 0.7 VDD | at most 0.02 | 0.0008 | tt, both inputs | extracted leaves |
-| density_typical on the drawn modulator | at most 0.02 | 0.0008 | tt, both inputs | extracted whole modulator |
-| density_corners, the same at every corner | at most 0.04 | 0.0047 | ss_cold, 0.3 VDD | extracted leaves |
-| density_rails (own row), the same at 0.1 and 0.9 VDD | at most 0.04 | 0.0023 | ff_hot_low alone, 0.9 VDD | extracted leaves |
-| power, VDD pin, decimator excluded | at most 6 uW | 3.79 uW | tt, 0.3 VDD | extracted leaves |
-| power on the drawn modulator | at most 6 uW | 4.02 uW | tt, 0.3 VDD | extracted whole modulator |
+| density_typical on the drawn modulator | at most 0.02 | 0.0031 | tt, 0.3 VDD | extracted whole modulator |
+| density_corners, the same at every corner | at most 0.04 | 0.0031 | ss_cold 0.7 VDD, ff_hot and ff_hot_low | extracted leaves |
+| density_rails (own row), the same at 0.1 and 0.9 VDD | at most 0.04 | 0.0023 | ff_hot_low alone, 0.1 VDD | extracted leaves |
+| power, VDD pin, decimator excluded | at most 6 uW | 3.65 uW | tt, 0.3 VDD | extracted leaves |
+| power on the drawn modulator | at most 6 uW | 4.03 uW | tt, 0.3 VDD | extracted whole modulator |
 | comparator_resolution, 5 mV either side of each sample's trip point, 30 samples at each temperature | at most 488 ns | 9.64 ns | ss_cold, -40 C | extracted leaves and extracted comparator |
 | comparator_resolution_2mv (stretch) | at most 488 ns | 11.43 ns | ss_cold, -40 C | extracted leaves |
 | comparator_offset, untrimmed sigma (reported) | none | 2.30 mV at -40 C, 2.38 mV at 85 C | ss_cold | extracted leaves |
 | nonoverlap, least gap between lines that meet at a plate | at least 0.5 ns | 3.08 ns | ff_hot | extracted leaves and extracted clock generator |
-| sndr, 0.54 V at 400 Hz in 3 kHz, 1.5 V | at least 52 dB | 55.97 dB (56.20 at tt, 57.05 at ss_cold) | ff_hot and ff_hot_low | model, parameters from the extracted leaves |
-| sndr_margin (own row), the same | at least 55.5 dB | 55.97 dB | ff_hot and ff_hot_low | model |
-| sndr_stretch (stretch) | at least 58 dB | 55.97 dB, missed | ff_hot and ff_hot_low | model |
-| model_agreement, model against transistors at 0.3 and 0.7 VDD | at most 0.01 | 0.0078 | ss_cold 0.3 VDD, ff_hot 0.7 VDD, ff_hot_low both | model and extracted leaves |
+| sndr, 0.54 V at 400 Hz in 3 kHz, 1.5 V | at least 52 dB | 56.05 dB (56.73 at tt, 56.23 at ss_cold) | ff_hot and ff_hot_low | model, parameters from the extracted leaves |
+| sndr_own_supply (own row), the same at each corner's own supply | at least 52 dB | 56.05 dB (58.98 at tt, 1.8 V; 58.64 at ff_hot, 1.98 V) | ff_hot_low | model |
+| sndr_quarter (own row), 100 Hz in 750 Hz, 256 kHz clock, 1.5 V | at least 52 dB | 55.22 dB (56.09 at tt, 56.93 at ss_cold) | ff_hot and ff_hot_low | model |
+| sndr_margin (own row), the same | at least 55.5 dB | 56.05 dB | ff_hot and ff_hot_low | model |
+| sndr_stretch (stretch) | at least 58 dB | 56.05 dB, missed | ff_hot and ff_hot_low | model |
+| model_agreement, model against transistors at 0.3 and 0.7 VDD | at most 0.01 | 0.0078 | ff_hot and ff_hot_low, 0.7 VDD | model and extracted leaves |
 | decimator_bench, wrong, missing or early codes | 0 | 0 of 600 codes | tt | Icarus around the model |
 | decimator_reset, unknown outputs after reset | 0 | 0 in 268 cycles | tt | Icarus |
 | decimator_routing | 0 | 0 | | stock flow, sky130hd |
 | decimator_setup, 5 % derate | at least 0 ns | 471.7 ns | ss, -40 C, 1.44 V | OpenSTA on the routed block |
 | decimator_hold, 5 % derate | at least 0 ns | 0.259 ns | ff, -40 C, 1.95 V | OpenSTA on the routed block |
-| plate_settling (own row) | at most 0.3 mV | 0.123 mV | ss_cold | extracted leaves |
-| input_linearity (own row) | at most 0.35 mV | 0.319 mV | ss_cold | extracted leaves |
+| plate_settling (own row) | at most 0.3 mV | 0.154 mV | ss_cold | extracted leaves |
+| input_linearity (own row) | at most 0.35 mV | 0.267 mV | ss_cold | extracted leaves |
+| input_linearity_centred (own row), over VDD/2 +- 0.54 V | at most 0.35 mV | 0.267 mV (0.189 at ff_hot) | ss_cold | extracted leaves |
+| density_quarter, power_quarter, nonoverlap_quarter, p1e_return_quarter (own rows) | 0.04, 1.2 uW, 0.5 ns, 0.5 ns | 0.0070, 0.940 uW, 3.08 ns, 2.07 ns | ff_hot_low, tt, ff_hot, ff_hot | extracted leaves |
+| standby_power (own row), CLK held low | at most 6 uW | 0.225 uW | ff_hot, DOUT held high | extracted leaves |
 | r2_plate_coupling (own row), every net coupled to plate_r2, the input plate at 0.3 and 0.7 VDD | at most 0.1 fF | 0.0859 fF | tt, 0.3 VDD | extracted loop filter |
 | p1e_return (own row) | at least 0.5 ns | 2.06 ns | ff_hot | extracted leaves |
 
@@ -77,7 +83,7 @@ The sndr row takes the worst of four runs at 1, 0.5, 0.25 and 0 of the comparato
 zone, from 64000 periods after 2000 with a Hann window and fixed seeds. At 1.5 V ff_hot and
 ff_hot_low are the same corner. The rows marked own are the project's, beside the specification's.
 sndr_margin holds the same figure at 55.5 dB, which leaves at most about 2 dB to the circuit over
-the ideal loop at any corner. The 58 dB stretch figure is missed at every corner (56.0 to 57.1 dB),
+the ideal loop at any corner. The 58 dB stretch figure is missed at every corner (56.05 to 56.73 dB),
 and the ideal loop with kT/C noise gives only 57.3 to 58.8 dB (error budget).
 
 The agreement bench prints more than its row. The model followed the transistors' first 10 to 29
@@ -85,6 +91,65 @@ decisions at tt, ss_cold 0.3 VDD and ff_hot, 2 at ss_cold 0.7 VDD, and differed 
 decision at ff_hot_low, where the comparator's trip is within 0.1 mV of V2 at the start. The
 triangular weighting of the same 256 decisions gave gaps of 0.0001 to 0.0022, so where the plain
 count differed by 2 of 256 the gap comes from the window's ends (design review, L3).
+
+## Modes
+
+The same circuit runs at two clock rates and stops cleanly with CLK held low. The specification's
+limits, 52 dB among them, apply to the full-rate mode. The quarter-rate and standby modes are the
+project's own, and their rows never ease a row of the specification.
+
+| Mode | CLK | Band | Code from psdm_sinc3 | Power at tt, 1.8 V | SNDR, worst corner at 1.5 V | Source |
+|---|---|---|---|---|---|---|
+| full rate | 1.024 MHz | 3 kHz | 16 kS/s | 3.65 uW | 56.05 dB | power: extracted leaves; SNDR: model |
+| quarter rate | 256 kHz | 750 Hz | 4 kS/s | 0.94 uW | 55.22 dB | power: extracted leaves; SNDR: model |
+| standby | held low | | none | 0.0013 uW | | extracted leaves |
+
+Each figure of the table comes from the whole sign-off run of the revision that this datasheet
+names above. Power is the VDD pin's at 0.3 and 0.7 of VDD, the higher of the two. The quarter-rate
+SNDR is for a 100 Hz, 0.54 V sine in 750 Hz, the same record and window as the full-rate one with
+the tone on the same bin, and the model's clocked block runs (the comparator's runs, the start
+charge, the settling sweep and P1A's length) are made at 256 kHz.
+
+At 256 kHz each period leaks four times the charge into V1, and the density and power rows were
+also recorded at every corner (`make quarter-rate`, records/quarter_rate.toml, on the leaves of revision 3a55b80, which the
+sign-off run's leaves are):
+
+| Corner | Density at 0.3 VDD (error) | Density at 0.7 VDD (error) | Power at 0.3 VDD | Power at 0.7 VDD |
+|---|---|---|---|---|
+| tt | 0.3008 (0.0008) | 0.7031 (0.0031) | 0.940 uW | 0.756 uW |
+| ss_cold | 0.2969 (0.0031) | 0.7031 (0.0031) | 0.682 uW | 0.525 uW |
+| ff_hot | 0.3008 (0.0008) | 0.7031 (0.0031) | 1.332 uW | 1.182 uW |
+| ff_hot_low | 0.3047 (0.0047) | 0.7070 (0.0070) | 0.736 uW | 0.608 uW |
+
+P1A lasts longer at 256 kHz, 53 to 128 ns on the extracted clock generator against 51 to 115 ns at
+1.024 MHz, because the ramp's inner nodes discharge further in the longer P2. P1B still has about
+1.8 us to settle the feedback plate.
+
+With CLK held low the loop rests in P2, holds its charge and leaks. The standby current is set by
+the held decision, and VIN hardly moves it. At tt it is 0.38 nA with DOUT held low and 0.70 nA
+with DOUT held high, and at ff_hot 61 and 114 nA (0.12 and 0.23 uW), averaged 100 to 200 us after
+the last falling edge (standby_power, whole sign-off run of revision 1734179).
+
+## Start-up and resume
+
+A chip that powers up starts the loop with C1, C2 and the unit plates empty. From all of them at
+VSS, with VREF at mid-supply, every 256-period ones density that begins at period 115 or later is
+within 0.02 of VIN/VDD at 0.3 of VDD, and from period 73 at 0.7 of VDD, at tt and at ss_cold alike
+(`make startup`, records/startup.toml, extracted leaves of revision 3a55b80). The first
+such window ends 371 periods, 362 us, after CLK starts. The switched-capacitor time constants are
+ratios of capacitors, so the corner hardly moves them.
+
+When CLK stops, the input gates' off devices charge V1 toward VIN. The chip must hold psdm_sinc3
+in reset while CLK is stopped and through at least the first rising edge after it resumes. The
+first valid code then comes on the 256th rising edge after the last edge that samples reset high,
+and holds only decisions taken after the resume. After a 1 ms stop at 0.9 of VDD at ff_hot_low,
+V1 rose by 118 mV, the loop worked it off within about 32 periods, and the first valid code read
+0.9028 of full scale, 0.0028 from VIN/VDD against the 0.02 that we hold it to. The next four codes
+agree with it within 0.00014, so that is the loop's own DC error there (`make resume`,
+records/resume.toml, extracted leaves of revision 3a55b80, decisions played into psdm_sinc3 in
+Icarus). Without the
+reset at the resume, the first valid code after it spans the stop and reads 0.011 high. Longer
+stops were not recorded.
 
 ## Error budget
 
