@@ -234,7 +234,7 @@ the plan's margins and modes. Where those rows say (run), the run is the whole s
        clock rows, which are short, run at every corner. make quarter-rate, make rails, make resume
        and make startup record the rest. The quarter-rate runs take a 40 ns step, which gave the
        same 320 decisions as 10 ns, so a quarter-rate run costs about what a full-rate one does.
-     - the CI time in the README (1899 s on 8 cores for revision 1734179, before make test gave psdm.toml most of the cores); the step comparison in the design notes
+     - the CI time in the README (1899 s on 8 cores for revision 1734179, and 1807 s for 7b3b173, where make test gives psdm.toml most of the cores); the step comparison in the design notes
    * - M4
      - SNDR at 1.8 and 1.98 V would use an extrapolated plate fit.
      - minor

@@ -102,7 +102,10 @@ loads, because the drawn cell's extraction supplies them. The miss is listed in 
 The whole of `.ci/run` took 1899 s on a clean clone of 1734179 (218 CPU minutes). The spec check
 of psdm.toml took 1532 s and its four faults 318 s, which set the time, while the other three
 configurations shared the cores with it. `make test` therefore runs them at nice 3 from revision
-7b3b173 on, so that psdm.toml keeps most of the machine. The faults were all caught again.
+7b3b173 on, so that psdm.toml keeps most of the machine. On a clean clone of 7b3b173 `.ci/run` then
+took 1807 s (211 CPU minutes), with every figure of psdm.toml the same as in the run of 1734179
+and the faults all caught again. That is still 7 s over the 30 minutes that we aim at, and the
+agreement bench's block runs are the next place to cut.
 
 More figures, from the whole sign-off run of revision cdc0782 and the records that name their revision, before the feedback gate went to half width:
 
