@@ -61,7 +61,7 @@ marked own are the project's, beside the specification's.
 |---|---|---|---|---|---|
 | density_typical, distance of the ones density from VIN/VDD | at most 0.02 | 0.0008 | 0.0008 | 0.0031 | tt, 0.3 VDD |
 | density_corners, the same at every corner | at most 0.04 | 0.0047 | 0.0031 | | ss_cold, 0.7 VDD |
-| density_rails (own), the same at 0.1 and 0.9 of VDD | at most 0.04 | 0.0055 | 0.0023 | | ff_hot_low alone, 0.1 VDD |
+| density_rails (own), the same at 0.1 and 0.9 of VDD | at most 0.04 | 0.0055 | 0.0023 | | ff_hot_low alone, both inputs |
 | power, VDD pin | at most 6 uW | 2.67 uW | 3.65 uW | 4.03 uW | tt, 0.3 VDD |
 | comparator_resolution, slower decision at 5 mV either side of the trip point, 60 mismatch samples | at most 488 ns | 4.75 ns | 9.64 ns | 9.64 ns | ss_cold |
 | comparator_resolution_2mv (stretch) | at most 488 ns | 5.36 ns | 11.43 ns | | ss_cold |

@@ -53,7 +53,7 @@ ff_hot (1.98 V, 85 C, low) and ff_hot_low (1.5 V, 85 C, low).
 | density_typical, ones density less VIN/VDD at 0.3 and 0.7 VDD | at most 0.02 | 0.0008 | tt, both inputs | extracted leaves |
 | density_typical on the drawn modulator | at most 0.02 | 0.0031 | tt, 0.3 VDD | extracted whole modulator |
 | density_corners, the same at every corner | at most 0.04 | 0.0031 | ss_cold 0.7 VDD, ff_hot and ff_hot_low | extracted leaves |
-| density_rails (own row), the same at 0.1 and 0.9 VDD | at most 0.04 | 0.0023 | ff_hot_low alone, 0.1 VDD | extracted leaves |
+| density_rails (own row), the same at 0.1 and 0.9 VDD | at most 0.04 | 0.0023 | ff_hot_low alone, both inputs | extracted leaves |
 | power, VDD pin, decimator excluded | at most 6 uW | 3.65 uW | tt, 0.3 VDD | extracted leaves |
 | power on the drawn modulator | at most 6 uW | 4.03 uW | tt, 0.3 VDD | extracted whole modulator |
 | comparator_resolution, 5 mV either side of each sample's trip point, 30 samples at each temperature | at most 488 ns | 9.64 ns | ss_cold, -40 C | extracted leaves and extracted comparator |
