@@ -14,7 +14,7 @@ NETLISTS = $(CELLS:%=build/xschem/%.spice)
 LAYOUTS = $(CELLS:%=build/layout/%.gds) build/layout/psdm_core.gds
 VIEWS = build/layout/psdm_core.lef build/layout/psdm_core_blackbox.v
 
-.PHONY: all venv netlists layout sim test schematic crossings crossings-extracted mismatch rails quarter-rate coupling-probe leakage-check resume startup picture plots clean
+.PHONY: all venv netlists layout sim test schematic crossings crossings-extracted mismatch rails quarter-rate coupling-probe leakage-check resume startup sine sine-model picture plots clean
 all: sim
 
 # PYTHON ENVIRONMENT
@@ -151,6 +151,18 @@ resume: venv netlists layout
 # The periods from empty capacitors to a settled ones density, two corners and two inputs.
 startup: venv netlists layout
 	signoff run -j 2 records/startup.toml
+
+# The extracted leaves, noiseless, on the sndr row's sine: tt and ff_hot_low at 1.5 V and tt at
+# 1.8 V, three runs of about two CPU-hours side by side.
+sine: venv netlists layout
+	signoff run -j 3 records/sine.toml
+
+# The model, noiseless, on the same record at the same corners and supplies, and the table of both,
+# which names the runs by SINE_NAME.
+SINE_NAME ?= the last runs of make sine and make sine-model in build
+sine-model: venv netlists layout
+	signoff run -j 3 records/sine_model.toml
+	python3 model/sine_compare.py build/signoff/sine/spec build/signoff/sine_model/spec doc/sine_record.md "$(SINE_NAME)"
 
 clean:
 	rm -rf build spec

@@ -14,9 +14,13 @@ psdm_comparator overdrive ladder about the trip point for the real-number model
 .param bound = @BOUND@n
 
 * OVERDRIVES
-* Decision 0 is at the trip point less 5 mV. Then each overdrive of the ladder is applied with
-* alternating sign, so every decision follows one of the other sign.
-.param trip = @TRIP@
+* Decision 0 is at the down trip point less 5 mV. Then each overdrive of the ladder is applied with
+* alternating sign, so every decision follows one of the other sign, and each is taken from the trip
+* point that holds after that other sign: above the up trip after a low decision, below the down
+* trip after a high one. The overdrive is then the model's, whose threshold moves with the last
+* decision by half the hysteresis.
+.param trip_up = @TRIP_UP@
+.param trip_down = @TRIP_DOWN@
 .param decisions = @DECISIONS@
 
 .csparam supply = {vdd}
@@ -36,9 +40,14 @@ vp1b p1b_source 0 pulse(0 {vdd} {p1b_delay} {edge} {edge} {p1b_width} {period})
 rp1b p1b_source p1b 1k
 
 * INPUT
-vstep v2_source 0 pwl(0 {trip - 5m}
+vstep v2_source 0 pwl(0 {trip_down - 5m}
 @STEPS@)
-rin v2_source v2 2k
+* V2 is driven through 2 kOhm in the reset phase alone, and floats on 10 pF while P1B is high,
+* as it floats on C2 in the loop and in the model's finest ramps; 1 GOhm gives the operating point.
+vdrive drive 0 pulse(0 {vdd} {p1b_delay + edge + p1b_width + 5n} 0.1n 0.1n {period - p1b_width - edge - 15n} {period})
+sdrive v2_source v2 drive 0 drive_switch
+.model drive_switch sw vt=0.5 vh=0.1 ron=2k roff=1e12
+rhold v2_source v2 1G
 cin v2 0 10p
 
 * DEVICE UNDER TEST
@@ -47,7 +56,8 @@ cdout dout 0 20f
 cdoutb doutb 0 20f
 cfb fb 0 1.1p
 
-.options reltol=3e-5
+* The smallest overdrive is 10 uV, and reltol 1e-6 is 0.75 uV on V2 at mid-supply.
+.options reltol=1e-6 vntol=1e-7
 
 .control
 save v(dout) v(p1b)

@@ -37,6 +37,31 @@ def read_columns(path, names):
     return {name: table[:, header.index(name)] for name in header}
 
 
+def read_named_values(path, names, extra_allowed=False):
+    """Numbers that a deck echoed as 'name value' lines, each of the names once.
+
+    A name outside names is refused unless extra_allowed, and a missing one always is.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path} is missing")
+    values = {}
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != 2 or words[0] in values or not (extra_allowed or words[0] in names):
+            raise MeasurementError(f"{path}: can't read '{line}'")
+        try:
+            values[words[0]] = float(words[1])
+        except ValueError:
+            raise MeasurementError(f"{path}: '{words[1]}' is not a number") from None
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise MeasurementError(f"{path} gives no {', '.join(missing)}")
+    return values
+
+
 def rising_edges(time, clock, threshold):
     """Times at which the clock rises through the threshold, interpolated between samples."""
     below = clock[:-1] < threshold

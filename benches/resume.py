@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from density import MeasurementError, check_start, read_columns, rising_edges
+from density import MeasurementError, check_start, read_columns, read_named_values, rising_edges
 
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = ("rtl/psdm_sinc3.sv", "benches/resume_tb.sv")
@@ -23,24 +23,7 @@ COUNT_LINE = re.compile(r"^edges (\d+)$")
 
 def read_start(path):
     """The resume time and the start voltages, written by the deck as 'name value' lines."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path} is missing")
-    values = {}
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if not words:
-            continue
-        if len(words) != 2 or words[0] not in START_NAMES or words[0] in values:
-            raise MeasurementError(f"{path}: can't read '{line}'")
-        try:
-            values[words[0]] = float(words[1])
-        except ValueError:
-            raise MeasurementError(f"{path}: '{words[1]}' is not a number") from None
-    missing = [name for name in START_NAMES if name not in values]
-    if missing:
-        raise MeasurementError(f"{path} gives no {', '.join(missing)}")
-    return values
+    return read_named_values(path, START_NAMES)
 
 
 def edge_levels(time, clock, data, supply, resume_at):

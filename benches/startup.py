@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from density import MeasurementError, decisions, read_columns
+from density import MeasurementError, decisions, read_columns, read_named_values
 
 WINDOW = 256
 TOLERANCE = 0.02
@@ -18,24 +18,7 @@ EMPTY_NETS = ("v1", "v2", "plate_in", "plate_fb", "plate_r2")
 
 def read_start(path):
     """Start voltages, written by the deck as 'net value' lines."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path} is missing")
-    values = {}
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if not words:
-            continue
-        if len(words) != 2 or words[0] in values:
-            raise MeasurementError(f"{path}: can't read '{line}'")
-        try:
-            values[words[0]] = float(words[1])
-        except ValueError:
-            raise MeasurementError(f"{path}: '{words[1]}' is not a number") from None
-    missing = [name for name in EMPTY_NETS + ("vref",) if name not in values]
-    if missing:
-        raise MeasurementError(f"{path} gives no {', '.join(missing)}")
-    return values
+    return read_named_values(path, EMPTY_NETS + ("vref",), extra_allowed=True)
 
 
 def check_empty_start(start, supply, tolerance=START_TOLERANCE):

@@ -22,8 +22,8 @@ SIGNAL_RMS = model.AMPLITUDE / math.sqrt(2)
 # that noise the ideal loop falls into idle tones, and any term that dithers it then seems to cost
 # far more than its own power. kT/C itself is worked out from the capacitances.
 LEAKAGE = ("leak_in_table", "leak_fb_high", "leak_fb_low", "leak_r2")
-PLATES = ("in_error0", "in_error1", "in_error2", "in_error3", "fb_error_high", "fb_error_low", "r2_step", "v2_step",
-          "p2_step_v1", "p2_step_in", "p2_step_fb", "p2_step_r2")
+PLATES = ("in_error0", "in_error1", "in_error2", "in_error3", "in_error_fb", "fb_error_high", "fb_error_low",
+          "r2_step", "v2_step", "p2_step_v1", "p2_step_in", "p2_step_fb", "p2_step_r2")
 COUPLING = ("r2_coupled", "r2_coupled_in", "v2_held_high", "v2_held_low")
 COMPARATOR_STATIC = ("trip", "vref_shift", "hysteresis", "dead_zone", "start_charge")
 CAPACITORS = ("c1", "c2", "c_in", "c_fb", "c_r2")

@@ -31,6 +31,7 @@ HIGH_AFTER_ZERO = ("doutb", "fb", "qb")
 FULL_RATE_TCLK = 976.5625e-9    # s, 1.024 MHz
 CENTRED_SPAN = 0.54             # V either side of VDD/2, the sine's peak
 CENTRED_COUNT = 7
+FIT_TERMS = 5                   # the plate fit: a cubic in VIN and a step with FB
 
 
 class MeasurementError(Exception):
@@ -340,12 +341,19 @@ def plate_terms(header, netlist, folder, vdd, levels, tclk=FULL_RATE_TCLK):
         raise MeasurementError("the settling run ended with FB at one rail at every level, so one rail has no reading")
     if np.max(np.abs(np.sort(table[:, 0]) - np.array(levels))) > 1e-5:
         raise MeasurementError("the settling run printed other input levels than it was given")
+    # The input plate's error is a cubic in VIN and a step with the sign of FB in the same period,
+    # the feedback gate's charge through the plates' coupling. A cubic alone took that step into
+    # its curvature, and left residuals that followed FB (design notes).
     x = table[:, 0] - vdd / 2
-    degree = min(3, len(x) - 1)
-    fit = np.polynomial.polynomial.polyfit(x, table[:, 1] * 1e-3, degree)
-    fit = list(fit) + [0.0] * (4 - len(fit))
+    rail = np.array([1.0 if row[5] == "high" else -1.0 for row in rows])
+    if len(x) < FIT_TERMS + 1:
+        raise MeasurementError(f"the plate fit of {FIT_TERMS} terms needs more than {len(x)} input levels")
+    design = np.column_stack([x ** power for power in range(4)] + [rail])
+    fit, _, rank, _ = np.linalg.lstsq(design, table[:, 1] * 1e-3, rcond=None)
+    if rank < FIT_TERMS:
+        raise MeasurementError("the plate fit is singular at these levels and FB states")
     return {
-        "in_error0": fit[0], "in_error1": fit[1], "in_error2": fit[2], "in_error3": fit[3],
+        "in_error0": fit[0], "in_error1": fit[1], "in_error2": fit[2], "in_error3": fit[3], "in_error_fb": fit[4],
         "in_fit_low": float(np.min(table[:, 0])),
         "in_fit_high": float(np.max(table[:, 0])),
         "fb_error_high": 1e-3 * float(np.mean(high)),
@@ -405,6 +413,7 @@ def model_parameters(header, netlist, folder, vdd, temp, levels=None, tclk=FULL_
         "vref_shift": 1e-3 * comparator["vref_mv"],
         "hysteresis": 1e-3 * comparator["hysteresis_mv"],
         "dead_zone": 1e-3 * comparator["dead_zone_mv"],
+        "dead_zone_at_resolution": bool(comparator["dead_zone_at_resolution"]),
         "comparator_noise": 1e-3 * comparator["noise_mv"],
         "comparator_noise_low": 1e-3 * comparator["noise_low_mv"],
         "decision_ns": comparator["decision_ns_1mv"],

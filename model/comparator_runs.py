@@ -10,7 +10,8 @@ CELL = "psdm_comparator"
 HELD = "psdm_comparator_held"
 SENSE_NETS = ("sense_in", "sense_ref")
 
-LADDER_MV = (2.0, 1.0, 0.5, 0.2, 0.1)
+LADDER_MV = (2.0, 1.0, 0.5, 0.2, 0.1, 0.05, 0.02, 0.01)
+FINEST_STEP_UV = 10.5           # the finest ramps' step on V2, 10 uV and its reading
 FIRST_MV = -5.0                 # decision 0, so the ladder starts after a low decision
 BOUND_NS = 300.0                # decisions after it leave the feedback plate too little of P1B
 FULL_RATE_PERIOD = 976.5625e-9  # s, 1.024 MHz
@@ -122,8 +123,10 @@ def sequence(ladder=LADDER_MV):
 
 
 def about_trip(overdrive_mv):
-    sign = "-" if overdrive_mv < 0 else "+"
-    return f"{{trip {sign} {abs(overdrive_mv):g}m}}"
+    """A high overdrive follows a low decision, so it is taken above the up trip, and a low one below the down trip."""
+    if overdrive_mv < 0:
+        return f"{{trip_down - {abs(overdrive_mv):g}m}}"
+    return f"{{trip_up + {overdrive_mv:g}m}}"
 
 
 def steps(signed):
@@ -277,11 +280,14 @@ def comparator_parameters(header: Path, netlist: Path, folder: Path, vdd: float,
     """Comparator parameters for the real-number model, at V2, in mV and ns, with P1B clocked at
     the given period in s. The reset phase and VREF's recovery between kicks follow the period.
 
-    trip_mv and hysteresis_mv come from up and down ramps through 1 MOhm onto 10 pF, as in
-    comparator.sp, and vref_mv is VREF at those decisions less VDD/2. dead_zone_mv is the smallest overdrive of LADDER_MV about that trip point that
-    resolves within 300 ns of the P1B edge on both sides, each decision following one of the other
-    sign (0.1 is an upper bound). decision_ns_<level>mv is the slower sign at each level, None
-    below the dead zone.
+    trip_mv and hysteresis_mv come from up and down ramps on 10 pF: through 1 MOhm in 0.1 mV steps,
+    as in comparator.sp, then in 10 uV steps with V2 floating through each evaluation and driven in
+    the reset phase. vref_mv is VREF at those decisions less VDD/2. dead_zone_mv is the smallest
+    overdrive of LADDER_MV, taken above the up trip after a low decision and below the down trip
+    after a high one, that resolves within 300 ns of the P1B edge on both sides, with every larger
+    one. When even the smallest level resolves, the dead zone lies below the ladder's resolution,
+    stays at that level, and dead_zone_at_resolution is 1. decision_ns_<level>mv is the slower sign
+    at each level, None below the dead zone.
 
     noise_mv is an estimate, since ngspice has no periodic noise analysis. The comparator is
     biased as at the start of evaluation (P1B high, V2 at the trip point, sense nodes at VDD, held
@@ -312,10 +318,14 @@ def comparator_parameters(header: Path, netlist: Path, folder: Path, vdd: float,
     reason = lockup(found, vdd)
     if reason:
         raise ComparatorLockup(f"{reason}, see {deck.with_suffix('.log')}")
-    found = results(output, ("supply", "trip", "trip_mv", "vref_mv", "hysteresis_mv", "glitches"))
+    found = results(output, ("supply", "trip_mv", "vref_mv", "hysteresis_mv", "glitches", "step_uv", "trip_up_mv",
+                             "trip_up_uv", "trip_down_mv", "trip_down_uv"))
     if found["glitches"] > 0:
         raise MeasurementError(f"DOUT changed back during the fine ramps, see {deck.with_suffix('.log')}")
-    trip = found["trip"]
+    if not 0 < found["step_uv"] <= FINEST_STEP_UV:
+        raise MeasurementError(f"the finest ramps moved V2 by {found['step_uv']:g} uV a period, not at most "
+                               f"{FINEST_STEP_UV:g} uV, see {deck.with_suffix('.log')}")
+    trips = {side: found[f"trip_{side}_mv"] / 1e3 + found[f"trip_{side}_uv"] / 1e6 for side in ("up", "down")}
     parameters["trip_mv"] = found["trip_mv"]
     parameters["vref_mv"] = found["vref_mv"]
     parameters["hysteresis_mv"] = found["hysteresis_mv"]
@@ -323,12 +333,15 @@ def comparator_parameters(header: Path, netlist: Path, folder: Path, vdd: float,
     # DEAD ZONE AND DECISION TIMES
     signed = sequence()
     deck = fill("comparator_ladder.sp", folder, {
-        "HEADER": header, "NETLIST": netlist, "PERIOD": period_text, "TRIP": f"{trip:.7g}", "BOUND": f"{BOUND_NS:g}",
+        "HEADER": header, "NETLIST": netlist, "PERIOD": period_text, "TRIP_UP": f"{trips['up']:.9f}",
+        "TRIP_DOWN": f"{trips['down']:.9f}", "BOUND": f"{BOUND_NS:g}",
         "DECISIONS": len(signed), "STEPS": steps(signed)})
     output = simulate(deck)
     check_supply(results(output, ("supply",)), vdd)
     smallest, times = dead_zone(judge(signed, decision_rows(output, len(signed)), vdd))
     parameters["dead_zone_mv"] = smallest
+    # A dead zone that the smallest level still resolves lies below the ladder's resolution.
+    parameters["dead_zone_at_resolution"] = 1.0 if smallest == min(LADDER_MV) else 0.0
     for level, time_ns in times.items():
         parameters[time_key(level)] = time_ns
 

@@ -116,12 +116,13 @@ def main():
         return
     print("comparator_lockup = 0")
     for name in ("trip", "vref_shift", "hysteresis", "dead_zone", "comparator_noise", "comparator_noise_low",
-                 "r2_step", "v2_step", "in_error0", "fb_error_high", "fb_error_low"):
+                 "r2_step", "v2_step", "in_error0", "in_error_fb", "fb_error_high", "fb_error_low"):
         print(f"{name}_mv = {1e3 * parameters[name]:.4f}")
     for name in ("c1", "c2", "c_in", "c_fb", "c_r2"):
         print(f"{name}_ff = {1e15 * parameters[name]:.3f}")
     for name in ("leak_in_zero", "leak_in_low", "leak_in_high", "leak_fb_high", "leak_fb_low"):
         print(f"{name}_pa = {1e12 * parameters[name]:.4f}")
+    print(f"dead_zone_at_resolution = {int(parameters['dead_zone_at_resolution'])}")
     print(f"r2_coupled_fc = {1e15 * parameters['r2_coupled']:.5f}")
     print(f"r2_coupled_in_ff = {1e15 * parameters['r2_coupled_in']:.4f}")
     print(f"start_charge_fc = {1e15 * parameters['start_charge']:.4f}")

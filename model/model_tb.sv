@@ -3,7 +3,7 @@
 
 module model_tb;
 
-  // Plusargs: periods, period_ns, vdd, offset, amplitude, frequency (Hz), window_start,
+  // Plusargs: periods, period_ns, vdd, offset, amplitude, frequency (Hz), phase (degrees), window_start,
   // window_end (rising edges at which V1 and V2 are written) and the output file bits.
   localparam real START_NS = 200.0;      // first rising edge, as in the transistor benches
 
@@ -19,6 +19,7 @@ module model_tb;
   real offset = -1.0;
   real amplitude = 0.0;
   real frequency = 0.0;
+  real phase = 0.0;
   real high_ns;
   string path = "bits.txt";
   int file;
@@ -33,7 +34,7 @@ module model_tb;
   // INPUT
   // The input is taken at the end of each P1, where the input units leave VIN.
   always @(negedge clk)
-    vin = offset + amplitude * $sin(2.0 * 3.14159265358979 * frequency * $realtime * 1.0e-9);
+    vin = offset + amplitude * $sin(2.0 * 3.14159265358979 * (frequency * $realtime * 1.0e-9 + phase / 360.0));
 
   initial begin
     if (!$value$plusargs("periods=%d", periods) || periods < 1) $fatal(1, "model_tb: no +periods");
@@ -45,6 +46,7 @@ module model_tb;
     if (offset < 0.0) offset = supply / 2;
     void'($value$plusargs("amplitude=%f", amplitude));
     void'($value$plusargs("frequency=%f", frequency));
+    void'($value$plusargs("phase=%f", phase));
     void'($value$plusargs("window_start=%d", window_start));
     void'($value$plusargs("window_end=%d", window_end));
     void'($value$plusargs("bits=%s", path));

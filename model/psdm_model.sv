@@ -22,11 +22,14 @@ module psdm_model #(
   parameter real comparator_noise = 0.0, // rms, an estimate from .noise
 
   // PLATES AFTER THEIR GATES OPEN, V
-  // The input units hold VIN + in_error(x), x = VIN - VDD/2, as read by the settling bench.
+  // The input units hold VIN + in_error(x), x = VIN - VDD/2, as read by the settling bench, and
+  // in_error_fb more with FB high (less with FB low): the feedback gate's charge as it opens reaches
+  // the input plate through the 35 fF between the plates.
   parameter real in_error0 = 0.0,
   parameter real in_error1 = 0.0,
   parameter real in_error2 = 0.0,
   parameter real in_error3 = 0.0,
+  parameter real in_error_fb = 0.0,
   parameter real in_fit_low = 0.0,       // VIN range of the levels that the fit was made over
   parameter real in_fit_high = 0.0,
   parameter real fb_error_high = 0.0,    // feedback units less VDD
@@ -199,7 +202,7 @@ module psdm_model #(
 
     // The input and feedback units leave their sources
     fb_level = decision ? 0.0 : vdd;
-    plate_in = vin + in_error(vin) + ktc(c_in);
+    plate_in = vin + in_error(vin) + (decision ? -in_error_fb : in_error_fb) + ktc(c_in);
     plate_fb = fb_level + (decision ? fb_error_low : fb_error_high) + ktc(c_fb);
 
     // Leakage over the period just ended

@@ -70,32 +70,62 @@ def power_spectrum(samples):
     return np.abs(np.fft.rfft((samples - np.mean(samples)) * window)) ** 2
 
 
+def tone_analysis(record, fs, f_signal, band, discard=0, length=LENGTH, bitstream=True, low_bins=LOW_BINS,
+                  min_noise_bins=MIN_NOISE_BINS):
+    """SNDR, the second and third harmonics and the in-band noise without them, all against the tone.
+
+    The tone is the power in its main lobe. Everything else from bin low_bins to the band edge is
+    noise and distortion; a harmonic is the power in the main lobe of its own bin, and is None where
+    that lobe leaves the band. A bitstream must hold only 0 and 1; bitstream=False takes any finite
+    samples. The figures are in dB (dBc for the harmonics and the noise).
+    """
+    samples = record_samples(record, discard, length, bitstream)
+    tone = tone_bin(fs, f_signal, length)
+    edge = band_edge_bin(fs, band, length)
+    if tone - LOBE < low_bins or tone + LOBE > edge:
+        raise MeasurementError(f"the tone's bins {tone - LOBE} to {tone + LOBE} are not inside bins {low_bins} to {edge}")
+    noise_bins = (edge - low_bins + 1) - (2 * LOBE + 1)
+    if noise_bins < min_noise_bins:
+        raise MeasurementError(f"the band holds {noise_bins} noise bins, fewer than {min_noise_bins}")
+
+    power = power_spectrum(samples)
+    in_band = power[low_bins:edge + 1]
+    largest = low_bins + int(np.argmax(in_band))
+    if largest != tone:
+        raise MeasurementError(f"the largest bin in the band is {largest}, not the tone's bin {tone}")
+    lobe = np.zeros(len(power), dtype=bool)
+    lobe[tone - LOBE:tone + LOBE + 1] = True
+    band_bins = np.zeros(len(power), dtype=bool)
+    band_bins[low_bins:edge + 1] = True
+    signal = float(np.sum(power[lobe]))
+    noise = float(np.sum(power[band_bins & ~lobe]))
+    if not noise > 0:
+        raise MeasurementError("the band holds no noise or distortion")
+
+    result = {"sndr_db": 10 * np.log10(signal / noise)}
+    remaining = band_bins & ~lobe
+    for order in (2, 3):
+        centre = order * tone
+        if centre + LOBE > edge:
+            result[f"hd{order}_dbc"] = None
+            continue
+        harmonic = np.zeros(len(power), dtype=bool)
+        harmonic[centre - LOBE:centre + LOBE + 1] = True
+        result[f"hd{order}_dbc"] = 10 * np.log10(max(float(np.sum(power[harmonic])), 1e-300) / signal)
+        remaining &= ~harmonic
+    rest = float(np.sum(power[remaining]))
+    if not rest > 0:
+        raise MeasurementError("the band holds no noise besides the harmonics")
+    result["noise_dbc"] = 10 * np.log10(rest / signal)
+    return result
+
+
 def sndr_db(record, fs, f_signal, band, discard=0, length=LENGTH, bitstream=True):
     """Tone power in its main lobe over all other power from bin LOW_BINS to the band edge.
 
     A bitstream must hold only 0 and 1; bitstream=False takes any finite samples.
     """
-    samples = record_samples(record, discard, length, bitstream)
-    tone = tone_bin(fs, f_signal, length)
-    edge = band_edge_bin(fs, band, length)
-    if tone - LOBE < LOW_BINS or tone + LOBE > edge:
-        raise MeasurementError(f"the tone's bins {tone - LOBE} to {tone + LOBE} are not inside bins {LOW_BINS} to {edge}")
-    noise_bins = (edge - LOW_BINS + 1) - (2 * LOBE + 1)
-    if noise_bins < MIN_NOISE_BINS:
-        raise MeasurementError(f"the band holds {noise_bins} noise bins, fewer than {MIN_NOISE_BINS}")
-
-    power = power_spectrum(samples)
-    in_band = power[LOW_BINS:edge + 1]
-    largest = LOW_BINS + int(np.argmax(in_band))
-    if largest != tone:
-        raise MeasurementError(f"the largest bin in the band is {largest}, not the tone's bin {tone}")
-    lobe = np.zeros(len(power), dtype=bool)
-    lobe[tone - LOBE:tone + LOBE + 1] = True
-    signal = float(np.sum(power[lobe]))
-    noise = float(np.sum(power[LOW_BINS:edge + 1][~lobe[LOW_BINS:edge + 1]]))
-    if not noise > 0:
-        raise MeasurementError("the band holds no noise or distortion")
-    return 10 * np.log10(signal / noise)
+    return tone_analysis(record, fs, f_signal, band, discard, length, bitstream)["sndr_db"]
 
 
 def peak_and_overload(levels_db, sndr_values_db, drop_db=6.0):

@@ -46,7 +46,7 @@ def rows(signed, wrong=(), late=(), unchanged=()):
 def test_known_dead_zone_and_slower_sign():
     smallest, times = comparator_runs.dead_zone(outcomes(failing={(0.1, -1)}))
     assert smallest == 0.2
-    assert times == {2.0: 5.5, 1.0: 6.5, 0.5: 7.5, 0.2: 8.5, 0.1: None}
+    assert times == {2.0: 5.5, 1.0: 6.5, 0.5: 7.5, 0.2: 8.5, 0.1: None, 0.05: None, 0.02: None, 0.01: None}
 
 
 @pytest.mark.parametrize("failing", [{(0.5, 1)}, {(0.5, -1)}])
@@ -63,7 +63,7 @@ def test_no_level_counts_below_a_failure():
 
 
 def test_smallest_level_is_reported_when_it_resolves():
-    assert comparator_runs.dead_zone(outcomes())[0] == 0.1
+    assert comparator_runs.dead_zone(outcomes())[0] == min(comparator_runs.LADDER_MV)
 
 
 def test_largest_level_failing_raises():
@@ -85,6 +85,13 @@ def test_sequence_alternates_after_a_low_first_decision():
     assert signed[0] < 0
     assert all(first * second < 0 for first, second in zip(signed, signed[1:]))
     assert len(comparator_runs.steps(signed).splitlines()) == len(signed) - 1
+
+
+def test_each_overdrive_is_taken_from_the_trip_point_that_holds_for_it():
+    assert comparator_runs.about_trip(0.05) == "{trip_up + 0.05m}"
+    assert comparator_runs.about_trip(-0.05) == "{trip_down - 0.05m}"
+    first = comparator_runs.steps([-5.0, 2.0]).split()
+    assert first[4:7] == ["{trip_down", "-", "5m}"] and first[-3:] == ["{trip_up", "+", "2m}"]
 
 
 def test_judge_reads_right_wrong_late_and_same_sign():
@@ -148,10 +155,12 @@ def test_held_copy_adds_the_sense_nodes():
 
 
 def test_templates_take_every_marker(tmp_path):
-    values = {"HEADER": "h", "NETLIST": "n", "HELD": "x", "TRIP": "0.75", "OFFSET": "0", "DECISIONS": "3",
+    values = {"HEADER": "h", "NETLIST": "n", "HELD": "x", "TRIP_UP": "0.75", "TRIP_DOWN": "0.7499", "OFFSET": "0",
+              "DECISIONS": "3",
               "STEPS": "+ 0 0", "BANDWIDTH": "1e7", "BOUND": "300", "PERIOD": "9.765625e-07"}
     used = {"comparator_ramps.sp": ("HEADER", "NETLIST", "PERIOD"),
-            "comparator_ladder.sp": ("HEADER", "NETLIST", "PERIOD", "TRIP", "BOUND", "DECISIONS", "STEPS"),
+            "comparator_ladder.sp": ("HEADER", "NETLIST", "PERIOD", "TRIP_UP", "TRIP_DOWN", "BOUND", "DECISIONS",
+                                     "STEPS"),
             "comparator_noise.sp": ("HEADER", "NETLIST", "HELD", "OFFSET", "BANDWIDTH")}
     for template, keys in used.items():
         deck = comparator_runs.fill(template, tmp_path, {key: values[key] for key in keys})
@@ -162,7 +171,8 @@ def test_templates_take_every_marker(tmp_path):
 
 @pytest.mark.parametrize("template", ["comparator_ramps.sp", "comparator_ladder.sp"])
 def test_clocked_decks_take_the_period(tmp_path, template):
-    values = {"HEADER": "h", "NETLIST": "n", "PERIOD": "3.906250000e-06", "TRIP": "0.75", "BOUND": "300",
+    values = {"HEADER": "h", "NETLIST": "n", "PERIOD": "3.906250000e-06", "TRIP_UP": "0.75", "TRIP_DOWN": "0.7499",
+              "BOUND": "300",
               "DECISIONS": "3", "STEPS": "+ 0 0"}
     keys = [key for key in values if f"@{key}@" in (comparator_runs.BENCHES / template).read_text()]
     text = comparator_runs.fill(template, tmp_path, {key: values[key] for key in keys}).read_text()

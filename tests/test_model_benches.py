@@ -394,11 +394,12 @@ def test_centred_levels():
     assert blocks.centred_levels(1.98) == pytest.approx([0.45 + 0.18 * index for index in range(7)])
 
 
-def settling_output(levels, in_error_mv):
-    """Printed lines of a settling run, with the input charge less VIN given for each level."""
+def settling_output(levels, in_error_mv, rails=None):
+    """Printed lines of a settling run, with the input charge less VIN given for each level and FB
+    high at odd levels unless the rails are given."""
     lines = []
     for index, level in enumerate(levels):
-        rail = "high" if index % 2 else "low"
+        rail = rails[index] if rails else ("high" if index % 2 else "low")
         lines.append(f"vin {level:g} V: as P2 opens V1 -0.4 mV, input units -1.8 mV, feedback plate -1.8 mV, "
                      "R2 plate -7 mV")
         lines.append(f"vin {level:g} V: before opening input 0.01 mV, feedback 0.02 mV; after opening input charge "
@@ -423,6 +424,27 @@ def test_plate_terms_run_the_given_levels_at_the_period(tmp_path, monkeypatch):
     assert ".param tclk=3.906250000e-06" in deck and "976.5625n" not in deck
     assert (found["in_fit_low"], found["in_fit_high"]) == pytest.approx((0.36, 1.44))
     assert [found[f"in_error{index}"] for index in range(4)] == pytest.approx([0.5e-3, 2e-3, -3e-3, 0.0], abs=1e-9)
+
+
+def test_plate_terms_take_the_step_that_follows_fb_out_of_the_cubic(tmp_path, monkeypatch):
+    levels = blocks.centred_levels(1.5)
+    rails = ["high", "high", "low", "low", "low", "high", "low"]
+
+    def error_mv(level):
+        high = rails[levels.index(level)] == "high"
+        return 0.2 + 3.0 * (level - 0.75) + 0.6 * (level - 0.75) ** 2 + (0.07 if high else -0.07)
+
+    monkeypatch.setattr(blocks, "run_deck", lambda deck, folder, name: settling_output(levels, error_mv, rails))
+    found = blocks.plate_terms("header.spice", "cells.spice", tmp_path, 1.5, levels)
+    assert [found[f"in_error{index}"] for index in range(4)] == pytest.approx([0.2e-3, 3e-3, 0.6e-3, 0.0], abs=1e-9)
+    assert found["in_error_fb"] == pytest.approx(0.07e-3, abs=1e-9)
+
+
+def test_plate_terms_need_more_levels_than_terms(tmp_path, monkeypatch):
+    levels = blocks.centred_levels(1.5)[:5]
+    monkeypatch.setattr(blocks, "run_deck", lambda deck, folder, name: settling_output(levels, lambda level: 0.1))
+    with pytest.raises(blocks.MeasurementError, match="more than 5"):
+        blocks.plate_terms("header.spice", "cells.spice", tmp_path, 1.5, levels)
 
 
 def test_plate_terms_fail_when_other_levels_come_back(tmp_path, monkeypatch):

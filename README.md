@@ -216,6 +216,7 @@ the SKY130 PDK under PDK_ROOT. numpy, scipy and pytest go into build/venv, which
 | `make layout`, `make picture` | the layout, the core's LEF and its blackbox module into build/layout, and doc/psdm_core.png from the layout |
 | `make schematic` | the benches of psdm.toml on the schematics, for the schematic column |
 | `make crossings`, `make crossings-extracted`, `make mismatch`, `make rails`, `make quarter-rate`, `make resume`, `make startup`, `make leakage-check`, `make coupling-probe` | the records outside CI |
+| `make sine`, `make sine-model SINE_NAME=...` | the extracted leaves, noiseless, on the sndr row's sine at tt and ff_hot_low at 1.5 V and at tt at 1.8 V (about two CPU-hours each, side by side), then the model on the same record and doc/sine_record.md, the table of both |
 | `make plots RUNS=... RUN_NAME=...` | the datasheet's plots and error budget from the spec folder of a whole run of psdm.toml |
 | `bash .ci/run` | CI: installs what it uses, then `make test`, and prints `signoff/pending` |
 
@@ -231,12 +232,12 @@ means that everything that failed is on the pending list, which CI accepts and p
 | `layout/psdm_loopfilter.tcl`, `psdm_comparator.tcl`, `psdm_clkgen.tcl`, `psdm_core.tcl` | one drawing script a cell, each with its own helpers |
 | `layout/picture.py` | renders doc/psdm_core.png from the core's GDS |
 | `layout/psdm_core_lef.tcl`, `layout/blackbox.py` | the Magic script that writes the core's LEF, and the script that writes the blackbox module from the LEF's pins |
-| `benches/` | the ngspice decks (density with its Python post-processing and a deck for the flat core, comparator with the decks of the model's comparator runs, clockgen, settling, standby, and the resume and start-up records with their post-processing and the Icarus bench that plays the resume's decisions into psdm_sinc3) and the coupling sum; the clocked leakage check (leakage.py) |
-| `model/` | the real-number model (psdm_model.sv) with its testbench, the block runs that make its parameters (blocks.py, comparator_runs.py), the model and agreement benches and the SNDR measurement (spectrum.py) |
+| `benches/` | the ngspice decks (density with its Python post-processing and a deck for the flat core, comparator with the decks of the model's comparator runs, clockgen, settling, standby, and the resume, start-up and transistor sine records with their post-processing and the Icarus bench that plays the resume's decisions into psdm_sinc3) and the coupling sum; the clocked leakage check (leakage.py) |
+| `model/` | the real-number model (psdm_model.sv) with its testbench, the block runs that make its parameters (blocks.py, comparator_runs.py), the model and agreement benches, the SNDR measurement (spectrum.py), and the model's run on the transistor sine record with the script that writes doc/sine_record.md (sine_model.py, sine_compare.py) |
 | `rtl/` | the decimator (psdm_sinc3.sv) with its two benches and the script that runs them |
 | `flow/` | the stock OpenROAD flow's configuration and the script that runs it and times the routed block |
 | `signoff/` | the locked limits, the four sign-off configurations and the pending list |
-| `records/` | the configurations of the crossings, mismatch, rails, quarter-rate, resume, start-up, leakage and coupling records, outside CI |
+| `records/` | the configurations of the crossings, mismatch, rails, quarter-rate, resume, start-up, leakage, coupling and transistor sine records, outside CI |
 | `tests/` | tests of the measurements (density, coupling, spectrum, comparator runs, model benches, leakage check, decimator bench), their made-up inputs in tests/cases/, and the planted faults |
 | `doc/datasheet.md` | the datasheet, with doc/plots.py and doc/budget.py, which draw its plots and write doc/error_budget.md and doc/sndr_amplitude.md |
 | `doc/design_review.rst` | the reviews of the plan, the first cut and the built design, each case with the run that covers it |

@@ -276,6 +276,48 @@ whose model they ran.
   and leave them free in the noise run, so every device adds its noise at the sense outputs. The
   estimate rose by 4 %, from 0.128 to 0.133 mV at tt.
 
+## The model against a transistor sine (design review T1)
+
+These entries were met while holding the model against the extracted leaves on the sndr row's sine.
+The comparator runs are model/comparator_runs.py on the header and netlist of a `signoff sim` of
+the model bench at tt and 1.5 V in a private output folder, on the working tree that followed
+revision 537aba4.
+
+- **The dead zone was the ladder's smallest step.** The ladder's overdrives stopped at 0.1 mV and
+  every corner resolved it, so the model's four fractions scaled a bound. The ladder now goes on to
+  0.05, 0.02 and 0.01 mV with reltol 1e-6 (0.75 uV on V2) and vntol 0.1 uV. Taken about the fine
+  ramps' trip point, which those ramps place only within 0.05 mV in their 0.1 mV steps, the 0.05 mV
+  decision below the trip failed at tt and every later one with it, so the dead zone still read
+  0.1 mV, now from the trip point's error rather than from the comparator.
+- **Finer ramps through 1 MOhm started stuck.** A third pass of ramps in 10 uV steps about the fine
+  trip point found no trip: the operating point left DOUT high, and the held outputs' charge, which
+  stays on V2 through 1 MOhm, held V2 1.4 to 2 mV above its source, so a ramp of 0.13 mV either side
+  never brought it down. Ramping the source over the two source levels at which the fine ramps
+  tripped (1.8 mV apart) worked, and gave trip points 5 uV apart (trip -0.2432 mV), but took 56 s
+  for the comparator's ramps against 14 s.
+- **Driven through 2 kOhm, the trip point moved by 0.05 mV.** Finest ramps through 2 kOhm read the
+  trip at -0.2937 mV against -0.2432 mV through 1 MOhm: the pair's charge into V2 during the
+  evaluation drains through 2 kOhm within the decision, while on C2 in the loop it stays. The
+  finest ramps and the ladder now drive V2 through 2 kOhm in the reset phase alone and let it float
+  on 10 pF while P1B is high. The finest ramps then read -0.2447 mV, within 2 uV of the 1 MOhm
+  ramps, in 22 s, and with every overdrive taken from the trip point that holds after the decision
+  before it, the ladder resolved down to its smallest step, 0.01 mV, at tt, ff_hot_low and tt at
+  1.8 V. The dead zone therefore stays at the resolution, 0.01 mV, and the model bench prints
+  dead_zone_at_resolution = 1. The hysteresis reads -0.0006 mV, also under the 10 uV step. Against
+  the 0.1 mV bound, the sndr row's noisy figure at ff_hot and 1.5 V moved from 56.05 to 55.94 dB,
+  inside the spread between its four fractions (55.94 to 56.88 dB).
+- **The plate fit took the feedback gate's step into its curvature.** The settling run's input
+  charge at each of its seven levels carries a step with the sign of FB in that period: the
+  feedback gate's charge as it opens reaches the input plate through the 35 fF between the plates.
+  A cubic alone left residuals that followed FB, up to 0.085 mV at tt and at ff_hot_low at 1.5 V,
+  and bent its square term from 0.56 to 0.79 mV/V2 at tt. The fit now takes a fifth term, a step
+  of +-in_error_fb with FB (0.062 mV at tt, 0.063 mV at ff_hot_low, 0.088 mV at tt at 1.8 V), and
+  its residuals fell to 0.016, 0.019 and 0.0013 mV. In twelve noisy model runs (three seeds, four
+  dead-zone fractions) the mean SNDR moved from 56.69 to 56.96 dB at ff_hot_low and stayed at
+  57.28 dB at tt, and the agreement bench at 0.7 of VDD read 0.0039 at ff_hot and ff_hot_low
+  (0.0078 in the whole sign-off run of 1734179). The block runs are those of the model runs of
+  make sine-model on this working tree.
+
 ## Model fault
 
 The second circuit fault must move a figure of the model and fail sndr by its value, with every
