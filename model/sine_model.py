@@ -3,8 +3,9 @@
 
 The block runs give the model's parameters at the run's corner and supply, exactly as the model
 bench of the sign-off run takes them. The model then runs without noise on the same 7744-period
-record at each dead-zone fraction, from three start phases of the sine, and the transistor record's
-measurement (benches/sine.py) reads each run.
+record at each dead-zone fraction, from twelve start phases of the sine, and the transistor record's
+measurement (benches/sine.py) reads each run. The median of the three phases 0, 120 and 240 degrees
+is the comparison's, and that of all twelve is printed beside it.
 """
 import sys
 from pathlib import Path
@@ -19,16 +20,19 @@ import model  # noqa: E402
 import sine  # noqa: E402
 
 # A noiseless record carries idle tones, which move with the sine's phase at the start, so the
-# model runs from three phases a third of a period apart and gives their median and spread.
-PHASES_DEG = (0.0, 120.0, 240.0)
-FIGURES = ("sndr_db", "hd2_dbc", "hd3_dbc", "noise_dbc")
+# model runs from three phases a third of a period apart and gives their median and spread. Those
+# three moved their median by up to 2 dB when any one term changed (design notes), so the model
+# also runs from nine more phases, twelve in all, 30 degrees apart, whose median is printed beside.
+PHASES_DEG = tuple(30.0 * step for step in range(12))
+THREE_PHASES_DEG = (0.0, 120.0, 240.0)
+FIGURES = ("sndr_db", "hd2_dbc", "hd3_dbc", "noise_dbc", "floor_dbc")
 
 
-def run_phases(parameters, folder, fraction, vdd, tclk):
-    """The record's figures at each phase for one dead-zone fraction, a dict of lists."""
+def run_phases(parameters, folder, fraction, vdd, tclk, phases=PHASES_DEG):
+    """The record's figures at each phase for one dead-zone fraction, a dict of lists in phase order."""
     collected = {name: [] for name in FIGURES}
     _, frequency, _ = sine.plan(tclk)
-    for phase in PHASES_DEG:
+    for phase in phases:
         trial = dict(parameters, dead_zone=fraction * parameters["dead_zone"], noise=False, seed=1)
         plusargs = [f"periods={sine.PERIODS}", f"period_ns={1e9 * tclk:.9g}", f"vdd={vdd}", f"offset={vdd / 2}",
                     f"amplitude={model.AMPLITUDE}", f"frequency={frequency:.9g}", f"phase={phase:g}"]
@@ -48,14 +52,17 @@ def main():
     parameters = blocks.model_parameters(header, netlist, folder, vdd, temp, tclk=tclk)
     print(f"dead_zone_mv = {1e3 * parameters['dead_zone']:.4f}")
     print(f"hysteresis_mv = {1e3 * parameters['hysteresis']:.4f}")
+    print(f"dead_zone_at_resolution = {int(parameters['dead_zone_at_resolution'])}")
     for fraction in model.DEAD_ZONE_FRACTIONS:
         label = f"dead_zone_{int(round(100 * fraction))}"
         collected = run_phases(parameters, folder, fraction, vdd, tclk)
+        three = [PHASES_DEG.index(phase) for phase in THREE_PHASES_DEG]
         for key in FIGURES:
             values = np.array(collected[key])
-            print(f"{key}_{label} = {np.median(values):.2f}")
-            print(f"{key}_{label}_spread = {values.max() - values.min():.2f}")
-            print(f"{key}_{label}_phase_0 = {values[0]:.2f}")
+            print(f"{key}_{label} = {np.median(values[three]):.2f}")
+            print(f"{key}_{label}_spread = {np.ptp(values[three]):.2f}")
+            print(f"{key}_{label}_twelve = {np.median(values):.2f}")
+            print(f"{key}_{label}_twelve_spread = {np.ptp(values):.2f}")
 
 
 if __name__ == "__main__":

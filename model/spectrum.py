@@ -76,7 +76,8 @@ def tone_analysis(record, fs, f_signal, band, discard=0, length=LENGTH, bitstrea
 
     The tone is the power in its main lobe. Everything else from bin low_bins to the band edge is
     noise and distortion; a harmonic is the power in the main lobe of its own bin, and is None where
-    that lobe leaves the band. A bitstream must hold only 0 and 1; bitstream=False takes any finite
+    that lobe leaves the band. The noise is what is left without the harmonics, and the floor is its
+    mean power in a lobe's width of bins. A bitstream must hold only 0 and 1; bitstream=False takes any finite
     samples. The figures are in dB (dBc for the harmonics and the noise).
     """
     samples = record_samples(record, discard, length, bitstream)
@@ -117,6 +118,8 @@ def tone_analysis(record, fs, f_signal, band, discard=0, length=LENGTH, bitstrea
     if not rest > 0:
         raise MeasurementError("the band holds no noise besides the harmonics")
     result["noise_dbc"] = 10 * np.log10(rest / signal)
+    # What the noise alone puts into a lobe as wide as a harmonic's: a harmonic near it is not resolved.
+    result["floor_dbc"] = 10 * np.log10(rest / int(np.sum(remaining)) * (2 * LOBE + 1) / signal)
     return result
 
 

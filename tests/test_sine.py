@@ -1,3 +1,4 @@
+import json
 import sys
 from pathlib import Path
 
@@ -10,6 +11,7 @@ sys.path.insert(0, str(ROOT / "model"))
 
 import sine  # noqa: E402
 import sine_compare  # noqa: E402
+import sine_model  # noqa: E402
 from density import MeasurementError  # noqa: E402
 
 PERIOD = 976.5625e-9
@@ -67,41 +69,53 @@ def test_run_file_is_read_and_checked(tmp_path):
 
 # THE COMPARISON
 
-def write_runs(tmp_path, transistor_sndr, model_sndr, model_hd3=-66.0):
+def bits_text(bits):
+    return "".join(f"{bit}\n" for bit in bits)
+
+
+def write_runs(tmp_path, transistor_bits, model_bits):
+    """Run folders of make sine and make sine-model with the given bits at every run and phase."""
     for folder, _ in sine_compare.RUNS:
         post = tmp_path / "sine" / "spec" / "sine" / folder
         post.mkdir(parents=True)
-        (post / "post.log").write_text(f"decisions = 7744\nsndr_db = {transistor_sndr}\nhd2_dbc = -74.0\n"
-                                       "hd3_dbc = -66.0\nnoise_dbc = -63.0\n")
+        (post / "sine_bits.txt").write_text(bits_text(transistor_bits))
         command = tmp_path / "model" / "spec" / "sine_model" / folder
         command.mkdir(parents=True)
-        lines = ["dead_zone_mv = 0.0100", "dead_zone_at_resolution = 1"]
+        (command / "parameters.json").write_text(json.dumps({"dead_zone": 1e-5, "dead_zone_at_resolution": True}))
         for fraction in sine_compare.FRACTIONS:
-            for name, value in (("sndr_db", model_sndr), ("hd2_dbc", -74.5), ("hd3_dbc", model_hd3),
-                                ("noise_dbc", -62.0)):
-                lines += [f"{name}_dead_zone_{fraction} = {value}", f"{name}_dead_zone_{fraction}_spread = 0.8",
-                          f"{name}_dead_zone_{fraction}_phase_0 = {value}"]
-        (command / "command.log").write_text("\n".join(lines) + "\n")
+            for phase in sine_model.PHASES_DEG:
+                (command / f"sine_{fraction}_phase_{int(phase)}_bits.txt").write_text(bits_text(model_bits))
     return tmp_path / "sine" / "spec", tmp_path / "model" / "spec"
 
 
-def test_comparison_holds_within_a_decibel(tmp_path):
-    lines, misses = sine_compare.table(*write_runs(tmp_path, 61.0, 60.3))
+def test_the_same_record_is_held_with_its_harmonics_unresolved(tmp_path):
+    bits = second_order_bits()
+    lines, misses, unresolved, summaries = sine_compare.table(*write_runs(tmp_path, bits, bits))
     assert misses == []
     assert sum("| yes |" in line for line in lines) == len(sine_compare.RUNS)
     assert any("at the resolution" in line for line in lines)
+    assert len(summaries) == len(sine_compare.RUNS) and "+0.00 dB" in summaries[0]
 
 
-def test_comparison_lists_each_figure_out_of_its_tolerance(tmp_path):
-    _, misses = sine_compare.table(*write_runs(tmp_path, 61.0, 59.5, model_hd3=-63.5))
-    assert len(misses) == 2 * len(sine_compare.RUNS)
-    assert any("sndr_db" in miss and "-1.50" in miss for miss in misses)
-    assert any("hd3_dbc" in miss and "+2.50" in miss for miss in misses)
+def test_a_resolved_second_harmonic_in_the_model_alone_is_a_miss(tmp_path):
+    lines, misses, _, _ = sine_compare.table(*write_runs(tmp_path, second_order_bits(),
+                                                          second_order_bits(second=0.05)))
+    assert any("hd2_dbc" in miss for miss in misses)
+    assert sum("| no |" in line for line in lines) == len(sine_compare.RUNS)
 
 
-def test_comparison_fails_on_a_missing_figure(tmp_path):
-    sine_runs, model_runs = write_runs(tmp_path, 61.0, 60.3)
-    log = model_runs / "sine_model" / "tt" / "command.log"
-    log.write_text(log.read_text().replace("hd3_dbc_dead_zone_25 =", "hd3_dbc_dead_zone_25_lost ="))
-    with pytest.raises(sine_compare.CompareError, match="hd3_dbc_dead_zone_25"):
+def test_compare_judges_sndr_and_only_resolved_harmonics():
+    transistor = {"sndr_db": 61.0, "hd2_dbc": -80.0, "hd3_dbc": -60.0, "noise_dbc": -63.0, "floor_dbc": -69.0}
+    model = {"sndr_db": (59.9, 59.0, 61.0), "hd2_dbc": (-79.0, -80, -78), "hd3_dbc": (-62.5, -63, -62),
+             "noise_dbc": (-63.0, -63, -63), "floor_dbc": (-69.0, -69, -69)}
+    rows = {name: (difference, ok) for name, difference, ok in sine_compare.compare(transistor, model)}
+    assert rows["sndr_db"][1] is False and rows["sndr_db"][0] == pytest.approx(-1.1)
+    assert rows["hd2_dbc"][1] is None
+    assert rows["hd3_dbc"][1] is False
+
+
+def test_comparison_fails_on_a_missing_record(tmp_path):
+    sine_runs, model_runs = write_runs(tmp_path, second_order_bits(), second_order_bits())
+    (model_runs / "sine_model" / "tt" / "sine_25_phase_120_bits.txt").unlink()
+    with pytest.raises(sine_compare.CompareError, match="sine_25_phase_120"):
         sine_compare.table(sine_runs, model_runs)
