@@ -19,6 +19,14 @@
 run
 let start_v1 = v(xdut.xlf.v1)
 let start_v2 = v(xdut.v2)
+* V1 and V2 2 ns before the rising edges that open and close the counted window, which the
+* agreement bench reads from this run.
+let window_start = count_start - 2n
+let window_end = count_end - 2n
+meas tran window_v1_start find v(xdut.xlf.v1) at=$&window_start
+meas tran window_v2_start find v(xdut.v2) at=$&window_start
+meas tran window_v1_end find v(xdut.xlf.v1) at=$&window_end
+meas tran window_v2_end find v(xdut.v2) at=$&window_end
 .endc
 .include density_measure.inc
 

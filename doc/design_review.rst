@@ -8,8 +8,8 @@ whole sign-off run of ``.ci/run`` on revision fbb000f unless another run is name
 and the datasheet now give those of revision cdc0782.
 
 H1 comes from the review of the first cut, and L1 to L5 from the review of the plan's layout before
-it was drawn. B1 to B5 come from the review of the built design, and M1 to M5 from the review of
-the plan's margins and modes. Where those rows say (run), the run is the whole sign-off run of
+it was drawn. B1 to B5 come from the review of the built design, M1 to M5 from the review of
+the plan's margins and modes, and T1 from the review of the model against a transistor sine. Where those rows say (run), the run is the whole sign-off run of
 ``.ci/run`` on revision cdc0782.
 
 .. list-table::
@@ -252,4 +252,18 @@ the plan's margins and modes. Where those rows say (run), the run is the whole s
      - Both patches are made again against layout/psdm_loopfilter.tcl. The model fault draws and
        netlists MP_IN2 at 0.35 um, so LVS matches, and fails sndr_margin.
      - the fault runs of psdm.toml: p1a_beside_r2_plate failed r2_plate_coupling at 0.84 fF, short_input_pmos failed sndr_margin at 52.62 dB (run)
-
+   * - T1
+     - The model's SNDR sat 0.8 to 4.9 dB under the noiseless transistors on the same record, and
+       the comparator's dead zone was the smallest overdrive tried, 0.1 mV, a bound.
+     - serious
+     - The comparator's finest ramps (10 uV steps, V2 floating through each evaluation) and a ladder
+       down to 0.01 mV about the trip point that holds after each decision resolve the dead zone to
+       0.01 mV at every corner, where it stays at the ladder's resolution. The plate fit takes the
+       feedback gate's step with the sign of FB, which the cubic had taken into its curvature. make
+       sine runs the extracted leaves, noiseless, on the sndr row's sine, and make sine-model the
+       model on the same record from three and from twelve phases.
+     - the transistor sine record of make sine (3f10dba) and make sine-model (c105c41): by the
+       three-phase median the model is held at tt at 1.5 V (+0.19 dB) and misses by -1.08 dB at
+       ff_hot_low and +3.54 dB at tt at 1.8 V, each inside its phases' range, with no term found
+       that makes the difference (design notes, signoff/pending); over twelve phases 0.64 to 0.75 dB
+       under the transistors at all three points; the sndr rows with noise (run of @CI@)

@@ -240,7 +240,10 @@ def main(argv):
         raise SystemExit(f"plots: {typical / 'parameters.json'} is missing")
     typical_parameters = widened(run_parameters(typical), typical, scratch)
     transistor_points = []
+    # The full-rate runs alone: the quarter-rate runs' names go on with their clock and step.
     for run in sorted(runs_folder.glob("density/tt_input_fraction_*")):
+        if not re.fullmatch(r"tt_input_fraction_[0-9.]+", run.name):
+            continue
         fraction = float(run.name.rsplit("_", 1)[1])
         transistor_points.append((fraction, printed(run / "post.log", "density") - fraction))
     if len(transistor_points) != 2:

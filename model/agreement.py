@@ -16,7 +16,6 @@ import spectrum  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 DENSITY = ROOT / "benches" / "density.sp"
 TCLK_NS = 1e9 * blocks.FULL_RATE_TCLK
-TDELAY_NS = 200.0
 
 
 class MeasurementError(Exception):
@@ -24,11 +23,13 @@ class MeasurementError(Exception):
 
 
 def transistor_deck(header, netlist, input_fraction):
-    """The density bench's deck on the sign-off run's cells, with V1 and V2 read at the window's ends."""
+    """The density bench's deck on the sign-off run's cells."""
     deck = DENSITY.read_text()
     for line in (".include ../spice/psdm_core.spice", ".include density_loop.inc", ".include density_measure.inc"):
         if line not in deck:
             raise MeasurementError(f"the density deck no longer has the line '{line}'")
+    if "window_v1_start" not in deck:
+        raise MeasurementError("the density deck no longer reads V1 and V2 at the window's ends")
     deck = deck.replace(".include ../spice/psdm_core.spice",
                         f".include {header}\n.include {netlist}\n.include {blocks.CORE}")
     deck = deck.replace(".include density_loop.inc", f".include {DENSITY.parent / 'density_loop.inc'}")
@@ -36,14 +37,34 @@ def transistor_deck(header, netlist, input_fraction):
     deck = re.sub(r"^\.param vdd=\S+$", "", deck, flags=re.MULTILINE)
     deck = re.sub(r"^\.param input_fraction=\S+$", f".param input_fraction={input_fraction}", deck,
                   flags=re.MULTILINE)
-    window = "".join(
-        f"meas tran window_{name}_{edge} find v({net}) at={1e-9 * (TDELAY_NS + edge * TCLK_NS - 2.0):.6e}\n"
-        for edge in (density.DISCARD, density.DISCARD + density.COUNTED)
-        for name, net in (("v1", "xdut.xlf.v1"), ("v2", "xdut.v2")))
-    deck = deck.replace("let start_v2 = v(xdut.v2)\n", "let start_v2 = v(xdut.v2)\n" + window, 1)
-    if "window_v1" not in deck:
-        raise MeasurementError("the density deck no longer reads the start of V2")
     return deck.replace(".control\n", ".control\nset num_threads=1\n", 1)
+
+
+def density_run_of_this_signoff_run(folder, header, netlist):
+    """The density bench's finished run of the same corner and input in the same sign-off run, or None.
+
+    signoff keeps each bench's runs side by side (spec/BENCH/RUN), and the density rows run the very
+    deck that this bench would run, on the same cells and corner. Its run is taken only when it has
+    ended (its post printed the error), printed no error, and holds the same cells and the same
+    corner header line for line; otherwise this bench runs the deck itself.
+    """
+    sibling = Path(folder).resolve().parent.parent / "density" / Path(folder).name
+    paths = {name: sibling / name for name in ("post.log", "run.log", "run.sp", "cells.spice", "density.txt")}
+    if not all(path.is_file() for path in paths.values()):
+        return None
+    if not re.search(r"^error = \S+$", paths["post.log"].read_text(), re.MULTILINE):
+        return None
+    output = paths["run.log"].read_text()
+    if re.search(r"^\s*error", output, re.IGNORECASE | re.MULTILINE):
+        return None
+    # The first line of each file names its bench; the rest must agree.
+    if paths["cells.spice"].read_text().splitlines()[1:] != Path(netlist).read_text().splitlines()[1:]:
+        return None
+    corner = Path(header).read_text().splitlines()[1:]
+    deck = paths["run.sp"].read_text().splitlines()
+    if deck[1:1 + len(corner)] != corner or deck[1 + len(corner):2 + len(corner)] != [".include cells.spice"]:
+        return None
+    return sibling, output
 
 
 def triangular_density(bits):
@@ -83,14 +104,24 @@ def main():
                                          levels=blocks.centred_levels(vdd) + [round(level, 6)])
 
     # TRANSISTORS
-    output = blocks.run_deck(transistor_deck(header, netlist, input_fraction), folder, "transistors")
-    columns = density.read_columns(folder / "density.txt", ("time",) + density.COLUMNS)
+    # The density bench's run of this corner and input serves when this sign-off run holds it.
+    reused = density_run_of_this_signoff_run(folder, header, netlist)
+    if reused:
+        source, output = reused
+        print(f"transistor run: the density bench's, {source}")
+    else:
+        source = folder
+        output = blocks.run_deck(transistor_deck(header, netlist, input_fraction), folder, "transistors")
+        print("transistor run: this bench's own")
+    columns = density.read_columns(source / "density.txt", ("time",) + density.COLUMNS)
     density.check_start(columns["start_v1"][0], columns["start_v2"][0], columns["start_vref"][0])
     supply = float(np.median(columns["v(bench_vdd)"]))
     transistor_bits = density.decisions(columns["time"], columns["v(clk_src)"], columns["v(dout)"], supply)
     edges = (density.DISCARD, density.DISCARD + density.COUNTED)
-    transistor_start = tuple(blocks.printed(output, f"window_{name}_{edges[0]}") for name in ("v1", "v2"))
-    transistor_end = tuple(blocks.printed(output, f"window_{name}_{edges[1]}") for name in ("v1", "v2"))
+    transistor_start = tuple(blocks.printed(output, f"window_{name}_start") for name in ("v1", "v2"))
+    transistor_end = tuple(blocks.printed(output, f"window_{name}_end") for name in ("v1", "v2"))
+    if abs(float(np.median(columns["v(vin_src)"])) / supply - input_fraction) > 1e-6:
+        raise MeasurementError("the transistor run's VIN is not the bench's input fraction")
 
     # MODEL, NOISE OFF
     model_bits, model_output = model.run_model(

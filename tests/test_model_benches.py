@@ -474,3 +474,39 @@ def test_p1a_length_needs_the_clock_decks_period_line(tmp_path, monkeypatch):
     monkeypatch.setattr(blocks, "CLOCKGEN", deck)
     with pytest.raises(blocks.MeasurementError, match="tclk"):
         blocks.p1a_length("header.spice", "cells.spice", tmp_path)
+
+
+# THE DENSITY RUN THAT THE AGREEMENT BENCH TAKES
+def density_sibling(tmp_path, error_line="error = 0.0008\n", cells_body="X1 a b c\n", corner="* tt\n.temp 27\n"):
+    """An agreement run folder and a density run beside it, as signoff lays them out."""
+    own = tmp_path / "spec" / "agreement" / "tt_input_fraction_0.3"
+    sibling = tmp_path / "spec" / "density" / "tt_input_fraction_0.3"
+    own.mkdir(parents=True)
+    sibling.mkdir(parents=True)
+    (own / "header.spice").write_text("* tt input_fraction=0.3\n.temp 27\n")
+    (own / "cells.spice").write_text("* The cells of bench agreement\nX1 a b c\n")
+    (sibling / "cells.spice").write_text("* The cells of bench density\n" + cells_body)
+    (sibling / "run.sp").write_text("* run at tt, 1.8 V, 27 C\n" + corner.split("\n", 1)[1] + ".include cells.spice\n")
+    (sibling / "run.log").write_text("window_v1_start = 0.9\n")
+    (sibling / "post.log").write_text("density = 0.3\n" + error_line)
+    (sibling / "density.txt").write_text("time\n")
+    return own
+
+
+def test_agreement_takes_the_finished_density_run_of_the_same_cells_and_corner(tmp_path):
+    own = density_sibling(tmp_path)
+    found = agreement.density_run_of_this_signoff_run(own, own / "header.spice", own / "cells.spice")
+    assert found is not None and found[0].name == "tt_input_fraction_0.3" and "window_v1_start" in found[1]
+
+
+@pytest.mark.parametrize("change", [{"error_line": ""}, {"cells_body": "X1 a b d\n"},
+                                    {"corner": "* tt\n.temp 85\n"}])
+def test_agreement_runs_its_own_deck_otherwise(tmp_path, change):
+    own = density_sibling(tmp_path, **change)
+    assert agreement.density_run_of_this_signoff_run(own, own / "header.spice", own / "cells.spice") is None
+
+
+def test_agreement_runs_its_own_deck_without_a_density_run(tmp_path):
+    own = density_sibling(tmp_path)
+    (own.parent.parent / "density" / own.name / "density.txt").unlink()
+    assert agreement.density_run_of_this_signoff_run(own, own / "header.spice", own / "cells.spice") is None

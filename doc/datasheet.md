@@ -92,6 +92,30 @@ decision at ff_hot_low, where the comparator's trip is within 0.1 mV of V2 at th
 triangular weighting of the same 256 decisions gave gaps of 0.0001 to 0.0022, so where the plain
 count differed by 2 of 256 the gap comes from the window's ends (design review, L3).
 
+## SNDR: the model and the transistors
+
+The sndr rows are the model's, with noise, at the worst of four fractions of the comparator's
+measured dead zone. The dead zone now resolves to the comparator ladder's smallest step, 0.01 mV,
+at every corner, so the fractions scale a measured figure (until revision 537aba4 they scaled the
+0.1 mV bound). The model is held against the transistors on the sndr row's own sine, noiseless on
+both sides, because ngspice's devices make no noise in a transient: make sine runs the extracted
+leaves for 7744 periods and make sine-model the model on the same record, both read by one
+measurement (64 periods discarded, Hann window, 3 kHz band).
+
+| Noiseless, 0.54 V at 400 Hz | Transistors (make sine, 3f10dba) | Model, median of three phases (make sine-model, c105c41) | Model, median of twelve phases |
+|---|---|---|---|
+| tt, 1.5 V | 62.06 dB, HD3 -65.30 dBc | 62.25 dB (59.87 to 63.11), -65.23 dBc | 61.35 dB, -64.62 dBc |
+| ff_hot_low, 1.5 V | 61.42 dB, HD3 -66.51 dBc | 60.34 dB (60.06 to 61.50), -65.66 dBc | 60.68 dB, -65.86 dBc |
+| tt, 1.8 V | 61.26 dB, HD3 -66.89 dBc | 64.80 dB (60.89 to 64.83), -70.87 dBc | 60.62 dB, -68.82 dBc |
+
+Neither record holds a second harmonic over its floor. The model is within 1 dB of the transistors
+by its three-phase median at tt at 1.5 V and misses by 1.08 and 3.54 dB at the other two points, each
+inside the three phases' own range. No term was found that makes those differences: taking out any
+group of terms moved that median by up to 2 dB either way. Over twelve phases the model reads 0.64
+to 0.75 dB under the transistors at every point, so its sign-off figures are slightly pessimistic.
+The two misses stand in signoff/pending, and the whole table, every fraction with its floor, is
+the transistor sine record (doc/sine_record.md, written by model/sine_compare.py).
+
 ## Modes
 
 The same circuit runs at two clock rates and stops cleanly with CLK held low. The specification's

@@ -315,8 +315,29 @@ revision 537aba4.
   its residuals fell to 0.016, 0.019 and 0.0013 mV. In twelve noisy model runs (three seeds, four
   dead-zone fractions) the mean SNDR moved from 56.69 to 56.96 dB at ff_hot_low and stayed at
   57.28 dB at tt, and the agreement bench at 0.7 of VDD read 0.0039 at ff_hot and ff_hot_low
-  (0.0078 in the whole sign-off run of 1734179). The block runs are those of the model runs of
-  make sine-model on this working tree.
+  (0.0078 in the whole sign-off run of 1734179). The model runs took the block runs of a first make
+  sine-model on the working tree before 3f10dba, refitted with the step, and the agreement bench ran
+  (signoff sim) on the tree that became 3f10dba.
+- **The transistor sine record against the model.** make sine ran the extracted leaves, noiseless,
+  for 7744 periods at tt and ff_hot_low at 1.5 V and at tt at 1.8 V (about 1 h 50 min of CPU each,
+  side by side), and make sine-model ran the model on the same record (the transistor sine record,
+  doc/sine_record.md). The transistors read 62.06, 61.42 and 61.26 dB, with HD3 at -65.30, -66.51
+  and -66.89 dBc. Neither record holds a second harmonic over its floor: the transistors' HD2 reads
+  -75.6, -77.5 and -70.2 dBc against floors of -71.3, -69.2 and -69.5 dBc. By the median of three
+  phases the model is held at tt at 1.5 V (+0.19 dB) and misses by -1.08 dB at ff_hot_low and by
+  +3.54 dB at tt at 1.8 V, where the three phases themselves read 60.89, 64.80 and 64.83 dB.
+- **No term makes that difference.** At ff_hot_low and at tt at 1.8 V the model ran again on the
+  same three phases with each group of terms of the error budget taken out in turn, and then with
+  each plate term alone taken out (the bit step, the square and cubic terms, the feedback levels,
+  the steps as the gates open). Every one of them moved the three-phase median by up to 2 dB, up
+  or down, and the noise without harmonics and HD3 stayed within about 1 dB of the transistors' at
+  ff_hot_low. The difference moves with whatever the idle pattern does, so no term was mended, and
+  the two misses stand in signoff/pending. Over twelve phases 30 degrees apart, which hold the three,
+  the model's median reads 0.71, 0.75 and 0.64 dB under the transistors, and its HD3 within 0.67,
+  0.66 and 1.93 dB, so the model is a little pessimistic at every point. The first noiseless run of the model, before
+  the bit step, read 62.23, 60.90 and 62.06 dB at the three points by the same three phases. make sine-model now runs the
+  twelve and prints both medians; the record judges the three-phase one, as it was set. The private
+  runs of these studies used the block runs of make sine-model on revision 3f10dba.
 
 ## Model fault
 

@@ -114,3 +114,17 @@ Coupling into V2 was checked on the extracted cell with 1 fF added from DOUT to 
 The 1 fF leaves VDD x 1 fF / 10 pF on V2 at each change of DOUT, 0.18 mV at 1.8 V, and memory_mv reads 0.16 mV of it at tt. The drawn cell alone gives under 0.001 mV. The 2 kOhm ramps erase the term within 20 ns, as the design review expected.
 
 Not run yet: a .noise estimate of the input-referred noise, and power with decisions alternating (the feedback plate's charge is budgeted apart).
+
+## Dead zone for the model
+
+The model's block runs (model/comparator_runs.py) find the comparator's trip points and dead zone
+apart from the bench above. After the coarse and fine ramps of benches/comparator_ramps.sp, finest
+ramps run 0.06 mV beyond each fine trip point in 10 uV steps, with reltol 1e-6 and vntol 0.1 uV.
+V2 is driven through 2 kOhm in the reset phase alone and floats on 10 pF while P1B is high, as it
+floats on C2 in the loop. benches/comparator_ladder.sp then takes overdrives of 2, 1, 0.5, 0.2,
+0.1, 0.05, 0.02 and 0.01 mV with alternating sign, each above the up trip after a low decision or
+below the down trip after a high one, and the dead zone is the smallest that resolves within 300 ns
+on both sides with every larger one. At tt and ff_hot_low at 1.5 V and tt at 1.8 V (make sine-model
+on revision c105c41) every step resolves, so the dead zone stays at 0.01 mV, the resolution, and the
+hysteresis reads -0.0006 mV, under the 10 uV step. The decision at 0.01 mV takes 20.4 ns at tt at 1.5 V,
+12.2 ns at ff_hot_low and 6.8 ns at tt at 1.8 V.
