@@ -178,7 +178,8 @@ the plan's margins and modes, and T1 from the review of the model against a tran
        P2 gates keep their lvt PMOS, which they need at ss_cold. The rows sndr_margin (55.5 dB at
        1.5 V) and density_rails (0.1 and 0.9 of VDD at ff_hot_low) are the project's own.
      - sndr_margin, 55.97 dB at ff_hot and ff_hot_low at 1.5 V, 56.20 dB at tt and 57.05 dB at ss_cold (run); density_rails, 0.0023 at 0.9 VDD (run); the error budget's leakage term,
-       0.183 mV rms over eight seeds (0.49 mV before) against the 0.15 mV aimed at, listed in signoff/pending; make rails at every
+       0.183 mV rms over eight seeds (0.49 mV before) against the 0.15 mV aimed at, and 0.093 mV in
+       the budget of 7bcfd36, once the dead zone was measured (datasheet); make rails at every
        corner (datasheet); make leakage-check, the clocked check of the table, before and after
        the new gate (design notes)
    * - B3
@@ -234,7 +235,7 @@ the plan's margins and modes, and T1 from the review of the model against a tran
        clock rows, which are short, run at every corner. make quarter-rate, make rails, make resume
        and make startup record the rest. The quarter-rate runs take a 40 ns step, which gave the
        same 320 decisions as 10 ns, so a quarter-rate run costs about what a full-rate one does.
-     - the CI time in the README (1899 s on 8 cores for revision 1734179, and 1807 s for 7b3b173, where make test gives psdm.toml most of the cores); the step comparison in the design notes
+     - the CI time in the README (1899 s on 8 cores for revision 1734179, 1807 s for 7b3b173, where make test gives psdm.toml most of the cores, and 1644 s for 7bcfd36, where the agreement bench takes the density bench's run); the step comparison in the design notes
    * - M4
      - SNDR at 1.8 and 1.98 V would use an extrapolated plate fit.
      - minor
@@ -266,4 +267,5 @@ the plan's margins and modes, and T1 from the review of the model against a tran
        three-phase median the model is held at tt at 1.5 V (+0.19 dB) and misses by -1.08 dB at
        ff_hot_low and +3.54 dB at tt at 1.8 V, each inside its phases' range, with no term found
        that makes the difference (design notes, signoff/pending); over twelve phases 0.64 to 0.75 dB
-       under the transistors at all three points; the sndr rows with noise (run of @CI@)
+       under the transistors at all three points; the sndr rows with noise in the whole sign-off run of 7bcfd36: sndr and sndr_margin 56.20 dB at
+       ff_hot and ff_hot_low, 56.92 at tt, 57.02 at ss_cold; sndr_own_supply 57.77 dB at tt at 1.8 V

@@ -48,9 +48,8 @@ that V2 and FB meet it on the right, where V2 runs between two VSS shields.
 ## Results
 
 Figures of the extracted and model columns come from the whole sign-off run of `.ci/run` on a
-clean clone of revision 1734179, on this 8-core machine, with an empty HOME. Revision 7b3b173
-changes only how `make test` schedules the four configurations, and the later ones only
-documents. `signoff/psdm.toml` simulates the three leaves from their own extractions, joined by
+clean clone of revision 7bcfd36, on this 8-core machine, with an empty HOME. Later revisions change
+only documents. `signoff/psdm.toml` simulates the three leaves from their own extractions, joined by
 spice/psdm_core.spice. `signoff/psdm_core.toml` simulates the whole drawn modulator extracted
 flat, and `psdm_comparator.toml` and `psdm_clkgen.toml` each hold their block alone. The schematic
 column is `make schematic` on the circuits of revision cdc0782, before the feedback gate went to
@@ -72,16 +71,16 @@ marked own are the project's, beside the specification's.
 | input_linearity_centred (own), the same over VDD/2 +- 0.54 V | at most 0.35 mV | 0.253 mV | 0.267 mV | | schematic tt, extracted ss_cold |
 | r2_plate_coupling (own), sum of Cc(plate_r2, X)(X_P1A - X_P2)/VDD over every coupled net | at most 0.1 fF | 0 (no wiring) | 0.0859 fF | | tt, 0.3 VDD |
 | p1e_return (own), P1E rises after P1 and P1_N end | at least 0.5 ns | 1.50 ns | 2.06 ns | | ff_hot |
-| sndr, model at 1.5 V, worst of four dead-zone fractions | at least 52 dB | | 56.05 dB (model) | | ff_hot and ff_hot_low; 56.73 at tt, 56.23 at ss_cold |
-| sndr_margin (own), the same | at least 55.5 dB | | 56.05 dB (model) | | ff_hot and ff_hot_low |
-| sndr_stretch (stretch) | at least 58 dB | | 56.05 dB, missed (model) | | ff_hot and ff_hot_low |
-| sndr_own_supply (own), the same at each corner's own supply | at least 52 dB | | 56.05 dB (model) | | ff_hot_low; 58.98 at tt (1.8 V), 58.64 at ff_hot (1.98 V) |
-| sndr_quarter (own), 100 Hz in 750 Hz at 256 kHz, 1.5 V | at least 52 dB | | 55.22 dB (model) | | ff_hot and ff_hot_low; 56.09 at tt, 56.93 at ss_cold |
+| sndr, model at 1.5 V, worst of four dead-zone fractions | at least 52 dB | | 56.20 dB (model) | | ff_hot and ff_hot_low; 56.92 at tt, 57.02 at ss_cold |
+| sndr_margin (own), the same | at least 55.5 dB | | 56.20 dB (model) | | ff_hot and ff_hot_low |
+| sndr_stretch (stretch) | at least 58 dB | | 56.20 dB, missed (model) | | ff_hot and ff_hot_low |
+| sndr_own_supply (own), the same at each corner's own supply | at least 52 dB | | 56.20 dB (model) | | ff_hot_low; 57.77 at tt (1.8 V), 58.51 at ff_hot (1.98 V) |
+| sndr_quarter (own), 100 Hz in 750 Hz at 256 kHz, 1.5 V | at least 52 dB | | 55.51 dB (model) | | ff_hot and ff_hot_low; 56.83 at tt, 56.99 at ss_cold |
 | density_quarter (own), density at 0.3 and 0.7 VDD at 256 kHz | at most 0.04 | | 0.0070 | | ff_hot_low alone, 0.7 VDD |
 | power_quarter (own), VDD pin at 256 kHz | at most 1.2 uW | | 0.940 uW | | tt, 0.3 VDD |
 | nonoverlap_quarter and p1e_return_quarter (own), at 256 kHz | at least 0.5 ns | | 3.08 and 2.07 ns | | ff_hot |
 | standby_power (own), VDD pin with CLK held low | at most 6 uW | | 0.225 uW (113 nA) | | ff_hot, DOUT held high; 0.0013 uW at tt |
-| model_agreement, model against the extracted leaves | at most 0.01 | | 0.0078 | | ff_hot and ff_hot_low, 0.7 VDD |
+| model_agreement, model against the extracted leaves | at most 0.01 | | 0.0078 | | tt, 0.7 VDD |
 | decimator_bench, wrong, missing or early codes in Icarus around the model | 0 | | 0 of 600 | | tt |
 | decimator_reset, unknown outputs after reset | 0 | | 0 | | tt |
 | decimator_routing, violations after detailed routing | 0 | | 0 (stock flow) | | |
@@ -91,21 +90,29 @@ marked own are the project's, beside the specification's.
 The sign-off verdicts are SIGNOFF PASS for all four configurations, psdm, psdm_core,
 psdm_comparator and psdm_clkgen, with zero DRC errors in Magic's full rules and the kit's KLayout
 deck, an LVS match for each drawn block, and the lef check of the core's LEF passed. Only SIGNOFF
-PASS is signed off. signoff/pending still lists a target of the project's own (the error budget's
-leakage term, 0.183 against 0.15 mV, from the run of cdc0782), the schematic's input_linearity
-and the stretch SNDR, none of which gates a row.
+PASS is signed off. signoff/pending still lists the schematic's input_linearity, the model's
+misses against the transistor sine record by its three-phase median, and the stretch SNDR, none
+of which gates a row. The error budget's leakage term, which stood there at 0.183 mV, reads
+0.093 mV in the budget of 7bcfd36, inside the 0.15 mV aimed at, and left the list.
+
+The sndr rows are the model's. The model is also held against the extracted leaves on the sndr
+row's own sine, noiseless (`make sine`, `make sine-model`, the datasheet's SNDR section): by the
+median of three phases it is within 0.19 dB at tt at 1.5 V and misses by 1.08 dB at ff_hot_low and
+3.54 dB at tt at 1.8 V, each inside those phases' own range; over twelve phases it reads 0.64 to
+0.75 dB under the transistors at all three points. The comparator's dead zone now resolves to
+0.01 mV, the resolution of its ladder, at every corner.
 
 The schematic misses input_linearity at ff_hot, 0.355 mV against 0.35 mV, where the drawn and
 extracted loop filter, the product that is signed off, reads 0.092 mV. The schematic carries no wire
 loads, because the drawn cell's extraction supplies them. The miss is listed in signoff/pending.
 
-The whole of `.ci/run` took 1899 s on a clean clone of 1734179 (218 CPU minutes). The spec check
-of psdm.toml took 1532 s and its four faults 318 s, which set the time, while the other three
-configurations shared the cores with it. `make test` therefore runs them at nice 3 from revision
-7b3b173 on, so that psdm.toml keeps most of the machine. On a clean clone of 7b3b173 `.ci/run` then
-took 1807 s (211 CPU minutes), with every figure of psdm.toml the same as in the run of 1734179
-and the faults all caught again. That is still 7 s over the 30 minutes that we aim at, and the
-agreement bench's block runs are the next place to cut.
+The whole of `.ci/run` took 1644 s on a clean clone of 7bcfd36 (193 CPU minutes): the spec check
+of psdm.toml took 1352 s and its four faults 271 s, while the other three configurations shared
+the cores at nice 3. On 01cac7a it had taken 1961 s, because the finer comparator runs of the
+model's block runs cost about 13 s each and the agreement bench ran the density deck again at
+every corner and input. The agreement bench now takes the density bench's finished run of the same
+cells and corner in the same sign-off run, and runs the deck itself when there is none (design
+notes). Every figure of psdm.toml and psdm_core.toml was the same in both runs.
 
 More figures, from the whole sign-off run of revision cdc0782 and the records that name their revision, before the feedback gate went to half width:
 
@@ -125,14 +132,14 @@ More figures, from the whole sign-off run of revision cdc0782 and the records th
   7c4947f), the density moved by 4 and 6 of 256 at 0.3 and 0.7 VDD, where the design review expects
   about 5. With 1 fF added from DOUT to V2 in the extracted comparator, memory_mv read 0.162 mV with
   the ramps through 1 MOhm and 0.000 mV through 2 kOhm, at tt (doc/psdm_comparator.md).
-- The agreement bench printed gaps of 0 at three of the eight points, 0.0039 at tt and 0.7 VDD,
-  and 0.0078 at the other four. The triangular weighting gave 0.0001 to 0.0022. The model followed
-  the transistors' first 10 to 29 decisions at tt, ss_cold 0.3 VDD and ff_hot, 2 at ss_cold 0.7 VDD,
-  and differed from the first decision at ff_hot_low (doc/datasheet.md).
-- The planted faults were all caught: feedback_from_dout failed density_typical (0.30),
-  p1a_beside_r2_plate failed r2_plate_coupling (0.84 fF) while LVS still matched,
-  integrators_18_bits failed decimator_bench (312), and short_input_pmos failed sndr_margin at
-  52.62 dB at ff_hot and ff_hot_low.
+- The planted faults were all caught in the run of 7bcfd36: feedback_from_dout failed
+  density_typical (0.30), p1a_beside_r2_plate failed r2_plate_coupling (0.84 fF) while LVS still
+  matched, integrators_18_bits failed decimator_bench (312), and short_input_pmos failed
+  sndr_margin at 53.30 dB at ff_hot and ff_hot_low.
+- The agreement bench, in the run of 7bcfd36, printed gaps of 0 at three of the eight points,
+  0.0078 at tt and 0.7 VDD and 0.0039 at the other four, and the triangular weighting 0 to
+  0.0017. The model followed the transistors' first 11 to 126 decisions at tt, ss_cold 0.3 VDD and
+  ff_hot, 2 at ss_cold 0.7 VDD, and differed from the first decision at ff_hot_low.
 
 ## Mismatch and crossings
 

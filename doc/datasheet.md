@@ -10,10 +10,11 @@ converting as the cell sags.
 Every figure below names its source: the real-number model (psdm_model), the schematic, the
 extracted leaves (each leaf from its own extraction, joined by spice/psdm_core.spice), or the
 extracted whole modulator (psdm_core, drawn and extracted flat). Unless a figure names another
-run, it comes from the whole sign-off run of `.ci/run` on a clean clone of revision 1734179.
-Revision 7b3b173 changes only how `make test` schedules the configurations, and later revisions
-only documents. The error budget, the plots, the amplitude table, the rails and the mismatch
-record come from runs of revision cdc0782, before the feedback gate went to half width, and say so.
+run, it comes from the whole sign-off run of `.ci/run` on a clean clone of revision 7bcfd36, and
+later revisions change only documents. The error budget, the plots and the amplitude table come
+from the model runs of the same sign-off run (`make plots`). The
+rails and the mismatch record come from runs of revision cdc0782, before the feedback gate went to
+half width, and say so.
 
 ## Ports
 
@@ -60,12 +61,12 @@ ff_hot (1.98 V, 85 C, low) and ff_hot_low (1.5 V, 85 C, low).
 | comparator_resolution_2mv (stretch) | at most 488 ns | 11.43 ns | ss_cold, -40 C | extracted leaves |
 | comparator_offset, untrimmed sigma (reported) | none | 2.30 mV at -40 C, 2.38 mV at 85 C | ss_cold | extracted leaves |
 | nonoverlap, least gap between lines that meet at a plate | at least 0.5 ns | 3.08 ns | ff_hot | extracted leaves and extracted clock generator |
-| sndr, 0.54 V at 400 Hz in 3 kHz, 1.5 V | at least 52 dB | 56.05 dB (56.73 at tt, 56.23 at ss_cold) | ff_hot and ff_hot_low | model, parameters from the extracted leaves |
-| sndr_own_supply (own row), the same at each corner's own supply | at least 52 dB | 56.05 dB (58.98 at tt, 1.8 V; 58.64 at ff_hot, 1.98 V) | ff_hot_low | model |
-| sndr_quarter (own row), 100 Hz in 750 Hz, 256 kHz clock, 1.5 V | at least 52 dB | 55.22 dB (56.09 at tt, 56.93 at ss_cold) | ff_hot and ff_hot_low | model |
-| sndr_margin (own row), the same | at least 55.5 dB | 56.05 dB | ff_hot and ff_hot_low | model |
-| sndr_stretch (stretch) | at least 58 dB | 56.05 dB, missed | ff_hot and ff_hot_low | model |
-| model_agreement, model against transistors at 0.3 and 0.7 VDD | at most 0.01 | 0.0078 | ff_hot and ff_hot_low, 0.7 VDD | model and extracted leaves |
+| sndr, 0.54 V at 400 Hz in 3 kHz, 1.5 V | at least 52 dB | 56.20 dB (56.92 at tt, 57.02 at ss_cold) | ff_hot and ff_hot_low | model, parameters from the extracted leaves |
+| sndr_own_supply (own row), the same at each corner's own supply | at least 52 dB | 56.20 dB (57.77 at tt, 1.8 V; 58.51 at ff_hot, 1.98 V) | ff_hot_low | model |
+| sndr_quarter (own row), 100 Hz in 750 Hz, 256 kHz clock, 1.5 V | at least 52 dB | 55.51 dB (56.83 at tt, 56.99 at ss_cold) | ff_hot and ff_hot_low | model |
+| sndr_margin (own row), the same | at least 55.5 dB | 56.20 dB | ff_hot and ff_hot_low | model |
+| sndr_stretch (stretch) | at least 58 dB | 56.20 dB, missed | ff_hot and ff_hot_low | model |
+| model_agreement, model against transistors at 0.3 and 0.7 VDD | at most 0.01 | 0.0078 | tt, 0.7 VDD | model and extracted leaves |
 | decimator_bench, wrong, missing or early codes | 0 | 0 of 600 codes | tt | Icarus around the model |
 | decimator_reset, unknown outputs after reset | 0 | 0 in 268 cycles | tt | Icarus |
 | decimator_routing | 0 | 0 | | stock flow, sky130hd |
@@ -83,14 +84,16 @@ The sndr row takes the worst of four runs at 1, 0.5, 0.25 and 0 of the comparato
 zone, from 64000 periods after 2000 with a Hann window and fixed seeds. At 1.5 V ff_hot and
 ff_hot_low are the same corner. The rows marked own are the project's, beside the specification's.
 sndr_margin holds the same figure at 55.5 dB, which leaves at most about 2 dB to the circuit over
-the ideal loop at any corner. The 58 dB stretch figure is missed at every corner (56.05 to 56.73 dB),
+the ideal loop at any corner. The 58 dB stretch figure is missed at every corner (56.20 to 57.02 dB),
 and the ideal loop with kT/C noise gives only 57.3 to 58.8 dB (error budget).
 
-The agreement bench prints more than its row. The model followed the transistors' first 10 to 29
-decisions at tt, ss_cold 0.3 VDD and ff_hot, 2 at ss_cold 0.7 VDD, and differed from the first
+The agreement bench prints more than its row. The model followed the transistors' first 11 to
+126 decisions at tt, ss_cold 0.3 VDD and ff_hot, 2 at ss_cold 0.7 VDD, and differed from the first
 decision at ff_hot_low, where the comparator's trip is within 0.1 mV of V2 at the start. The
-triangular weighting of the same 256 decisions gave gaps of 0.0001 to 0.0022, so where the plain
-count differed by 2 of 256 the gap comes from the window's ends (design review, L3).
+triangular weighting of the same 256 decisions gave gaps of 0 to 0.0017, so where the plain count
+differed by 1 or 2 of 256 the gap comes from the window's ends (design review, L3). The agreement
+bench takes the density bench's run of the same corner and input when the sign-off run holds it,
+and says so.
 
 ## SNDR: the model and the transistors
 
@@ -124,8 +127,8 @@ project's own, and their rows never ease a row of the specification.
 
 | Mode | CLK | Band | Code from psdm_sinc3 | Power at tt, 1.8 V | SNDR, worst corner at 1.5 V | Source |
 |---|---|---|---|---|---|---|
-| full rate | 1.024 MHz | 3 kHz | 16 kS/s | 3.65 uW | 56.05 dB | power: extracted leaves; SNDR: model |
-| quarter rate | 256 kHz | 750 Hz | 4 kS/s | 0.94 uW | 55.22 dB | power: extracted leaves; SNDR: model |
+| full rate | 1.024 MHz | 3 kHz | 16 kS/s | 3.65 uW | 56.20 dB | power: extracted leaves; SNDR: model |
+| quarter rate | 256 kHz | 750 Hz | 4 kS/s | 0.94 uW | 55.51 dB | power: extracted leaves; SNDR: model |
 | standby | held low | | none | 0.0013 uW | | extracted leaves |
 
 Each figure of the table comes from the whole sign-off run of the revision that this datasheet
@@ -152,7 +155,7 @@ P1A lasts longer at 256 kHz, 53 to 128 ns on the extracted clock generator again
 With CLK held low the loop rests in P2, holds its charge and leaks. The standby current is set by
 the held decision, and VIN hardly moves it. At tt it is 0.38 nA with DOUT held low and 0.70 nA
 with DOUT held high, and at ff_hot 61 and 114 nA (0.12 and 0.23 uW), averaged 100 to 200 us after
-the last falling edge (standby_power, whole sign-off run of revision 1734179).
+the last falling edge (standby_power, whole sign-off run of revision 7bcfd36).
 
 ## Start-up and resume
 
@@ -184,32 +187,35 @@ loop's. Without the noise the ideal loop falls into idle tones, and any term tha
 seems to cost more than its own power. kT/C itself is worked out from the input and feedback
 units' capacitance, as white noise over half the clock. Each figure is the mean power of eight
 seeds. The table is doc/error_budget.md, written by doc/budget.py from the parameters of the sndr
-runs of the whole sign-off run of revision cdc0782. The comparator's dead zone runs at its measured
-value here, while the sndr row takes the worst of four fractions of it.
+runs of the whole sign-off run of revision 7bcfd36. The comparator's dead zone runs at its measured
+value here (0.01 mV, the resolution of its ladder), while the sndr row takes the worst of four
+fractions of it.
 
 | Term, mV rms at the input (dB for the term alone) | ff_hot_low, ff_hot | ss_cold | tt |
 |---|---|---|---|
 | quantisation of the ideal loop with kT/C noise | 0.521 (57.3) | 0.440 (58.8) | 0.476 (58.1) |
 | kT/C of the input and feedback units, worked out | 0.008 (93.8) | 0.006 (96.7) | 0.007 (95.1) |
-| comparator dead zone, hysteresis, trip and VREF | 0.215 (65.0) | 0.352 (60.7) | 0.329 (61.3) |
+| comparator dead zone, hysteresis, trip and VREF | 0.160 (67.6) | 0.199 (65.7) | 0.184 (66.3) |
 | comparator noise (estimate) | 0.208 (65.3) | 0.209 (65.2) | 0.169 (67.1) |
-| leakage | 0.183 (66.4) | 0.000 (inf) | 0.124 (69.8) |
-| capacitor ratio | 0.000 (inf) | 0.031 (81.8) | 0.000 (inf) |
-| plates after their gates open | 0.000 (inf) | 0.152 (68.0) | 0.146 (68.4) |
+| leakage | 0.093 (72.3) | 0.000 (inf) | 0.119 (70.1) |
+| capacitor ratio | 0.000 (inf) | 0.000 (inf) | 0.000 (inf) |
+| plates after their gates open | 0.000 (inf) | 0.172 (66.9) | 0.092 (72.3) |
 | coupled charge (L1, L2) | 0.000 (inf) | 0.000 (inf) | 0.000 (inf) |
-| root sum of squares | 0.628 (55.7) | 0.621 (55.8) | 0.633 (55.6) |
-| whole model, mean of 8 seeds | 0.588 (56.3) | 0.545 (56.9) | 0.566 (56.6) |
+| root sum of squares | 0.591 (56.2) | 0.553 (56.8) | 0.558 (56.7) |
+| whole model, mean of 8 seeds | 0.559 (56.7) | 0.503 (57.6) | 0.499 (57.7) |
 
 The terms do not add exactly, because each changes the loop's idle pattern as well as adding its
-own power. The spread between seeds sets a floor under each term: leakage reads 0.124 mV at tt,
+own power. The spread between seeds sets a floor under each term: leakage reads 0.119 mV at tt,
 where the gates leak far under 0.1 nA, and a term under about 0.1 mV cannot be told from zero (the
 table prints 0 where its difference of squares came out negative). kT/C is small because ten units
 sample the input and the feedback, well inside the 0.05 mV that we budgeted for it.
 
-At 85 C the leakage term is 0.183 mV, against 0.49 mV before the input gate's PMOS went from 0.35
-to 0.45 um and the model took its leakage table on the logarithm. That misses the 0.15 mV we aimed
-at, and much of what is left is the floor above, so it stands in signoff/pending. The comparator's
-static terms and its noise estimate are now the largest terms after quantisation.
+Against the budget of revision cdc0782, the comparator's static term fell from 0.215 to 0.160 mV at
+ff_hot_low and from 0.329 to 0.184 mV at tt, because the dead zone is now measured at 0.01 mV and
+no longer taken at the 0.1 mV bound. The leakage term at 85 C is 0.093 mV (0.183 mV on cdc0782 and
+0.49 mV before the input gate's PMOS went from 0.35 to 0.45 um), inside the 0.15 mV we aimed at, at
+the floor between seeds. The comparator's noise estimate is now the largest term after
+quantisation.
 
 ## Inputs near the rails
 
@@ -270,7 +276,7 @@ Ones density over the specification's window (64 periods discarded, 256 counted)
 ![The drawn modulator core](psdm_core.png)
 
 The drawn core is 243.9 x 120.0 um (29275 um2). The plots are drawn by doc/plots.py (`make plots`)
-from the runs of the whole sign-off run of revision cdc0782, and the layout picture by layout/picture.py (`make picture`).
+from the runs of the whole sign-off run of revision 7bcfd36, and the layout picture by layout/picture.py (`make picture`).
 
 ## Decimator
 

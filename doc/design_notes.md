@@ -164,7 +164,9 @@ PMOS, that its source never sits at VDD, was wrong, because VIN reaches VDD.
   drawn gate (eight seeds), against the 0.15 mV aimed at. The same difference of squares reads
   0.12 mV at tt, where the leakage is far below 0.1 nA, so that much of it is the spread between
   seeds, which three seeds left at about 0.15 mV. The budget now takes eight seeds, and the target
-  stands in signoff/pending with its best figure.
+  stood in signoff/pending with its best figure until the budget of revision 7bcfd36, where the
+  measured dead zone and the plate fit's step with FB leave it at 0.093 mV at ff_hot_low (the
+  model's transistor sine section below).
 
 
 ## Layout
@@ -338,6 +340,21 @@ revision 537aba4.
   the bit step, read 62.23, 60.90 and 62.06 dB at the three points by the same three phases. make sine-model now runs the
   twelve and prints both medians; the record judges the three-phase one, as it was set. The private
   runs of these studies used the block runs of make sine-model on revision 3f10dba.
+- **CI rose to 1961 s.** The whole `.ci/run` on a clean clone of 01cac7a took 32 min 41 s and 232
+  CPU minutes, against 1807 s for 7b3b173: the spec check of psdm.toml took 1663 s and its faults
+  274 s. The finer comparator runs add about 13 s to each of the twenty model and agreement block
+  runs (the ramps 22 s against 14 s, the ladder 6.5 s against 2.8 s), and the first eight density
+  runs, which share the machine with the other three configurations, took 448 to 488 s against
+  337 to 370 s. Three cuts were tried. The settling deck with trtol 40, as the density deck has,
+  moved input_linearity by up to 0.01 mV (0.0919 to 0.0819 mV at ff_hot) and plate_settling at tt
+  from 0.0007 to 0.0107 mV, so it was dropped. The density deck with a 20 ns step gave the same
+  decisions and power within 0.002 % at tt, but took only 4 % less time, so it was dropped too.
+  The agreement bench ran the density deck again at each corner and input, the very run that the
+  density rows make in the same sign-off run, eight runs of 350 to 490 s. It now takes the density
+  bench's run when that run has ended, printed no error and holds the same cells and corner header
+  line for line, and runs the deck itself otherwise, and says which it took. At ff_hot_low both
+  ways gave the same window terms and density_gap (0 and 0.0039) (signoff sim of the density and
+  agreement benches on 7bcfd36).
 
 ## Model fault
 
