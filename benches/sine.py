@@ -1,10 +1,4 @@
 #!/usr/bin/env python3
-"""The transistors' decisions on the sndr row's sine, and their spectrum.
-
-The same record and measurement read the model's decisions in model/sine_model.py, so the two
-are compared bin for bin: 7744 periods, the first 64 discarded, 7680 counted, Hann window,
-3 kHz band at the full-rate clock.
-"""
 import os
 import sys
 from pathlib import Path

@@ -1,14 +1,4 @@
 #!/usr/bin/env python3
-"""Writes the transistor sine record and the model beside it, from the runs of make sine and
-make sine-model, as a Markdown table: python3 model/sine_compare.py SINE_RUNS MODEL_RUNS OUTPUT NAME.
-
-SINE_RUNS and MODEL_RUNS are the two configurations' spec folders, whose run folders have the same
-names, and NAME names the runs in the output. Both records are read again here from their bits by
-the one measurement of benches/sine.py. The model is held to the transistors at the dead zone that
-it measures: SNDR within 1 dB of the model's median over three phases, and each harmonic within
-2 dB of the model's median where either record resolves it, that is, holds it at least 3 dB over
-its own floor (the noise's power in a lobe's width of bins).
-"""
 import json
 import sys
 from pathlib import Path
@@ -25,6 +15,8 @@ import spectrum  # noqa: E402
 FIGURES = ("sndr_db", "hd2_dbc", "hd3_dbc", "noise_dbc", "floor_dbc")
 HARMONICS = ("hd2_dbc", "hd3_dbc")
 FRACTIONS = (100, 50, 25, 0)
+# The model is held at its measured dead zone: SNDR within 1 dB of its median, and each harmonic
+# within 2 dB where either record holds it 3 dB or more over its floor.
 SNDR_TOLERANCE_DB = 1.0
 HARMONIC_TOLERANCE_DB = 2.0
 RESOLVED_DB = 3.0

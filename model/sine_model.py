@@ -1,12 +1,4 @@
 #!/usr/bin/env python3
-"""The model, noiseless, on the transistor sine record of benches/sine.sp.
-
-The block runs give the model's parameters at the run's corner and supply, exactly as the model
-bench of the sign-off run takes them. The model then runs without noise on the same 7744-period
-record at each dead-zone fraction, from twelve start phases of the sine, and the transistor record's
-measurement (benches/sine.py) reads each run. The median of the three phases 0, 120 and 240 degrees
-is the comparison's, and that of all twelve is printed beside it.
-"""
 import sys
 from pathlib import Path
 

@@ -355,6 +355,9 @@ revision 537aba4.
   line for line, and runs the deck itself otherwise, and says which it took. At ff_hot_low both
   ways gave the same window terms and density_gap (0 and 0.0039) (signoff sim of the density and
   agreement benches on 7bcfd36).
+- **make plots stopped on the quarter-rate runs.** It looked for the two density runs at tt by
+  name, and the quarter-rate runs at tt, added with the modes, matched as well, so it found four and
+  stopped. It now takes only the names of the full-rate runs.
 
 ## Model fault
 
