@@ -14,7 +14,7 @@ NETLISTS = $(CELLS:%=build/xschem/%.spice)
 LAYOUTS = $(CELLS:%=build/layout/%.gds) build/layout/psdm_core.gds
 VIEWS = build/layout/psdm_core.lef build/layout/psdm_core_blackbox.v
 
-.PHONY: all venv netlists layout sim test schematic crossings crossings-extracted mismatch rails quarter-rate coupling-probe leakage-check resume startup sine sine-model picture plots clean
+.PHONY: all venv netlists layout sim test schematic crossings crossings-extracted mismatch rails quarter-rate coupling-probe leakage-check resume startup sine sine-model power-split picture plots clean
 all: sim
 
 # PYTHON ENVIRONMENT
@@ -143,6 +143,11 @@ coupling-probe: venv netlists
 # The switches' leakage into V1 in clocked runs of the extracted leaves, against the model's DC table.
 leakage-check: venv netlists layout
 	signoff run records/leakage.toml
+
+# The supply power of each leaf, the FB driver and the phase-line drivers in the loop at tt, 1.8 V,
+# at both density inputs.
+power-split: venv netlists layout
+	signoff run -j 2 records/power_split.toml
 
 # The first sinc3 codes after CLK stops for 1 ms at 0.9 of VDD, at ff_hot_low.
 resume: venv netlists layout

@@ -15,7 +15,7 @@
 .csparam periods={periods}
 
 * BENCH
-* The shortest P1 that the clock may have, 45 % duty, leaves the least time to settle.
+* 45 % duty leaves P1 the least time to settle and 55 % leaves P2 the least, and the rows run both.
 vbench bench_vdd 0 {vdd}
 vclk clk_src 0 pulse(0 {vdd} {tdelay} 2n 2n {duty*tclk-2n} {tclk})
 rclk clk_src clk 1k
