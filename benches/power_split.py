@@ -3,6 +3,8 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 
 import blocks  # noqa: E402
@@ -15,6 +17,10 @@ LINES = ("P1", "P1_N", "P1A", "P1A_N", "P1B", "P1B_N", "P2", "P2_N", "P1E")
 
 # Each part's supply source; the FB driver and the phase-line drivers are taken off their leaf's VDD.
 PARTS = ("loopfilter", "comparator", "feedback", "clkgen", "lines")
+
+# The feedback plate through each P1B of the counted periods
+PLATE_FILE = "plate.txt"
+PLATE_COLUMNS = ("time", "v(xdut.p1b)", "v(xdut.xlf.plate_fb)")
 
 
 def subcircuit_span(lines, name):
@@ -120,9 +126,43 @@ def deck(header, split_netlist, input_fraction):
         measure.append(f"let {part}_uw = -1e6*supply*{part}_current")
         measure.append(f"print {part}_uw")
     measure += ["meas tran dout_high avg v(dout) from=$&count_start to=$&count_end",
-                "let dout_mean = dout_high/supply", "print dout_mean", ".endc"]
+                "let dout_mean = dout_high/supply", "print dout_mean",
+                "let supply_vdd = supply", "let window_begin = count_start", "let window_finish = count_end",
+                "print supply_vdd", "print window_begin", "print window_finish",
+                "set wr_singlescale", "set wr_vecnames", "set numdgt=7",
+                f"wrdata {PLATE_FILE} {' '.join(PLATE_COLUMNS[1:])}", ".endc"]
+    measure.insert(1, ".save " + " ".join(PLATE_COLUMNS[1:]))
     text = text.replace(".include density_measure.inc", "\n".join(measure))
     return text.replace(".control\n", ".control\nset num_threads=1\n", 1)
+
+
+def early_run(path, vdd, start, end):
+    """The feedback plate's run away from its new level at the start of each P1B that changes the
+    decision, in V: the largest and the mean, and the number of such P1B phases."""
+    data = np.loadtxt(path, skiprows=1)
+    if data.ndim != 2 or data.shape[1] != len(PLATE_COLUMNS):
+        raise MeasurementError(f"{path.name} does not hold the columns {', '.join(PLATE_COLUMNS)}")
+    time, p1b, plate = data.T
+    high = p1b > vdd / 2
+    rises = np.flatnonzero(~high[:-1] & high[1:]) + 1
+    falls = np.flatnonzero(high[:-1] & ~high[1:]) + 1
+    runs, last_target = [], None
+    for rise in rises:
+        if not start <= time[rise] <= end:
+            continue
+        later = falls[falls > rise]
+        if later.size == 0:
+            break
+        fall = later[0]
+        target = vdd if plate[fall - 1] > vdd / 2 else 0.0
+        if last_target is not None and target != last_target:
+            begin = plate[rise]
+            phase = plate[rise:fall]
+            runs.append(begin - phase.min() if target > 0 else phase.max() - begin)
+        last_target = target
+    if not runs:
+        raise MeasurementError("no P1B in the counted periods changes the decision")
+    return max(runs), float(np.mean(runs)), len(runs)
 
 
 def main():
@@ -137,6 +177,11 @@ def main():
     figures = {f"{part}_uw": blocks.printed(output, f"{part}_uw") for part in PARTS}
     figures["total_uw"] = sum(figures.values())
     figures["dout_mean"] = blocks.printed(output, "dout_mean")
+    largest, mean, changes = early_run(folder / PLATE_FILE, blocks.printed(output, "supply_vdd"),
+                                       blocks.printed(output, "window_begin"), blocks.printed(output, "window_finish"))
+    figures["early_run_max_mv"] = 1000 * largest
+    figures["early_run_mean_mv"] = 1000 * mean
+    figures["decision_changes"] = changes
     print(f"feedback_devices = {feedback_devices}")
     print(f"line_devices = {line_devices}")
     for name, number in figures.items():

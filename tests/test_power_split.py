@@ -59,3 +59,45 @@ def test_an_unknown_instance_in_the_core_fails():
     core = ".subckt psdm_core VIN VREF CLK DOUT DOUTB VDD VSS\nxextra a b VDD VSS other\n.ends psdm_core\n"
     with pytest.raises(power_split.MeasurementError):
         power_split.split_core(core)
+
+
+def plate_record(path, targets, vdd=1.8, early=0.3):
+    """P1B high for the second half of each 1 us period; the plate starts at VDD/2, first runs
+    'early' toward the last target when the decision changes, then settles on its target."""
+    rows, last = [], None
+    for period, target in enumerate(targets):
+        start = period * 1e-6
+        rows.append((start, 0.0, vdd / 2))
+        rows.append((start + 0.5e-6, vdd, vdd / 2))
+        if last is not None and target != last:
+            rows.append((start + 0.51e-6, vdd, vdd / 2 + (early if last > 0 else -early)))
+        rows.append((start + 0.6e-6, vdd, target))
+        rows.append((start + 0.99e-6, vdd, target))
+        last = target
+    rows.append((len(targets) * 1e-6, 0.0, vdd / 2))
+    lines = ["time v(xdut.p1b) v(xdut.xlf.plate_fb)"] + [" ".join(f"{value:.9g}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_the_early_run_counts_only_changes_of_decision(tmp_path):
+    path = tmp_path / "plate.txt"
+    plate_record(path, [1.8, 1.8, 0.0, 0.0, 1.8, 0.0], early=0.3)
+    largest, mean, changes = power_split.early_run(path, 1.8, 0.0, 10e-6)
+    assert changes == 3
+    assert largest == pytest.approx(0.3)
+    assert mean == pytest.approx(0.3)
+
+
+def test_a_plate_that_runs_only_toward_its_target_reads_zero(tmp_path):
+    path = tmp_path / "plate.txt"
+    plate_record(path, [1.8, 0.0, 1.8, 0.0], early=0.0)
+    largest, mean, changes = power_split.early_run(path, 1.8, 0.0, 10e-6)
+    assert changes == 3
+    assert largest == pytest.approx(0.0)
+
+
+def test_a_record_with_no_change_of_decision_fails(tmp_path):
+    path = tmp_path / "plate.txt"
+    plate_record(path, [1.8, 1.8, 1.8])
+    with pytest.raises(power_split.MeasurementError):
+        power_split.early_run(path, 1.8, 0.0, 10e-6)
