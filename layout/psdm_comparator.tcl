@@ -233,10 +233,10 @@ proc draw_psdm_comparator {} {
     comparator_paint metal2 $left 27.95 $right $top
 
     # INPUT PAIR
-    # Ten lvt fingers of 1.8/1.8: a dummy, A A B B B B A A, and a dummy. A is V2 and B is
+    # Ten lvt fingers of 1.8/0.9: a dummy, A A B B B B A A, and a dummy. A is V2 and B is
     # VREF, so both halves share one centroid. The dummies tie drain and source to the tail
     # and their gates to VSS.
-    comparator_device xpair nfet_01v8_lvt 1.8 1.8 10 0 $pair_y 1
+    comparator_device xpair nfet_01v8_lvt 1.8 0.9 10 0 $pair_y 1
     set strip_nets {tail tail drain_in tail drain_ref tail drain_ref tail drain_in tail tail}
     set strip_tracks [dict create tail $tail_y drain_in $drain_in_y drain_ref $drain_ref_y]
     for {set index 0} {$index <= 10} {incr index} {
@@ -264,8 +264,8 @@ proc draw_psdm_comparator {} {
 
     # FOOT AND LATCH NMOS
     comparator_device xm1 nfet_01v8 1 0.15 1 0 $nmos_y 0
-    comparator_device xm4 nfet_01v8 2 0.5 1 -4.18 $nmos_y 0
-    comparator_device xm5 nfet_01v8 2 0.5 1 4.18 $nmos_y 0
+    comparator_device xm4 nfet_01v8 1 0.5 1 -3.175 $nmos_y 0
+    comparator_device xm5 nfet_01v8 1 0.5 1 3.175 $nmos_y 0
     comparator_sd xm1 0 VSS $ground_y
     comparator_sd xm1 1 tail $tail_y
     comparator_gate xm1 0 P1B $clock_y
@@ -282,8 +282,8 @@ proc draw_psdm_comparator {} {
     # LATCH PMOS AND RESETS
     comparator_device xm10 pfet_01v8 0.42 0.15 1 -7.39 $pmos_y 0
     comparator_device xm8 pfet_01v8 0.42 0.15 1 -5.28 $pmos_y 0
-    comparator_device xm6 pfet_01v8 3 0.5 2 -2.6 $pmos_y 0
-    comparator_device xm7 pfet_01v8 3 0.5 2 2.6 $pmos_y 0
+    comparator_device xm6 pfet_01v8 1.5 0.5 2 -2.6 $pmos_y 0
+    comparator_device xm7 pfet_01v8 1.5 0.5 2 2.6 $pmos_y 0
     comparator_device xm9 pfet_01v8 0.42 0.15 1 5.28 $pmos_y 0
     comparator_device xm11 pfet_01v8 0.42 0.15 1 7.39 $pmos_y 0
     comparator_sd xm10 0 VDD $supply_y
@@ -343,16 +343,18 @@ proc draw_psdm_comparator {} {
         {xm15 xm14 0.15 1    sense_ref}
         {xm17 xm16 1    0.15 buffer_in}
         {xm19 xm18 1    0.15 buffer_ref}
+        {xm33 xm32 0.15 0.15 buffer_in}
         {xm22 xm20 0.15 0.15 set_n}
         {xm23 xm21 0.15 0.15 qb}
         {xm26 xm24 0.15 0.15 clear_n}
         {xm27 xm25 0.15 0.15 q}
         {xm29 xm28 0.15 0.15 qb}
         {xm31 xm30 0.15 0.15 q}
-        {xm33 xm32 0.15 0.15 q}
     }
     set gate_track [dict create sense_in $sense_in_y sense_ref $sense_ref_y buffer_in $clock_y \
         buffer_ref $track_a set_n $track_b clear_n $track_c q $q_y qb $clock_y]
+    # buffer_in reaches the FB column on a track of its own, since qb holds its first one there
+    set fb_gate_y $sense_in_y
     set column 0
     foreach entry $columns {
         lassign $entry nmos pmos nmos_l pmos_l gate_net
@@ -363,9 +365,19 @@ proc draw_psdm_comparator {} {
         comparator_device $pmos pfet_01v8 $pmos_w $pmos_l 1 $x $pmos_y 1
         set gate_low [lindex [comparator_gate_span $nmos] 1]
         set gate_high [lindex [comparator_gate_span $pmos] 0]
-        comparator_paint metal1 [expr {$x - 0.115}] $gate_low [expr {$x + 0.115}] $gate_high
-        comparator_via1 $x [dict get $gate_track $gate_net]
-        comparator_touch $gate_net [dict get $gate_track $gate_net] $x
+        if {$nmos eq "xm33"} {
+            # The FB driver turns on only with a decision, so its gates take separate nets.
+            comparator_strap buffer_in $x $gate_low $fb_gate_y
+            comparator_strap clear_n $x $gate_high $track_c
+        } else {
+            comparator_paint metal1 [expr {$x - 0.115}] $gate_low [expr {$x + 0.115}] $gate_high
+            comparator_via1 $x [dict get $gate_track $gate_net]
+            comparator_touch $gate_net [dict get $gate_track $gate_net] $x
+        }
+        if {$nmos eq "xm17"} {
+            comparator_via1 $x $fb_gate_y
+            comparator_touch buffer_in $fb_gate_y $x
+        }
         comparator_ring $nmos VSS $ground_y
         comparator_ring $pmos VDD $rail_y
         dict set logic_x $nmos $x
@@ -423,7 +435,7 @@ proc draw_psdm_comparator {} {
     comparator_pin VSS metal2 $left 1.1 [expr {$left + 0.5}] 1.9 8 inout
 
     # inner nets named by the benches
-    comparator_label q metal2 [expr {15.5 + 3.4 * 7}] $q_y
-    comparator_label qb metal2 [expr {15.5 + 3.4 * 5}] $clock_y
+    comparator_label q metal2 [dict get $logic_x xm27] $q_y
+    comparator_label qb metal2 [dict get $logic_x xm23] $clock_y
     select clear
 }

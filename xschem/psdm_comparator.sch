@@ -19,11 +19,11 @@ T {reset of the pair drain, minimum} -800 -400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -500 -240 0 0 {name=M8 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -480 -240 0 1 {name=l2 sig_type=std_logic lab=VDD}
 T {reset, minimum, has over 500 ns} -560 -400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -180 -240 0 1 {name=M6 L=0.5 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -180 -240 0 1 {name=M6 L=0.5 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -200 -240 0 0 {name=l3 sig_type=std_logic lab=VDD}
-T {latch PMOS, 6 x 0.5 for matching, wide to hold the
-common-mode dip of the sense nodes above the buffers} -330 -400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 180 -240 0 0 {name=M7 L=0.5 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {latch PMOS, 3 x 0.5, holds the common-mode dip
+of the sense nodes above the buffers} -330 -400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 180 -240 0 0 {name=M7 L=0.5 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 200 -240 0 1 {name=l4 sig_type=std_logic lab=VDD}
 T {latch PMOS, matched to M6} 120 -400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 -240 0 1 {name=M9 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -32,18 +32,18 @@ T {reset, minimum, has over 500 ns} 420 -400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 740 -240 0 1 {name=M11 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 -240 0 0 {name=l6 sig_type=std_logic lab=VDD}
 T {reset of the pair drain, minimum} 660 -400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -180 -140 0 1 {name=M4 L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -180 -140 0 1 {name=M4 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -200 -140 0 0 {name=l7 sig_type=std_logic lab=VSS}
-T {latch NMOS, 2 x 0.5 for matching,
-regeneration still a few ns at ss_cold} -470 -155 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 180 -140 0 0 {name=M5 L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {latch NMOS, 1 x 0.5, small load on the sense nodes} -470 -155 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 180 -140 0 0 {name=M5 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 200 -140 0 1 {name=l8 sig_type=std_logic lab=VSS}
 T {latch NMOS, matched to M4} 300 -155 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -220 -40 0 0 {name=M2 L=1.8 W=7.2 nf=1 mult=1 ad=2.088 as=2.088 pd=14.98 ps=14.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -220 -40 0 0 {name=M2 L=0.9 W=7.2 nf=1 mult=1 ad=2.088 as=2.088 pd=14.98 ps=14.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -200 -40 0 1 {name=l9 sig_type=std_logic lab=VSS}
-T {input pair, 7.2 x 1.8 um for an offset sigma
-near 2 mV, lvt for headroom at VREF = 0.75 V} -660 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 220 -40 0 1 {name=M3 L=1.8 W=7.2 nf=1 mult=1 ad=2.088 as=2.088 pd=14.98 ps=14.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {input pair, 7.2 x 0.9 um, short enough that its channel
+charge stays small and wide enough for the gain over the latch,
+lvt for headroom at VREF = 0.75 V} -660 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 220 -40 0 1 {name=M3 L=0.9 W=7.2 nf=1 mult=1 ad=2.088 as=2.088 pd=14.98 ps=14.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 200 -40 0 0 {name=l10 sig_type=std_logic lab=VSS}
 T {input pair, matched to M2} 420 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -20 50 0 0 {name=M1 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -58,12 +58,12 @@ C {lab_pin.sym} -520 -240 0 0 {name=l17 sig_type=std_logic lab=P1B}
 C {lab_pin.sym} -760 -240 0 0 {name=l18 sig_type=std_logic lab=P1B}
 C {lab_pin.sym} 520 -240 0 1 {name=l19 sig_type=std_logic lab=P1B}
 C {lab_pin.sym} 760 -240 0 1 {name=l20 sig_type=std_logic lab=P1B}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -420 220 0 0 {name=M34 L=1.8 W=1.8 nf=1 mult=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -420 220 0 0 {name=M34 L=0.9 W=1.8 nf=1 mult=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -400 220 0 1 {name=l21 sig_type=std_logic lab=VSS}
 T {dummy finger at the end of the pair array} -540 300 0 0 0.2 0.2 {}
 C {lab_pin.sym} -320 220 0 1 {name=l22 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -440 220 0 0 {name=l23 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 220 0 0 {name=M35 L=1.8 W=1.8 nf=1 mult=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 220 0 0 {name=M35 L=0.9 W=1.8 nf=1 mult=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 440 220 0 1 {name=l24 sig_type=std_logic lab=VSS}
 T {dummy finger, as M34} 300 300 0 0 0.2 0.2 {}
 C {lab_pin.sym} 520 220 0 1 {name=l25 sig_type=std_logic lab=tail}
@@ -151,12 +151,13 @@ T {minimum, drives 20 fF} 2625 285 0 0 0.2 0.2 {}
 C {lab_wire.sym} 2300 250 0 0 {name=l64 sig_type=std_logic lab=qb}
 C {sky130_fd_pr/pfet_01v8.sym} 2900 -250 0 0 {name=M32 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2920 -250 0 1 {name=l65 sig_type=std_logic lab=VDD}
-T {FB driver, under 10 kOhm at ss_cold
-into the 1.1 pF feedback plate} 3025 -265 0 0 0.2 0.2 {}
+T {FB driver, under 10 kOhm at ss_cold into the 1.1 pF
+feedback plate, on only after sense_ref has fallen} 3025 -265 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2900 -150 0 0 {name=M33 L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2920 -150 0 1 {name=l66 sig_type=std_logic lab=VSS}
-T {FB driver, under 10 kOhm at ss_cold} 3025 -165 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2820 -200 0 0 {name=l67 sig_type=std_logic lab=q}
+T {FB driver, on only after sense_in has fallen} 3025 -165 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2880 -250 0 0 {name=l67 sig_type=std_logic lab=clear_n}
+C {lab_pin.sym} 2880 -150 0 0 {name=l68 sig_type=std_logic lab=buffer_in}
 N -720 -300 -480 -300 {}
 N -480 -300 -200 -300 {}
 N -200 -300 200 -300 {}
@@ -314,11 +315,8 @@ N 2520 330 2520 450 {}
 N 2200 250 2300 250 {}
 N 2300 250 2480 250 {}
 N 2520 250 2600 250 {}
-N 2880 -250 2880 -200 {}
-N 2880 -200 2880 -150 {}
 N 2920 -220 2920 -200 {}
 N 2920 -200 2920 -180 {}
 N 2920 -280 2920 -310 {}
 N 2920 -120 2920 0 {}
-N 2820 -200 2880 -200 {}
 N 2920 -200 2980 -200 {}
