@@ -282,8 +282,8 @@ proc draw_psdm_comparator {} {
     # LATCH PMOS AND RESETS
     comparator_device xm10 pfet_01v8 0.42 0.15 1 -7.39 $pmos_y 0
     comparator_device xm8 pfet_01v8 0.42 0.15 1 -5.28 $pmos_y 0
-    comparator_device xm6 pfet_01v8 1.5 0.5 2 -2.6 $pmos_y 0
-    comparator_device xm7 pfet_01v8 1.5 0.5 2 2.6 $pmos_y 0
+    comparator_device xm6 pfet_01v8 1 0.5 2 -2.6 $pmos_y 0
+    comparator_device xm7 pfet_01v8 1 0.5 2 2.6 $pmos_y 0
     comparator_device xm9 pfet_01v8 0.42 0.15 1 5.28 $pmos_y 0
     comparator_device xm11 pfet_01v8 0.42 0.15 1 7.39 $pmos_y 0
     comparator_sd xm10 0 VDD $supply_y

@@ -19,11 +19,11 @@ T {reset of the pair drain, minimum} -800 -400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -500 -240 0 0 {name=M8 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -480 -240 0 1 {name=l2 sig_type=std_logic lab=VDD}
 T {reset, minimum, has over 500 ns} -560 -400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -180 -240 0 1 {name=M6 L=0.5 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -180 -240 0 1 {name=M6 L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -200 -240 0 0 {name=l3 sig_type=std_logic lab=VDD}
-T {latch PMOS, 3 x 0.5, holds the common-mode dip
-of the sense nodes above the buffers} -330 -400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 180 -240 0 0 {name=M7 L=0.5 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {latch PMOS, 2 x 0.5, still holds the common-mode dip
+of the sense nodes near 0.6 VDD, well above the buffers} -330 -400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 180 -240 0 0 {name=M7 L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 200 -240 0 1 {name=l4 sig_type=std_logic lab=VDD}
 T {latch PMOS, matched to M6} 120 -400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 -240 0 1 {name=M9 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
