@@ -423,6 +423,8 @@ proc draw_psdm_comparator {} {
     }
     comparator_touch DOUT $track_b [expr {$right - 0.2}]
     comparator_touch DOUTB $track_a [expr {$right - 0.2}]
+    # psdm_core drops its DOUTB strap onto this track 1.9 um in from the edge.
+    comparator_touch DOUTB $track_a [expr {$right - 2.4}]
     comparator_draw_tracks
 
     comparator_pin V2 metal2 $left [expr {$v2_y - 0.15}] [expr {$left + 0.5}] [expr {$v2_y + 0.15}] 1 input
