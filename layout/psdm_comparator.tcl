@@ -353,7 +353,7 @@ proc draw_psdm_comparator {} {
     }
     set gate_track [dict create sense_in $sense_in_y sense_ref $sense_ref_y buffer_in $clock_y \
         buffer_ref $track_a set_n $track_b clear_n $track_c q $q_y qb $clock_y]
-    # buffer_in reaches the FB column on a track of its own, since qb holds its first one there
+    # buffer_in reaches the FB gate on the track above its first one
     set fb_gate_y $sense_in_y
     set column 0
     foreach entry $columns {
