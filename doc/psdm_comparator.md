@@ -57,7 +57,7 @@ The noise of a StrongARM goes as one over the square root of the charge on its i
 | pair drains, common mode, each | 10.9 | 9.8 | 1.11 |
 | all four, common mode | 71.8 | 53.0 | 1.35 |
 
-The untrimmed offset sigma rose from 2.3 to 3.5 mV with the halved pair area and latch. An offset Vos moves the ones density by 2 Vos/VDD, so three sigma stand for 0.014 of the density at 1.5 V. The offset is reported and not bound.
+The untrimmed offset sigma rose from 2.3 to 3.5 mV with the halved pair area and latch. An offset Vos moves the ones density by 2 Vos/VDD, so three sigma stand for 0.014 of the density at 1.5 V. The offset is reported and not bound. In the loop the density under mismatch did not spread further: `signoff sim records/mismatch.toml density --samples 10 -j 3` on revision b292299 (10 samples at each input, tt, extracted leaves) gave a worst distance from VIN/VDD of 0.0109 and a standard deviation of 0.0045 at 0.3 VDD and 0.0046 at 0.7 VDD, against 0.0109, 0.0041 and 0.0051 on the previous cell.
 
 ## Layout
 
