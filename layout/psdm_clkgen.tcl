@@ -104,15 +104,23 @@ proc clkgen_to_rails {x length side_n side_p} {
 
 # GATES
 # Each returns a dict with its width, output x and the x of each gate link by input net.
-proc clkgen_inverter {x name_p name_n length} {
+# A delay inverter has its long device only on the side of the edge that it delays, so the
+# NMOS may be given its own length.
+proc clkgen_inverter {x name_p name_n length_p {length_n ""}} {
+    if {$length_n eq ""} {
+        set length_n $length_p
+    }
+    set length [expr {max($length_p, $length_n)}]
     set half [expr {$length / 2.0 + 0.29}]
     set centre [expr {$x + $half}]
-    clkgen_device $name_p p $length $centre
-    clkgen_device $name_n n $length $centre
+    clkgen_device $name_p p $length_p $centre
+    clkgen_device $name_n n $length_n $centre
     clkgen_gate_link $centre
-    clkgen_to_rails $centre $length -1 -1
+    set row [clkgen_rows]
+    clkgen_stretch $centre $length_n -1 [dict get $row vss] [dict get $row n_low]
+    clkgen_stretch $centre $length_p -1 [dict get $row p_high] [dict get $row vdd]
     set out [expr {$centre + $length / 2.0 + 0.51}]
-    clkgen_drains $centre $length $centre $length $out
+    clkgen_drains $centre $length_n $centre $length_p $out
     return [dict create right [expr {$out + 0.13}] out $out links [list $centre]]
 }
 
@@ -208,8 +216,8 @@ proc clkgen_ramp {x} {
 proc clkgen_columns {} {
     return {
         {nor {xm18 xm20 xm17 xm19} {p1_any clk_buf} p2_nor}
-        {inv {xm22 xm21 2.5} {p2_nor} p2_delay_n}
-        {inv {xm24 xm23 2.5} {p2_delay_n} p2_delay}
+        {inv {xm22 xm21 0.15 2.2} {p2_nor} p2_delay_n}
+        {inv {xm24 xm23 2.2 0.15} {p2_delay_n} p2_delay}
         {inv {xm26 xm25 0.15} {p2_delay} p2_int_n}
         {inv {xm28 xm27 0.15} {p2_int_n} p2_int}
         {inv {xm76 xm75 0.15} {p2_int} P2_N}
@@ -217,9 +225,10 @@ proc clkgen_columns {} {
         {nand {xm78 xm80 xm77 xm79} {p2_delay_n clk_b} P1E}
         {inv {xm2 xm1 0.15} {CLK} clk_b}
         {inv {xm4 xm3 0.15} {clk_b} clk_buf}
+        {nand {xm58 xm60 xm57 xm59} {p1b_int_n p1_int_n} p1_any}
         {nor {xm6 xm8 xm5 xm7} {p2_int clk_b} p1_nor}
-        {inv {xm10 xm9 2.5} {p1_nor} p1_delay_n}
-        {inv {xm12 xm11 2.5} {p1_delay_n} p1_delay}
+        {inv {xm10 xm9 1.6 2} {p1_nor} p1_delay_n}
+        {inv {xm12 xm11 2.5 0.15} {p1_delay_n} p1_delay}
         {inv {xm14 xm13 0.15} {p1_delay} p1_int_n}
         {inv {xm16 xm15 0.15} {p1_int_n} p1_int}
         {inv {xm64 xm63 0.15} {p1_int} P1_N}
@@ -233,13 +242,12 @@ proc clkgen_columns {} {
         {inv {xm68 xm67 0.15} {p1a_int} P1A_N}
         {inv {xm66 xm65 0.15} {p1a_int_n} P1A}
         {inv {xm40 xm39 2} {ramp_out_n} split_gap}
-        {inv {xm42 xm41 2} {split_gap} split_gap_n}
+        {inv {xm42 xm41 0.15 1.5} {split_gap} split_gap_n}
         {inv {xm44 xm43 0.15} {split_gap_n} split}
         {nand {xm52 xm54 xm51 xm53} {split p1_int} p1b_int_n}
         {inv {xm56 xm55 0.15} {p1b_int_n} p1b_int}
         {inv {xm72 xm71 0.15} {p1b_int} P1B_N}
         {inv {xm70 xm69 0.15} {p1b_int_n} P1B}
-        {nand {xm58 xm60 xm57 xm59} {p1b_int_n p1_int_n} p1_any}
     }
 }
 
@@ -258,8 +266,7 @@ proc draw_psdm_clkgen {} {
         lassign $column kind devices inputs output
         switch $kind {
             inv {
-                lassign $devices name_p name_n length
-                set gate [clkgen_inverter $x $name_p $name_n $length]
+                set gate [clkgen_inverter $x {*}$devices]
             }
             nor { set gate [clkgen_nor $x {*}$devices] }
             nand { set gate [clkgen_nand $x {*}$devices] }

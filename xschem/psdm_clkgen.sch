@@ -26,14 +26,16 @@ T {minimum, logic only} 1150 140 0 0 0.2 0.2 {}
 T {minimum, logic only} 1150 240 0 0 0.2 0.2 {}
 T {minimum, logic only} 1150 400 0 0 0.2 0.2 {}
 T {minimum, logic only} 1410 400 0 0 0.2 0.2 {}
-T {L=2.5, half of the non-overlap
-gap} 1770 240 0 0 0.2 0.2 {}
-T {L=2.5, half of the non-overlap
-gap} 1770 400 0 0 0.2 0.2 {}
-T {L=2.5, half of the non-overlap
-gap} 2130 240 0 0 0.2 0.2 {}
-T {L=2.5, half of the non-overlap
-gap} 2130 400 0 0 0.2 0.2 {}
+T {L=1.6 holds P1 past the fall
+of P1E} 1770 240 0 0 0.2 0.2 {}
+T {L=2, first part of the P2 to
+P1 gap, loaded by M12} 1770 400 0 0 0.2 0.2 {}
+T {L=2.5, rest of the P2 to P1 gap.
+Its edge starts the ramp, and
+a longer device shortened P1A
+at ff and -40 C} 2130 240 0 0 0.2 0.2 {}
+T {minimum, this edge ends P1
+and sets no gap} 2130 400 0 0 0.2 0.2 {}
 T {minimum, restores the slow
 edge} 2490 240 0 0 0.2 0.2 {}
 T {minimum, restores the slow
@@ -54,14 +56,13 @@ T {minimum, logic only} 1150 940 0 0 0.2 0.2 {}
 T {minimum, logic only} 1150 1040 0 0 0.2 0.2 {}
 T {minimum, logic only} 1150 1200 0 0 0.2 0.2 {}
 T {minimum, logic only} 1410 1200 0 0 0.2 0.2 {}
-T {L=2.5, half of the non-overlap
-gap} 1770 1040 0 0 0.2 0.2 {}
-T {L=2.5, half of the non-overlap
-gap} 1770 1200 0 0 0.2 0.2 {}
-T {L=2.5, half of the non-overlap
-gap} 2130 1040 0 0 0.2 0.2 {}
-T {L=2.5, half of the non-overlap
-gap} 2130 1200 0 0 0.2 0.2 {}
+T {minimum, the end of P2
+sets no gap} 1770 1040 0 0 0.2 0.2 {}
+T {L=2.2, P1E returns after it
+once P1 has ended} 1770 1200 0 0 0.2 0.2 {}
+T {L=2.2, rest of the P1 to P2 gap} 2130 1040 0 0 0.2 0.2 {}
+T {minimum, the end of P2
+sets no gap} 2130 1200 0 0 0.2 0.2 {}
 T {minimum, restores the slow
 edge} 2490 1040 0 0 0.2 0.2 {}
 T {minimum, restores the slow
@@ -123,10 +124,12 @@ gates and wire} 4070 1840 0 0 0.2 0.2 {}
 T {minimum, drives up to 25 fF of
 gates and wire} 4070 2000 0 0 0.2 0.2 {}
 T {P1A TO P1B GAP} 1340 2280 0 0 0.4 0.4 {}
-T {L=2 sets the P1A to P1B gap} 1510 2640 0 0 0.2 0.2 {}
-T {L=2 sets the P1A to P1B gap} 1510 2800 0 0 0.2 0.2 {}
-T {L=2 sets the P1A to P1B gap} 1870 2640 0 0 0.2 0.2 {}
-T {L=2 sets the P1A to P1B gap} 1870 2800 0 0 0.2 0.2 {}
+T {L=2 delays P1B after P1A} 1510 2640 0 0 0.2 0.2 {}
+T {L=2 sets no gap but loads the
+detector as before, and its
+load is part of P1A} 1510 2800 0 0 0.2 0.2 {}
+T {minimum, P1B ends with p1_int} 1870 2640 0 0 0.2 0.2 {}
+T {L=1.5, rest of the P1A to P1B gap} 1870 2800 0 0 0.2 0.2 {}
 T {minimum, restores the slow
 edge} 2230 2640 0 0 0.2 0.2 {}
 T {minimum, restores the slow
@@ -163,10 +166,10 @@ C {sky130_fd_pr/nfet_01v8.sym} 1360 420 0 0 {name=M7 L=0.15 W=0.42 nf=1 mult=1 a
 C {lab_pin.sym} 1080 160 0 0 {name=l10 sig_type=std_logic lab=clk_b}
 C {lab_pin.sym} 1340 420 0 0 {name=l11 sig_type=std_logic lab=clk_b}
 C {lab_pin.sym} 1080 340 0 0 {name=l12 sig_type=std_logic lab=p2_int}
-C {sky130_fd_pr/pfet_01v8.sym} 1720 260 0 0 {name=M10 L=2.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1720 420 0 0 {name=M9 L=2.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1720 260 0 0 {name=M10 L=1.6 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1720 420 0 0 {name=M9 L=2 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 2080 260 0 0 {name=M12 L=2.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2080 420 0 0 {name=M11 L=2.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2080 420 0 0 {name=M11 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 2440 260 0 0 {name=M14 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2440 420 0 0 {name=M13 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 2800 260 0 0 {name=M16 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -187,10 +190,10 @@ C {sky130_fd_pr/nfet_01v8.sym} 1360 1220 0 0 {name=M19 L=0.15 W=0.42 nf=1 mult=1
 C {lab_pin.sym} 1080 960 0 0 {name=l34 sig_type=std_logic lab=clk_buf}
 C {lab_pin.sym} 1340 1220 0 0 {name=l35 sig_type=std_logic lab=clk_buf}
 C {lab_pin.sym} 1080 1140 0 0 {name=l36 sig_type=std_logic lab=p1_any}
-C {sky130_fd_pr/pfet_01v8.sym} 1720 1060 0 0 {name=M22 L=2.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1720 1220 0 0 {name=M21 L=2.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 2080 1060 0 0 {name=M24 L=2.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2080 1220 0 0 {name=M23 L=2.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1720 1060 0 0 {name=M22 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1720 1220 0 0 {name=M21 L=2.2 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2080 1060 0 0 {name=M24 L=2.2 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2080 1220 0 0 {name=M23 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_wire.sym} 1800 1140 0 0 {name=l41 sig_type=std_logic lab=p2_delay_n}
 C {sky130_fd_pr/pfet_01v8.sym} 2440 1060 0 0 {name=M26 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2440 1220 0 0 {name=M25 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -246,8 +249,8 @@ C {lab_pin.sym} 0 2180 0 0 {name=l92 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1460 2660 0 0 {name=M40 L=2 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1460 2820 0 0 {name=M39 L=2 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1440 2740 0 0 {name=l95 sig_type=std_logic lab=ramp_out_n}
-C {sky130_fd_pr/pfet_01v8.sym} 1820 2660 0 0 {name=M42 L=2 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1820 2820 0 0 {name=M41 L=2 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1820 2660 0 0 {name=M42 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1820 2820 0 0 {name=M41 L=1.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 2180 2660 0 0 {name=M44 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2180 2820 0 0 {name=M43 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 2620 2660 0 0 {name=M52 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
