@@ -260,7 +260,9 @@ proc draw_psdm_clkgen {} {
     set outputs {P1 P1_N P1A P1A_N P1B P1B_N P2 P2_N P1E}
 
     # devices and local wiring
-    set x 0.6
+    # The row starts 3.6 um in. psdm_core places the cell by its risers and puts its own VSS strap
+    # 8.15 um right of the cell's left edge, which must land on the loop filter's VSS feed.
+    set x 3.6
     set placed {}
     foreach column [clkgen_columns] {
         lassign $column kind devices inputs output
