@@ -182,7 +182,7 @@ proc clkgen_nand {x p_left n_bottom p_right n_top} {
 # NMOS that clears the ramp sits under the output end, which keeps the ramp node short.
 proc clkgen_ramp {x} {
     set row [clkgen_rows]
-    set long 12.25
+    set long 12.2
     set half [expr {$long / 2.0 + 0.29}]
     set switch [expr {$x + 0.365}]
     set first [expr {$switch + 0.365 + 0.3 + $half}]
@@ -227,7 +227,7 @@ proc clkgen_columns {} {
         {inv {xm4 xm3 0.15} {clk_b} clk_buf}
         {nand {xm58 xm60 xm57 xm59} {p1b_int_n p1_int_n} p1_any}
         {nor {xm6 xm8 xm5 xm7} {p2_int clk_b} p1_nor}
-        {inv {xm10 xm9 1.6 2} {p1_nor} p1_delay_n}
+        {inv {xm10 xm9 2 3} {p1_nor} p1_delay_n}
         {inv {xm12 xm11 2.5 0.15} {p1_delay_n} p1_delay}
         {inv {xm14 xm13 0.15} {p1_delay} p1_int_n}
         {inv {xm16 xm15 0.15} {p1_int_n} p1_int}
