@@ -26,10 +26,12 @@ T {minimum, logic only} 1150 140 0 0 0.2 0.2 {}
 T {minimum, logic only} 1150 240 0 0 0.2 0.2 {}
 T {minimum, logic only} 1150 400 0 0 0.2 0.2 {}
 T {minimum, logic only} 1410 400 0 0 0.2 0.2 {}
-T {L=1.6 holds P1 past the fall
+T {L=2 holds P1 past the fall
 of P1E} 1770 240 0 0 0.2 0.2 {}
-T {L=2, first part of the P2 to
-P1 gap, loaded by M12} 1770 400 0 0 0.2 0.2 {}
+T {L=3, first part of the P2 to
+P1 gap, loaded by M12. Its slow
+edge also keeps P1A's spread
+over the corners within 2.8} 1770 400 0 0 0.2 0.2 {}
 T {L=2.5, rest of the P2 to P1 gap.
 Its edge starts the ramp, and
 a longer device shortened P1A
@@ -90,10 +92,10 @@ T {P1A RAMP} 980 1480 0 0 0.4 0.4 {}
 T {minimum, switch on the supply
 side keeps the long channel
 charge off the ramp} 1150 1640 0 0 0.2 0.2 {}
-T {L=12.25, two in series set the
+T {L=12.2, two in series set the
 ramp current and so the length
 of P1A} 1150 1740 0 0 0.2 0.2 {}
-T {L=12.25, two in series set the
+T {L=12.2, two in series set the
 ramp current and so the length
 of P1A} 1150 1840 0 0 0.2 0.2 {}
 T {minimum, clears the ramp early
