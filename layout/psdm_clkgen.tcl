@@ -213,6 +213,7 @@ proc clkgen_ramp {x} {
 
 # PLACEMENT TABLE
 # kind, devices, input nets (left column first), output net
+# An inverter lists its PMOS and NMOS, the PMOS length, and the NMOS length where it differs.
 proc clkgen_columns {} {
     return {
         {nor {xm18 xm20 xm17 xm19} {p1_any clk_buf} p2_nor}
