@@ -129,4 +129,4 @@ Power at tt, 1.8 V and 0.5 duty, against the cell before this revision (e11fdea)
 
 The long devices now switch 9.0 um2 of gate, the detector's included, against 13.4 um2. The extracted own figure is about 0.42 uW over the schematic one, and that is the cell's wiring: the p1_int_n, p1_int and p1b_int_n tracks run past the ramp, 10 to 12 fF each, and every net on a track carries 4 to 5 fF of drops and vias. The ramp, about 0.17 uW, is unchanged. The own nodes therefore stay well over the 0.5 uW aimed at. Getting there needs those tracks shortened, for example by a floor plan in two rows, which this revision does not attempt.
 
-In the loop the saving is smaller at 0.3 of VDD. `signoff sim signoff/psdm.toml density --corner tt --at input_fraction=0.3,0.7` on the extracted leaves gives the modulator's power as 3.575 uW at 0.3 and 2.875 uW at 0.7 of VDD with this cell, against 3.646 and 3.021 uW for e11fdea in the same run on the same machine. At 256 kHz the same runs give 0.895 and 0.726 uW, against 0.940 and 0.756 uW.
+In the loop the saving is 0.07 uW at 0.3 of VDD and 0.15 uW at 0.7, against 0.16 uW on the clock bench. `signoff sim signoff/psdm.toml density --corner tt --at input_fraction=0.3,0.7` on the extracted leaves gives the modulator's power as 3.575 uW at 0.3 and 2.875 uW at 0.7 of VDD with this cell, against 3.646 and 3.021 uW for e11fdea in the same run on the same machine. At 256 kHz the same runs give 0.895 and 0.726 uW, against 0.940 and 0.756 uW.
