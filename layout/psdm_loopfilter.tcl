@@ -170,16 +170,16 @@ proc draw_psdm_loopfilter {} {
         MN_BOT nfet_01v8 1 0.15 89.59
         MN_IN1 nfet_01v8_lvt 2.3 0.2 93.77
         MP_IN1 pfet_01v8_lvt 1.35 0.45 98.10
-        MN_IN2 nfet_01v8_lvt 5 0.3 102.63
+        MN_IN2 nfet_01v8_lvt 4 0.3 102.63
         MP_IN2 pfet_01v8_lvt 4 1 106.96
-        MN_R21 nfet_01v8_lvt 2 0.3 111.99
-        MP_R21 pfet_01v8_lvt 1 1 116.32
-        MP_R22 pfet_01v8_lvt 1 1 121.35
-        MN_R22 nfet_01v8_lvt 2 0.3 126.38
+        MN_R21 nfet_01v8_lvt 0.42 0.3 111.99
+        MP_R21 pfet_01v8_lvt 0.42 1 116.32
+        MP_R22 pfet_01v8_lvt 0.42 1 121.35
+        MN_R22 nfet_01v8_lvt 0.42 0.3 126.38
         MP_FB2 pfet_01v8_lvt 4 1 130.71
-        MN_FB2 nfet_01v8_lvt 5 0.3 135.74
+        MN_FB2 nfet_01v8_lvt 4 0.3 135.74
         MP_FB1 pfet_01v8 2 0.35 140.07
-        MN_FB1 nfet_01v8_lvt 1.5 0.3 144.45
+        MN_FB1 nfet_01v8_lvt 0.42 1 144.10
     }
     foreach {name model w l x} $devices {
         loopfilter_device $name $model $w $l $x $row_y

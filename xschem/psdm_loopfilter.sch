@@ -39,7 +39,7 @@ N 20 -100 20 -60 {lab=plate_in}
 N 20 -100 480 -100 {lab=plate_in}
 N 480 -100 860 -100 {lab=plate_in}
 C {lab_wire.sym} 480 -100 0 0 {name=l5 lab=plate_in}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -30 0 0 {name=MN_IN2 L=0.3 W=5 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -30 0 0 {name=MN_IN2 L=0.3 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 160 -30 0 0 {name=MP_IN2 L=1 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 20 -60 180 -60 {lab=plate_in}
 N 20 0 180 0 {lab=v1}
@@ -47,8 +47,8 @@ C {lab_pin.sym} -20 -30 0 0 {name=l6 lab=P2}
 C {lab_pin.sym} 140 -30 0 0 {name=l7 lab=P2_N}
 C {lab_pin.sym} 20 -30 0 1 {name=l8 lab=VSS}
 C {lab_pin.sym} 180 -30 0 1 {name=l9 lab=VDD}
-T {V1 in P2: NMOS 5/0.3 carries mid-supply} 300 -70 0 0 0.2 0.2 {}
-T {at ss_cold, lvt PMOS 4/1 for 6 nA off} 300 -50 0 0 0.2 0.2 {}
+T {V1 in P2: NMOS 4/0.3 and lvt PMOS 4/1 (6 nA off) are both} 300 -70 0 0 0.2 0.2 {}
+T {needed near 0.86 V at ss_cold and 55 % duty, the shortest P2} 300 -50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 180 0 0 1 {name=l10 lab=v1}
 T {sc_in, ten units of 6.84 x 6.84 um (97.7 fF), R1 = 1.0 MOhm at 1.024 MHz} 860 -160 0 0 0.2 0.2 {}
 T {top plate (c0) on the switched plate, bottom plate on bottom_in, each unit its own instance for its own mismatch draw} 860 -140 0 0 0.2 0.2 {}
@@ -90,7 +90,7 @@ C {lab_pin.sym} 1920 20 0 1 {name=l14 lab=VSS}
 T {bottom-plate switch, nfet_01v8 1/0.15: small, because its own channel charge} 1980 -60 0 0 0.2 0.2 {}
 T {divides between the units and the VIN-dependent resistance of the input gate} 1980 -40 0 0 0.2 0.2 {}
 N -140 120 20 120 {lab=FB}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 150 0 0 {name=MN_FB1 L=0.3 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 150 0 0 {name=MN_FB1 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 160 150 0 0 {name=MP_FB1 L=0.35 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 20 120 180 120 {lab=FB}
 N 20 180 180 180 {lab=plate_fb}
@@ -98,16 +98,16 @@ C {lab_pin.sym} -20 150 0 0 {name=l15 lab=P1B}
 C {lab_pin.sym} 140 150 0 0 {name=l16 lab=P1B_N}
 C {lab_pin.sym} 20 150 0 1 {name=l17 lab=VSS}
 C {lab_pin.sym} 180 150 0 1 {name=l18 lab=VDD}
-T {FB in P1B: passes rails only, so a} 300 110 0 0 0.2 0.2 {}
-T {standard PMOS 2/0.35 with 3 pA off. Half width,} 300 130 0 0 0.2 0.2 {}
-T {because its channel charge couples} 300 150 0 0 0.2 0.2 {}
-T {into the input plate with the bit} 300 170 0 0 0.2 0.2 {}
+T {FB in P1B: passes rails only. Standard PMOS 2/0.35,} 300 110 0 0 0.2 0.2 {}
+T {3 pA off, half width for less bit-dependent charge.} 300 130 0 0 0.2 0.2 {}
+T {NMOS 0.42/1 is slow on purpose: the plate runs less} 300 150 0 0 0.2 0.2 {}
+T {toward the old FB before a rising decision arrives} 300 170 0 0 0.2 0.2 {}
 N 20 180 20 220 {lab=plate_fb}
 N 20 220 20 260 {lab=plate_fb}
 N 20 220 480 220 {lab=plate_fb}
 N 480 220 860 220 {lab=plate_fb}
 C {lab_wire.sym} 480 220 0 0 {name=l19 lab=plate_fb}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 290 0 0 {name=MN_FB2 L=0.3 W=5 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 290 0 0 {name=MN_FB2 L=0.3 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 160 290 0 0 {name=MP_FB2 L=1 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 20 260 180 260 {lab=plate_fb}
 N 20 320 180 320 {lab=v1}
@@ -148,16 +148,16 @@ N 1660 220 1760 220 {lab=plate_fb}
 N 1660 280 1760 280 {lab=VSS}
 N 1760 280 1820 280 {lab=VSS}
 C {lab_pin.sym} 1820 280 0 1 {name=l25 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 470 0 0 {name=MN_R21 L=0.3 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 160 470 0 0 {name=MP_R21 L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 470 0 0 {name=MN_R21 L=0.3 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 160 470 0 0 {name=MP_R21 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 20 440 180 440 {lab=v1}
 N 20 500 180 500 {lab=plate_r2}
 C {lab_pin.sym} -20 470 0 0 {name=l26 lab=P2}
 C {lab_pin.sym} 140 470 0 0 {name=l27 lab=P2_N}
 C {lab_pin.sym} 20 470 0 1 {name=l28 lab=VSS}
 C {lab_pin.sym} 180 470 0 1 {name=l29 lab=VDD}
-T {V1 in P2: small, it moves one unit} 300 480 0 0 0.2 0.2 {}
-T {and its injection lands on V2} 300 500 0 0 0.2 0.2 {}
+T {V1 in P2: minimum width, one unit settles in a few ns} 300 480 0 0 0.2 0.2 {}
+T {and less injection lands on V2} 300 500 0 0 0.2 0.2 {}
 N 180 440 480 440 {lab=v1}
 N 480 440 860 440 {lab=v1}
 C {lab_wire.sym} 480 440 0 0 {name=l30 lab=v1}
@@ -166,8 +166,8 @@ N 20 540 20 580 {lab=plate_r2}
 N 20 540 480 540 {lab=plate_r2}
 N 480 540 860 540 {lab=plate_r2}
 C {lab_wire.sym} 480 540 0 0 {name=l31 lab=plate_r2}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 610 0 0 {name=MN_R22 L=0.3 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 160 610 0 0 {name=MP_R22 L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 610 0 0 {name=MN_R22 L=0.3 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 160 610 0 0 {name=MP_R22 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 20 580 180 580 {lab=plate_r2}
 N 20 640 180 640 {lab=V2}
 C {lab_pin.sym} -20 610 0 0 {name=l32 lab=P1A}
