@@ -47,7 +47,7 @@ B A B A B
 D A B A D
 ```
 
-- Each row of the map has a channel below it. A unit reaches the channel with a metal4 tab from its top plate, onto a metal3 island, and from there onto a metal2 track. The plate_in and plate_fb tracks run the whole width of the array and leave on opposite sides to their own trunks, so the two plates see mirror-image wiring. The transistor row is mirrored about the array centre as well, except for the gates' own sizes (2.3/0.2 for the input NMOS against 1.5/0.3 for the feedback NMOS).
+- Each row of the map has a channel below it. A unit reaches the channel with a metal4 tab from its top plate, onto a metal3 island, and from there onto a metal2 track. The plate_in and plate_fb tracks run the whole width of the array and leave on opposite sides to their own trunks, so the two plates see mirror-image wiring. The transistor row is mirrored about the array centre as well, except for the gates' own sizes (2.3/0.2 for the input NMOS against 0.42/1 for the feedback NMOS, which is placed so that its gate and the P1B pin keep their position).
 - Bottom plates drop onto metal2 tracks under each row, VSS low and bottom_in high, beside the MIM.
 - Units keep 1.2 um of metal3 between them and from every island, because the kit wants 1.34 um from a MIM to any other metal3. This sets the pitch of 9.9 x 11.04 um.
 - The C unit taps its top plate above the channel tracks and runs down to MP_R21 on a metal1 line under the centre column, whose units have their bottom plates at VSS. Two metal1 lines at VSS run beside it. No phase line enters the array.
@@ -88,7 +88,7 @@ From `signoff sim signoff/psdm.toml settling --corner C --at duty=0.45,0.55` at 
 
 ### Sizing attempts
 
-Each attempt was run on the extracted loop filter of e11fdea with only the changed devices' lines edited (private ngspice runs of the settling deck that signoff wrote, with its own .spiceinit). Figures are the worst over both duties at ss_cold.
+Each attempt was run on the extracted loop filter of e11fdea with only the changed devices' lines edited (private ngspice runs of the settling deck that signoff wrote, with its own .spiceinit). Figures are the worst over both duties at ss_cold. The attempts on the P2 NMOS and on the feedback gate already have the R2 gates at minimum width, and the P2 PMOS attempts keep the P2 NMOS at 5/0.3.
 
 | Attempt | plate_settling, mV | input_linearity, mV | Result |
 |---|---|---|---|
@@ -114,7 +114,7 @@ The charge that each phase line takes from psdm_clkgen was read in a private ngs
 | psdm_clkgen supply | 1.464 | 1.441 |
 | FB inverter supply | 1.746 (28 changes in 60 periods) | 1.544 (27 changes) |
 
-The second column is an edited netlist without the P2 NMOS change,. The gates on the phase lines take about a third of the 0.75 uW that the plan's power section gives for the lines, so smaller gates alone save at most a few tens of nW. The slow feedback NMOS saves more, because at a rising decision the plate runs less far toward the old FB level before FB changes (design review, D1). That figure depends on how many decisions change, which the counts above show, and a half-width feedback gate (0.75/0.3 and 1/0.35) gave 1.692 uW at 30 changes in the same run.
+The second column is an edited netlist without the P2 NMOS change. The gates on the phase lines take about a third of the 0.75 uW that the plan's power section gives for the lines, so smaller gates alone save at most a few tens of nW. The slow feedback NMOS saves more, because at a rising decision the plate runs less far toward the old FB level before FB changes (design review, D1). That figure depends on how many decisions change, which the counts above show, and a half-width feedback gate (0.75/0.3 and 1/0.35) gave 1.692 uW at 30 changes in the same run.
 
 The supply power from `signoff sim signoff/psdm.toml density --corner tt --at input_fraction=0.3,0.7` on 3d89f88 is 3.609 uW at 0.3 and 2.812 uW at 0.7 of VDD, against 3.65 and 3.02 uW before. density_typical reads 0.0031 at both inputs. The same run gave power_quarter 0.884 and 0.711 uW.
 
