@@ -100,8 +100,8 @@ C {lab_pin.sym} 20 150 0 1 {name=l17 lab=VSS}
 C {lab_pin.sym} 180 150 0 1 {name=l18 lab=VDD}
 T {FB in P1B: passes rails only. Standard PMOS 2/0.35,} 300 110 0 0 0.2 0.2 {}
 T {3 pA off, half width for less bit-dependent charge.} 300 130 0 0 0.2 0.2 {}
-T {NMOS 0.42/1 is slow on purpose: the plate runs less} 300 150 0 0 0.2 0.2 {}
-T {toward the old FB before a rising decision arrives} 300 170 0 0 0.2 0.2 {}
+T {NMOS 0.42/1 passes VSS only, and FB is undriven until} 300 150 0 0 0.2 0.2 {}
+T {the decision, so settling alone sets it (1.1 mV at 0.42/2)} 300 170 0 0 0.2 0.2 {}
 N 20 180 20 220 {lab=plate_fb}
 N 20 220 20 260 {lab=plate_fb}
 N 20 220 480 220 {lab=plate_fb}

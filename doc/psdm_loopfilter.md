@@ -27,7 +27,7 @@ Every MIM has its top plate (c0, metal4) on the switched or loop net (plate_in, 
 | MN_IN1, MP_IN1 | nfet_01v8_lvt 2.3 / 0.2, pfet_01v8_lvt 1.35 / 0.45 | little channel charge, so the input charge stays within 0.35 mV of a straight line; the PMOS at 0.45 um for 0.18 nA into v1 at VIN - v1 = 0.525 V at ff, 85 C, 1.5 V; the input plate settles to 0.12 mV at ss_cold |
 | MN_IN2, MN_FB2 | nfet_01v8_lvt 4 / 0.3 | carry the plates to v1 up to about 0.84 V at ss_cold, 1.5 V; at 4 um the plates are 0.146 mV from v1 when the shortest P2 (55 % duty) ends, and less channel charge than at 5 um improves input_linearity |
 | MP_IN2, MP_FB2 | pfet_01v8_lvt 4 / 1 | take over above 0.84 V at ss_cold, where the NMOS is nearly off; long for 6 nA off at ff, 85 C; at 3.5 um the same reading is 0.143 mV and at 2 um 0.93 mV |
-| MN_FB1 | nfet_01v8_lvt 0.42 / 1 | passes VSS only; slow on purpose (about 10 kOhm), because the plate first runs toward the old FB level for the 5 to 10 ns that a rising decision takes; at 0.42 / 2 the plate misses VSS by 1.1 mV at ss_cold after a late decision |
+| MN_FB1 | nfet_01v8_lvt 0.42 / 1 | passes VSS only, and psdm_comparator leaves FB undriven until the decision, so only settling sets its size; at 0.42 / 2 the plate misses VSS by 1.1 mV at ss_cold after a late decision |
 | MP_FB1 | pfet_01v8 2 / 0.35 | passes VDD only, 3 pA off; half the first width, because its channel charge reaches the input plate through their 35 fF with the sign of the bit; at 0.8 um the plate misses VDD by 0.67 mV at ss_cold after a late decision |
 | MN_R21, MN_R22 | nfet_01v8_lvt 0.42 / 0.3 | minimum width, because the plate is one unit and settles in a few ns, and less injection lands on V2 |
 | MP_R21, MP_R22 | pfet_01v8_lvt 0.42 / 1 | as above, low leakage |
@@ -114,7 +114,7 @@ The charge that each phase line takes from psdm_clkgen was read in a private ngs
 | psdm_clkgen supply | 1.464 | 1.441 |
 | FB inverter supply | 1.746 (28 changes in 60 periods) | 1.544 (27 changes) |
 
-The second column is an edited netlist without the P2 NMOS change. The gates on the phase lines take about a third of the 0.75 uW that the plan's power section gives for the lines, so smaller gates alone save at most a few tens of nW. The slow feedback NMOS saves more, because at a rising decision the plate runs less far toward the old FB level before FB changes (design review, D1). That figure depends on how many decisions change, which the counts above show, and a half-width feedback gate (0.75/0.3 and 1/0.35) gave 1.692 uW at 30 changes in the same run.
+The second column is an edited netlist without the P2 NMOS change. The gates on the phase lines take about a third of the 0.75 uW that the plan's power section gives for the lines, so smaller gates alone save at most a few tens of nW. The slow feedback NMOS saves more, because at a rising decision the plate runs less far toward the old FB level before FB changes (design review, D1), on the comparator of 3d89f88, which still drove FB with the last decision when P1B opened the gate. With psdm_comparator's FB now undriven until the decision, that saving is taken by the comparator instead. That figure depends on how many decisions change, which the counts above show, and a half-width feedback gate (0.75/0.3 and 1/0.35) gave 1.692 uW at 30 changes in the same run.
 
 The supply power from `signoff sim signoff/psdm.toml density --corner tt --at input_fraction=0.3,0.7` on 3d89f88 is 3.609 uW at 0.3 and 2.812 uW at 0.7 of VDD, against 3.65 and 3.02 uW before. density_typical reads 0.0031 at both inputs. The same run gave power_quarter 0.884 and 0.711 uW.
 
