@@ -28,7 +28,7 @@ XP1_N1 mid p1 mid 0 sky130_fd_pr__nfet_01v8_lvt L=0.2 W=2.3 nf=1 ad=0.667 as=0.6
 XP1_P1 mid p1_n mid vdd_load sky130_fd_pr__pfet_01v8_lvt L=0.45 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
 XP1A_N1 mid p1a mid 0 sky130_fd_pr__nfet_01v8_lvt L=0.3 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XP1A_P1 mid p1a_n mid vdd_load sky130_fd_pr__pfet_01v8_lvt L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP1B_N1 mid p1b mid 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP1B_N1 mid p1b mid 0 sky130_fd_pr__nfet_01v8_lvt L=0.3 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XP1B_P1 mid p1b_n mid vdd_load sky130_fd_pr__pfet_01v8 L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XP2_N1 mid p2 mid 0 sky130_fd_pr__nfet_01v8_lvt L=0.3 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XP2_N2 mid p2 mid 0 sky130_fd_pr__nfet_01v8_lvt L=0.3 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -179,7 +179,7 @@ proc draw_psdm_loopfilter {} {
         MP_FB2 pfet_01v8_lvt 4 1 130.71
         MN_FB2 nfet_01v8_lvt 4 0.3 135.74
         MP_FB1 pfet_01v8 2 0.35 140.07
-        MN_FB1 nfet_01v8_lvt 0.42 1 144.10
+        MN_FB1 nfet_01v8_lvt 1.5 0.3 144.45
     }
     foreach {name model w l x} $devices {
         loopfilter_device $name $model $w $l $x $row_y

@@ -90,7 +90,7 @@ C {lab_pin.sym} 1920 20 0 1 {name=l14 lab=VSS}
 T {bottom-plate switch, nfet_01v8 1/0.15: small, because its own channel charge} 1980 -60 0 0 0.2 0.2 {}
 T {divides between the units and the VIN-dependent resistance of the input gate} 1980 -40 0 0 0.2 0.2 {}
 N -140 120 20 120 {lab=FB}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 150 0 0 {name=MN_FB1 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 150 0 0 {name=MN_FB1 L=0.3 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 160 150 0 0 {name=MP_FB1 L=0.35 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 20 120 180 120 {lab=FB}
 N 20 180 180 180 {lab=plate_fb}
@@ -100,8 +100,8 @@ C {lab_pin.sym} 20 150 0 1 {name=l17 lab=VSS}
 C {lab_pin.sym} 180 150 0 1 {name=l18 lab=VDD}
 T {FB in P1B: passes rails only. Standard PMOS 2/0.35,} 300 110 0 0 0.2 0.2 {}
 T {3 pA off, half width for less bit-dependent charge.} 300 130 0 0 0.2 0.2 {}
-T {NMOS 0.42/1 passes VSS only, and FB is undriven until} 300 150 0 0 0.2 0.2 {}
-T {the decision, so settling alone sets it (1.1 mV at 0.42/2)} 300 170 0 0 0.2 0.2 {}
+T {NMOS 1.5/0.3 passes VSS only; FB is undriven until the} 300 150 0 0 0.2 0.2 {}
+T {decision, so a late decision leaves it the least time} 300 170 0 0 0.2 0.2 {}
 N 20 180 20 220 {lab=plate_fb}
 N 20 220 20 260 {lab=plate_fb}
 N 20 220 480 220 {lab=plate_fb}

@@ -27,7 +27,7 @@ Every MIM has its top plate (c0, metal4) on the switched or loop net (plate_in, 
 | MN_IN1, MP_IN1 | nfet_01v8_lvt 2.3 / 0.2, pfet_01v8_lvt 1.35 / 0.45 | little channel charge, so the input charge stays within 0.35 mV of a straight line; the PMOS at 0.45 um for 0.18 nA into v1 at VIN - v1 = 0.525 V at ff, 85 C, 1.5 V; the input plate settles to 0.12 mV at ss_cold |
 | MN_IN2, MN_FB2 | nfet_01v8_lvt 4 / 0.3 | carry the plates to v1 up to about 0.84 V at ss_cold, 1.5 V; at 4 um the plates are 0.146 mV from v1 when the shortest P2 (55 % duty) ends, and less channel charge than at 5 um improves input_linearity |
 | MP_IN2, MP_FB2 | pfet_01v8_lvt 4 / 1 | take over above 0.84 V at ss_cold, where the NMOS is nearly off; long for 6 nA off at ff, 85 C; at 3.5 um the same reading is 0.143 mV and at 2 um 0.93 mV |
-| MN_FB1 | nfet_01v8_lvt 0.42 / 1 | passes VSS only, and psdm_comparator leaves FB undriven until the decision, so only settling sets its size; at 0.42 / 2 the plate misses VSS by 1.1 mV at ss_cold after a late decision |
+| MN_FB1 | nfet_01v8_lvt 1.5 / 0.3 | passes VSS only; psdm_comparator leaves FB undriven until the decision, so after a late decision at ss_cold the plate has the least time, and at 0.42 / 1 it missed VSS by 0.302 mV at 45 % duty |
 | MP_FB1 | pfet_01v8 2 / 0.35 | passes VDD only, 3 pA off; half the first width, because its channel charge reaches the input plate through their 35 fF with the sign of the bit; at 0.8 um the plate misses VDD by 0.67 mV at ss_cold after a late decision |
 | MN_R21, MN_R22 | nfet_01v8_lvt 0.42 / 0.3 | minimum width, because the plate is one unit and settles in a few ns, and less injection lands on V2 |
 | MP_R21, MP_R22 | pfet_01v8_lvt 0.42 / 1 | as above, low leakage |
@@ -47,7 +47,7 @@ B A B A B
 D A B A D
 ```
 
-- Each row of the map has a channel below it. A unit reaches the channel with a metal4 tab from its top plate, onto a metal3 island, and from there onto a metal2 track. The plate_in and plate_fb tracks run the whole width of the array and leave on opposite sides to their own trunks, so the two plates see mirror-image wiring. The transistor row is mirrored about the array centre as well, except for the gates' own sizes (2.3/0.2 for the input NMOS against 0.42/1 for the feedback NMOS, which is placed so that its gate and the P1B pin keep their position).
+- Each row of the map has a channel below it. A unit reaches the channel with a metal4 tab from its top plate, onto a metal3 island, and from there onto a metal2 track. The plate_in and plate_fb tracks run the whole width of the array and leave on opposite sides to their own trunks, so the two plates see mirror-image wiring. The transistor row is mirrored about the array centre as well, except for the gates' own sizes (2.3/0.2 for the input NMOS against 1.5/0.3 for the feedback NMOS).
 - Bottom plates drop onto metal2 tracks under each row, VSS low and bottom_in high, beside the MIM.
 - Units keep 1.2 um of metal3 between them and from every island, because the kit wants 1.34 um from a MIM to any other metal3. This sets the pitch of 9.9 x 11.04 um.
 - The C unit taps its top plate above the channel tracks and runs down to MP_R21 on a metal1 line under the centre column, whose units have their bottom plates at VSS. Two metal1 lines at VSS run beside it. No phase line enters the array.
@@ -97,11 +97,13 @@ Each attempt was run on the extracted loop filter of e11fdea with only the chang
 | P2 PMOS at 3/1 | 0.285 | 0.19 at 55 % | too close |
 | P2 NMOS at 4/0.3 | 0.146 | 0.248 | chosen |
 | feedback gate 0.42/1 and 0.8/0.35 | 0.67 (feedback plate), 0.39 (input plate) | 0.318 | fails after a late decision |
-| feedback NMOS 0.42/1, PMOS 2/0.35 | 0.158 | 0.284 | chosen |
+| feedback NMOS 0.42/1, PMOS 2/0.35 | 0.158 | 0.284 | chosen first, then dropped with FB undriven until the decision (below) |
 | feedback NMOS 0.42/1, PMOS 1.5/0.35 | 0.189 | 0.286 | holds, 20 nW saved |
 | feedback NMOS 0.42/2 | 1.09 (feedback plate) | 0.326 | fails |
 
 At ss_cold a decision near the trip point can take 60 ns, so the feedback plate has about 230 ns of P1B left, and the input plate, which couples to it by 35 fF, must settle again after it. That limits how slow the feedback gate can be. We kept the 3.5 um P2 PMOS out, because it halves the margin at 55 % duty for 7 nW.
+
+The 0.42/1 feedback NMOS was chosen while psdm_comparator still drove FB with the last decision from the start of P1B. Once FB was left undriven until the decision, the merged leaves (revision 8416227) read plate_settling 0.302 mV at ss_cold and 45 % duty, the feedback plate at VIN = 0.57 V with FB low after a late decision (`signoff sim signoff/psdm.toml settling --corner ss_cold --at duty=0.45,0.55`). The NMOS went back to 1.5/0.3, whose gate area is about the same, so P1B carries the same charge.
 
 ### Power
 
