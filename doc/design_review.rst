@@ -9,8 +9,10 @@ and the datasheet now give those of revision cdc0782.
 
 H1 comes from the review of the first cut, and L1 to L5 from the review of the plan's layout before
 it was drawn. B1 to B5 come from the review of the built design, M1 to M5 from the review of
-the plan's margins and modes, and T1 from the review of the model against a transistor sine. Where those rows say (run), the run is the whole sign-off run of
-``.ci/run`` on revision cdc0782.
+the plan's margins and modes, T1 from the review of the model against a transistor sine, and D1
+to D3 and D5 from the review of the power plan. D4 and D6 belong to the reference and supply work
+that follows. Where the rows from H1 to T1 say (run), the run is the whole sign-off run of
+``.ci/run`` on revision cdc0782, and in D1 to D5 it is the whole sign-off run of revision bde6e38.
 
 .. list-table::
    :header-rows: 1
@@ -269,3 +271,43 @@ the plan's margins and modes, and T1 from the review of the model against a tran
        that makes the difference (design notes, signoff/pending); over twelve phases 0.64 to 0.75 dB
        under the transistors at all three points; the sndr rows with noise in the whole sign-off run of 7bcfd36: sndr and sndr_margin 56.20 dB at
        ff_hot and ff_hot_low, 56.92 at tt, 57.02 at ss_cold; sndr_own_supply 57.77 dB at tt at 1.8 V
+   * - D1
+     - The feedback gate opened on P1B while FB still held the last decision, so at every change of
+       decision the 1.1 pF feedback plate first ran 0.3 to 0.6 V the wrong way and was charged again.
+     - serious
+     - psdm_comparator drives FB only from the decision in progress (its NMOS from buffer_in, its
+       PMOS from clear_n) and leaves it undriven from the reset until the next decision, so only the
+       FB net's own 31 fF shares with the plate before the new level arrives. No new clock line was
+       needed. The model's feedback terms come from the settling sweep on the whole loop and follow
+       the new timing. The power split record measures the run and each supply.
+     - the power split record (make power-split): the run fell from 378 mV mean and 621 mV largest
+       to 16 and 19 mV at 0.3 of VDD, and the FB driver's supply from 1.61 to 1.37 uW against the
+       plate's floor of 1.28 uW (circuits of e11fdea and of 2bc0d4b); fb_settle at ss_cold 48.4 ns
+       (comparator note); plate_settling 0.061 mV at 45 % and 0.049 mV at 55 % duty at ss_cold (run); sndr_margin 56.88 dB at ff_hot and ff_hot_low, against 56.20 before (run);
+       model_agreement 0.0078 at ff_hot, 0.7 VDD, and 0 at every other corner and input (run)
+   * - D2
+     - The clock generator's target was below its ramp and logic.
+     - serious
+     - The delay stages keep their long device only on the side whose edge sets a gap, 9.0 um2 of
+       long gate where 13.4 switched, and the ramp and its detector stay. The measured split showed
+       the generator's own nodes at 1.07 uW, not 0.73, most of the difference its own wiring, so the
+       0.5 uW target was not reached and the project's 3.0 uW row is missed.
+     - the power split record: the generator's own nodes 1.074 to 0.923 uW, its line drivers 0.392
+       to 0.357 uW; nonoverlap 2.22 ns at ff_hot (run) and 1.84 ns at ff_cold_high; P1A 41.4 to 117.3 ns at
+       the crossings (make crossings-extracted); power_lean and the three recorded attempts in
+       signoff/pending and the design notes
+   * - D3
+     - plate_settling was read only at 45 % duty, where P2 is longest.
+     - serious
+     - plate_settling, input_linearity and input_linearity_centred run at 45 and 55 % duty at every
+       corner in CI, and at the crossings. The P2 gates' NMOS went to 4/0.3 and their PMOS stayed at
+       4/1, because 3/1 read 0.285 mV at 55 % duty.
+     - the settling rows at both duties (run): plate_settling 0.097 mV at worst (ff_hot, the feedback gate's leakage) and 0.061 mV at ss_cold, input_linearity 0.232 mV at ss_cold and 45 % duty; the table before and after in the
+       design notes; make crossings-extracted, where ss_passives_low at 45 % duty misses (0.626 mV,
+       signoff/pending)
+   * - D5
+     - The figure-of-merit arithmetic was off.
+     - minor
+     - The Walden figure P / (2^ENOB 2 BW) is worked from the tt power at 1.8 V and the worst
+       corner's SNDR at 1.5 V of the same run, with ENOB = (SNDR - 1.76) / 6.02 and BW = 3 kHz.
+     - the datasheet's figure of merit: 0.90 pJ per step from 3.068 uW at tt and 56.88 dB at ff_hot and ff_hot_low, against 1.15 pJ from 3.65 uW and 56.20 dB before (run)

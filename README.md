@@ -48,8 +48,8 @@ that V2 and FB meet it on the right, where V2 runs between two VSS shields.
 ## Results
 
 Figures of the extracted and model columns come from the whole sign-off run of `.ci/run` on a
-clean clone of revision 7bcfd36, on this 8-core machine, with an empty HOME. Later revisions change
-only documents. `signoff/psdm.toml` simulates the three leaves from their own extractions, joined by
+clean clone of revision bde6e38, on this 8-core machine, with an empty HOME. Its circuits are
+those of 2bc0d4b, and later revisions change only documents. `signoff/psdm.toml` simulates the three leaves from their own extractions, joined by
 spice/psdm_core.spice. `signoff/psdm_core.toml` simulates the whole drawn modulator extracted
 flat, and `psdm_comparator.toml` and `psdm_clkgen.toml` each hold their block alone. The schematic
 column is `make schematic` on the circuits of revision cdc0782, before the feedback gate went to
@@ -58,44 +58,51 @@ marked own are the project's, beside the specification's.
 
 | Row | Specification | Schematic | Extracted leaves | Extracted core or block | Corner of the worst figure |
 |---|---|---|---|---|---|
-| density_typical, distance of the ones density from VIN/VDD | at most 0.02 | 0.0008 | 0.0008 | 0.0031 | tt, 0.3 VDD |
-| density_corners, the same at every corner | at most 0.04 | 0.0047 | 0.0031 | | ss_cold, 0.7 VDD |
-| density_rails (own), the same at 0.1 and 0.9 of VDD | at most 0.04 | 0.0055 | 0.0023 | | ff_hot_low alone, both inputs |
-| power, VDD pin | at most 6 uW | 2.67 uW | 3.65 uW | 4.03 uW | tt, 0.3 VDD |
-| comparator_resolution, slower decision at 5 mV either side of the trip point, 60 mismatch samples | at most 488 ns | 4.75 ns | 9.64 ns | 9.64 ns | ss_cold |
-| comparator_resolution_2mv (stretch) | at most 488 ns | 5.36 ns | 11.43 ns | | ss_cold |
-| comparator_offset, untrimmed sigma of 30 samples (reported) | none | 1.65 / 1.92 mV | 2.30 / 2.38 mV | | ss_cold, -40 / 85 C |
-| nonoverlap, least gap between clock lines that meet at a plate | at least 0.5 ns | 2.30 ns | 3.08 ns | 3.08 ns | ff_hot |
-| plate_settling (own), plate error before its gate opens | at most 0.3 mV | 0.079 mV | 0.154 mV | | schematic ff_hot, extracted ss_cold |
-| input_linearity (own), input charge after the gates open against a straight line, 0.21 to 1.29 V | at most 0.35 mV | 0.355 mV, missed | 0.267 mV | | schematic ff_hot, extracted ss_cold |
-| input_linearity_centred (own), the same over VDD/2 +- 0.54 V | at most 0.35 mV | 0.253 mV | 0.267 mV | | schematic tt, extracted ss_cold |
-| r2_plate_coupling (own), sum of Cc(plate_r2, X)(X_P1A - X_P2)/VDD over every coupled net | at most 0.1 fF | 0 (no wiring) | 0.0859 fF | | tt, 0.3 VDD |
-| p1e_return (own), P1E rises after P1 and P1_N end | at least 0.5 ns | 1.50 ns | 2.06 ns | | ff_hot |
-| sndr, model at 1.5 V, worst of four dead-zone fractions | at least 52 dB | | 56.20 dB (model) | | ff_hot and ff_hot_low; 56.92 at tt, 57.02 at ss_cold |
-| sndr_margin (own), the same | at least 55.5 dB | | 56.20 dB (model) | | ff_hot and ff_hot_low |
-| sndr_stretch (stretch) | at least 58 dB | | 56.20 dB, missed (model) | | ff_hot and ff_hot_low |
-| sndr_own_supply (own), the same at each corner's own supply | at least 52 dB | | 56.20 dB (model) | | ff_hot_low; 57.77 at tt (1.8 V), 58.51 at ff_hot (1.98 V) |
-| sndr_quarter (own), 100 Hz in 750 Hz at 256 kHz, 1.5 V | at least 52 dB | | 55.51 dB (model) | | ff_hot and ff_hot_low; 56.83 at tt, 56.99 at ss_cold |
-| density_quarter (own), density at 0.3 and 0.7 VDD at 256 kHz | at most 0.04 | | 0.0070 | | ff_hot_low alone, 0.7 VDD |
-| power_quarter (own), VDD pin at 256 kHz | at most 1.2 uW | | 0.940 uW | | tt, 0.3 VDD |
-| nonoverlap_quarter and p1e_return_quarter (own), at 256 kHz | at least 0.5 ns | | 3.08 and 2.07 ns | | ff_hot |
-| standby_power (own), VDD pin with CLK held low | at most 6 uW | | 0.225 uW (113 nA) | | ff_hot, DOUT held high; 0.0013 uW at tt |
-| model_agreement, model against the extracted leaves | at most 0.01 | | 0.0078 | | tt, 0.7 VDD |
+| density_typical, distance of the ones density from VIN/VDD | at most 0.02 | S_DT | 0.0031 | 0.0031 | tt, both inputs |
+| density_corners, the same at every corner | at most 0.04 | S_DC | 0.0047 | | ff_hot, 0.7 VDD |
+| density_rails (own), the same at 0.1 and 0.9 of VDD | at most 0.04 | S_DR | 0.0023 | | ff_hot_low alone, both inputs |
+| power, VDD pin | at most 6 uW | S_PW | 3.07 uW | 3.26 uW | tt, 0.3 VDD |
+| power_lean (own), the same | at most 3.0 uW | | 3.07 uW, missed (signoff/pending) | | tt, 0.3 VDD |
+| comparator_resolution, slower decision at 5 mV either side of the trip point, 60 mismatch samples | at most 488 ns | S_CR | 8.50 ns | 8.50 ns | ss_cold |
+| comparator_resolution_2mv (stretch) | at most 488 ns | S_C2 | 10.23 ns | | ss_cold |
+| comparator_offset, untrimmed sigma of 30 samples (reported) | none | S_OF | 3.45 / 3.53 mV | | ss_cold, -40 / 85 C |
+| nonoverlap, least gap between clock lines that meet at a plate | at least 0.5 ns | S_NO | 2.22 ns | 2.22 ns | ff_hot |
+| plate_settling (own), plate error before its gate opens, 45 and 55 % duty | at most 0.3 mV | S_PS | 0.097 mV | | S_PSC |
+| input_linearity (own), input charge after the gates open against a straight line, 0.21 to 1.29 V, 45 and 55 % duty | at most 0.35 mV | S_IL | 0.232 mV | | S_ILC |
+| input_linearity_centred (own), the same over VDD/2 +- 0.54 V | at most 0.35 mV | S_ICE | 0.232 mV | | S_ICC |
+| r2_plate_coupling (own), sum of Cc(plate_r2, X)(X_P1A - X_P2)/VDD over every coupled net | at most 0.1 fF | 0 (no wiring) | 0.0858 fF | | tt, 0.3 VDD |
+| p1e_return (own), P1E rises after P1 and P1_N end | at least 0.5 ns | S_PE | 1.18 ns | | ff_hot |
+| sndr, model at 1.5 V, worst of four dead-zone fractions | at least 52 dB | | 56.88 dB (model) | | ff_hot and ff_hot_low; 57.27 at tt, 57.77 at ss_cold |
+| sndr_margin (own), the same | at least 55.5 dB | | 56.88 dB (model) | | ff_hot and ff_hot_low |
+| sndr_stretch (stretch) | at least 58 dB | | 56.88 dB, missed (model) | | ff_hot and ff_hot_low |
+| sndr_own_supply (own), the same at each corner's own supply | at least 52 dB | | 56.88 dB (model) | | ff_hot_low; 58.25 at tt (1.8 V), 58.59 at ff_hot (1.98 V) |
+| sndr_quarter (own), 100 Hz in 750 Hz at 256 kHz, 1.5 V | at least 52 dB | | 55.80 dB (model) | | ff_hot and ff_hot_low; 57.20 at tt, 57.80 at ss_cold |
+| density_quarter (own), density at 0.3 and 0.7 VDD at 256 kHz | at most 0.04 | | 0.0047 | | ff_hot_low alone, 0.3 VDD |
+| power_quarter (own), VDD pin at 256 kHz | at most 1.2 uW | | 0.763 uW | | tt, 0.3 VDD |
+| nonoverlap_quarter and p1e_return_quarter (own), at 256 kHz | at least 0.5 ns | | 2.22 and 1.18 ns | | ff_hot |
+| standby_power (own), VDD pin with CLK held low | at most 6 uW | | 0.129 uW (71 nA) | | ff_hot; 0.0007 uW at tt |
+| model_agreement, model against the extracted leaves | at most 0.01 | | 0.0078 | | ff_hot, 0.7 VDD |
 | decimator_bench, wrong, missing or early codes in Icarus around the model | 0 | | 0 of 600 | | tt |
 | decimator_reset, unknown outputs after reset | 0 | | 0 | | tt |
 | decimator_routing, violations after detailed routing | 0 | | 0 (stock flow) | | |
 | decimator_setup, 5 % derate | at least 0 ns | | 471.7 ns (routed) | | ss, -40 C, 1.44 V |
 | decimator_hold, 5 % derate | at least 0 ns | | 0.259 ns (routed) | | ff, -40 C, 1.95 V |
 
-The sign-off verdicts are SIGNOFF PASS for all four configurations, psdm, psdm_core,
-psdm_comparator and psdm_clkgen, with zero DRC errors in Magic's full rules and the kit's KLayout
-deck, an LVS match for each drawn block, and the lef check of the core's LEF passed. Only SIGNOFF
-PASS is signed off. signoff/pending still lists the schematic's input_linearity, the model's
-misses against the transistor sine record by its three-phase median, and the stretch SNDR, none
-of which gates a row. The error budget's leakage term, which stood there at 0.183 mV, reads
-0.093 mV in the budget of 7bcfd36, inside the 0.15 mV aimed at, and left the list.
+The sign-off verdicts are SIGNOFF PASS for psdm_core, psdm_comparator and psdm_clkgen, and
+SIGNOFF OPEN for psdm, whose one failed row is the project's own power_lean: 3.07 uW at tt and
+0.3 of VDD against 3.0 uW, after three recorded attempts, listed in signoff/pending. Every row of
+the specification passes, with zero DRC errors in Magic's full rules and the kit's KLayout deck, an
+LVS match for each drawn block, and the lef check of the core's LEF passed. Only SIGNOFF PASS is
+signed off, so psdm stays open until power_lean is met. signoff/pending also lists plate_settling
+at one crossing (ss_passives_low, a record outside CI), the schematic's input_linearity, the
+model's misses against the transistor sine record by its three-phase median, and the stretch SNDR.
 
-The sndr rows are the model's. The model is also held against the extracted leaves on the sndr
+The power work of this revision took the modulator from 3.65 to 3.07 uW at tt and 0.3 of VDD
+(datasheet, Power). psdm_comparator now drives FB only from the decision in progress, its sense
+amplifier is leaner, the clock generator's delay stages are long on one side only, and the loop
+filter's R2 and P2 gates are lighter. The settling rows run at 45 and 55 % duty.
+
+The sndr rows are the model's. On the circuits before the power work the model was also held against the extracted leaves on the sndr
 row's own sine, noiseless (`make sine`, `make sine-model`, the datasheet's SNDR section): by the
 median of three phases it is within 0.19 dB at tt at 1.5 V and misses by 1.08 dB at ff_hot_low and
 3.54 dB at tt at 1.8 V, each inside those phases' own range; over twelve phases it reads 0.64 to
@@ -106,15 +113,16 @@ The schematic misses input_linearity at ff_hot, 0.355 mV against 0.35 mV, where 
 extracted loop filter, the product that is signed off, reads 0.092 mV. The schematic carries no wire
 loads, because the drawn cell's extraction supplies them. The miss is listed in signoff/pending.
 
-The whole of `.ci/run` took 1644 s on a clean clone of 7bcfd36 (193 CPU minutes): the spec check
-of psdm.toml took 1352 s and its four faults 271 s, while the other three configurations shared
-the cores at nice 3. On 01cac7a it had taken 1961 s, because the finer comparator runs of the
+The whole of `.ci/run` took 1619 s on a clean clone of bde6e38 (188 CPU minutes): the spec check
+of psdm.toml took 1326 s and its four faults 272 s, while the other three configurations shared
+the cores at nice 3. The settling rows at both duties added four settling runs. On 7bcfd36 it had
+taken 1644 s. On 01cac7a it had taken 1961 s, because the finer comparator runs of the
 model's block runs cost about 13 s each and the agreement bench ran the density deck again at
 every corner and input. The agreement bench now takes the density bench's finished run of the same
 cells and corner in the same sign-off run, and runs the deck itself when there is none (design
 notes). Every figure of psdm.toml and psdm_core.toml was the same in both runs.
 
-More figures, from the whole sign-off run of revision cdc0782 and the records that name their revision, before the feedback gate went to half width:
+More figures, from the whole sign-off run of revision cdc0782 and the records that name their revision, before the feedback gate went to half width, except where an item names bde6e38:
 
 - The densities of the extracted leaves were 0.3008 and 0.6992 at tt, 0.3047 and 0.6992 at
   ss_cold, 0.2969 and 0.6992 at ff_hot, 0.2969 and 0.7031 at ff_hot_low, and 0.1016 and 0.9023 at
@@ -132,30 +140,33 @@ More figures, from the whole sign-off run of revision cdc0782 and the records th
   7c4947f), the density moved by 4 and 6 of 256 at 0.3 and 0.7 VDD, where the design review expects
   about 5. With 1 fF added from DOUT to V2 in the extracted comparator, memory_mv read 0.162 mV with
   the ramps through 1 MOhm and 0.000 mV through 2 kOhm, at tt (doc/psdm_comparator.md).
-- The planted faults were all caught in the run of 7bcfd36: feedback_from_dout failed
-  density_typical (0.30), p1a_beside_r2_plate failed r2_plate_coupling (0.84 fF) while LVS still
+- The planted faults were all caught in the run of bde6e38: feedback_from_dout failed
+  density_typical (0.70), p1a_beside_r2_plate failed r2_plate_coupling (0.84 fF) while LVS still
   matched, integrators_18_bits failed decimator_bench (312), and short_input_pmos failed
-  sndr_margin at 53.30 dB at ff_hot and ff_hot_low.
-- The agreement bench, in the run of 7bcfd36, printed gaps of 0 at three of the eight points,
-  0.0078 at tt and 0.7 VDD and 0.0039 at the other four, and the triangular weighting 0 to
-  0.0017. The model followed the transistors' first 11 to 126 decisions at tt, ss_cold 0.3 VDD and
-  ff_hot, 2 at ss_cold 0.7 VDD, and differed from the first decision at ff_hot_low.
+  sndr_margin at 53.41 dB at ff_hot and ff_hot_low.
+- The agreement bench, in the run of bde6e38, printed a gap of 0 at seven of the eight points and
+  0.0078 at ff_hot and 0.7 VDD, and the triangular weighting 0 to 0.0006. The model followed the
+  transistors' first 20 to 50 decisions except at ss_cold 0.3 VDD (5) and ff_hot 0.7 VDD (2).
 
 ## Mismatch and crossings
 
 The density under mismatch ran at tt on the extracted leaves, 10 fixed-seed samples at each input
-(`make mismatch`, records/mismatch.toml, on the circuits of revision cdc0782). The worst distance
+(`make mismatch`, records/mismatch.toml). With the leaner comparator (revision b292299, the other
+leaves of e11fdea) the worst distance was 0.0109 and the standard deviation 0.0045 and 0.0046. On
+the circuits of revision cdc0782 the worst distance
 from VIN/VDD was 0.0109 (0.7 VDD, sample 2), against 0.02, and the density's standard deviation was
 0.0041 at 0.3 VDD and 0.0051 at 0.7 VDD. With the input gate before it (revision a442a03) the same
 record gave 0.0086, 0.0037 and 0.0032. An offset Vos moves the density by 2 Vos/VDD, so the
-comparator's extracted offset sigma of 2.3 mV stands for about 0.0026 of it, and the rest of the
+comparator's extracted offset sigma, 2.3 mV then and 3.5 mV now, stands for about 0.0026 and 0.0039 of it at 1.8 V, and the rest of the
 spread is the window's end term of up to about 0.007.
 
 Each block's shortest bench also ran at the crossings of the specified ranges, on the schematics
-and on the extracted leaves (doc/crossings.md), and the settling bench ran there again on the
-extracted leaves after the input gate changed. Every extracted figure met its bound. The schematic
-of psdm_clkgen, which has no wire loads, gave P1A 37.3 ns at ff, 1.98 V and -40 C, where the drawn
-cell gives 41.8 ns against 40 ns.
+and on the extracted leaves (doc/crossings.md). On the leaves of 2bc0d4b (`make crossings-extracted`)
+every figure met its bound except plate_settling at ss_passives_low and 45 % duty, 0.626 mV against
+0.3 mV, after a decision of 146 ns that the noiseless loop made with V2 almost on the trip point
+(signoff/pending). P1A was 41.4 to 117.3 ns. The schematic of psdm_clkgen, which has no wire loads,
+gave P1A 37.3 ns at ff, 1.98 V and -40 C before the power work, and was not run at the crossings
+again.
 
 ## Ports of psdm_core
 
@@ -172,9 +183,9 @@ cell gives 41.8 ns against 40 ns.
 
 | Mode | CLK | Band | Code | Power at tt, 1.8 V | SNDR, worst corner at 1.5 V | Run |
 |---|---|---|---|---|---|---|
-| full rate | 1.024 MHz | 3 kHz | 16 kS/s | 3.65 uW (extracted leaves) | 56.05 dB (model) | sign-off run of 1734179 |
-| quarter rate | 256 kHz | 750 Hz | 4 kS/s | 0.94 uW (extracted leaves) | 55.22 dB (model) | sign-off run of 1734179 |
-| standby | held low | | | 0.0013 uW (extracted leaves) | | sign-off run of 1734179 |
+| full rate | 1.024 MHz | 3 kHz | 16 kS/s | 3.07 uW (extracted leaves) | 56.88 dB (model) | sign-off run of bde6e38 |
+| quarter rate | 256 kHz | 750 Hz | 4 kS/s | 0.76 uW (extracted leaves) | 55.80 dB (model) | sign-off run of bde6e38 |
+| standby | held low | | | 0.0007 uW (extracted leaves) | | sign-off run of bde6e38 |
 
 The specification's rows, 52 dB among them, are the full-rate mode's. The quarter-rate and standby
 rows are the project's own. After a stop the chip must reset psdm_sinc3 (Integration below).
@@ -184,17 +195,19 @@ rows are the project's own. After a stop the chip must reset psdm_sinc3 (Integra
 psdm_core is a block of 243.9 x 120.03 um. `make layout` writes its LEF abstract,
 build/layout/psdm_core.lef (CLASS BLOCK, obstructions over everything but the pins, wells tied
 inside), and a blackbox module with its power pins, build/layout/psdm_core_blackbox.v, both from
-the drawn core. Neither is committed. signoff's lef check runs on the LEF in psdm_core.toml.
+the drawn core. Neither is committed. signoff's lef check runs on the LEF in psdm_core.toml. The
+pins below are those of the LEF of revision bde6e38. The redrawn clock generator moved VDD, VSS, CLK
+and VREF by 0.1 to 2.3 um from where they stood before the power work.
 
 | Pin | Direction | Layer | Where, um from the lower left corner | Edge |
 |---|---|---|---|---|
 | VIN | input | met2 | x 0 to 94.18, y 43.15 to 43.65 | west |
-| VREF | input | met2 | x 229.97 to 243.9, y 24.70 to 25.00 | east |
-| CLK | input | met2 | x 92.72 to 93.00, y 0 to 14.72 | south |
+| VREF | input | met2 | x 228.62 to 243.9, y 24.70 to 25.00 | east |
+| CLK | input | met2 | x 92.81 to 93.09, y 0 to 14.72 | south |
 | DOUT | output | met3 | x 178.15 to 178.45, y 0 to 9.25 | south |
 | DOUTB | output | met3 | x 176.95 to 177.25, y 0 to 9.95 | south |
-| VDD | power | met3 | x 70.59 to 71.11, y 0 to 28.95 | south |
-| VSS | ground | met4 | x 81.70 to 82.30, y 0 to 30.05 | south |
+| VDD | power | met3 | x 68.29 to 68.81, y 0 to 28.95 | south |
+| VSS | ground | met4 | x 79.40 to 80.00, y 0 to 30.05 | south |
 
 - The supply is 1.5 to 1.98 V, and VDD and VSS carry a few microamperes. The modulator is
   ratiometric, so VIN should come from a bridge or divider on the same VDD, through at most
@@ -222,7 +235,7 @@ the SKY130 PDK under PDK_ROOT. numpy, scipy and pytest go into build/venv, which
 | `make sim BENCH=comparator CORNER=ss_cold` | one bench at one corner while designing |
 | `make layout`, `make picture` | the layout, the core's LEF and its blackbox module into build/layout, and doc/psdm_core.png from the layout |
 | `make schematic` | the benches of psdm.toml on the schematics, for the schematic column |
-| `make crossings`, `make crossings-extracted`, `make mismatch`, `make rails`, `make quarter-rate`, `make resume`, `make startup`, `make leakage-check`, `make coupling-probe` | the records outside CI |
+| `make crossings`, `make crossings-extracted`, `make mismatch`, `make rails`, `make quarter-rate`, `make power-split`, `make resume`, `make startup`, `make leakage-check`, `make coupling-probe` | the records outside CI |
 | `make sine`, `make sine-model SINE_NAME=...` | the extracted leaves, noiseless, on the sndr row's sine at tt and ff_hot_low at 1.5 V and at tt at 1.8 V (about two CPU-hours each, side by side), then the model on the same record and doc/sine_record.md, the table of both |
 | `make plots RUNS=... RUN_NAME=...` | the datasheet's plots and error budget from the spec folder of a whole run of psdm.toml |
 | `bash .ci/run` | CI: installs what it uses, then `make test`, and prints `signoff/pending` |
@@ -239,12 +252,12 @@ means that everything that failed is on the pending list, which CI accepts and p
 | `layout/psdm_loopfilter.tcl`, `psdm_comparator.tcl`, `psdm_clkgen.tcl`, `psdm_core.tcl` | one drawing script a cell, each with its own helpers |
 | `layout/picture.py` | renders doc/psdm_core.png from the core's GDS |
 | `layout/psdm_core_lef.tcl`, `layout/blackbox.py` | the Magic script that writes the core's LEF, and the script that writes the blackbox module from the LEF's pins |
-| `benches/` | the ngspice decks (density with its Python post-processing and a deck for the flat core, comparator with the decks of the model's comparator runs, clockgen, settling, standby, and the resume, start-up and transistor sine records with their post-processing and the Icarus bench that plays the resume's decisions into psdm_sinc3) and the coupling sum; the clocked leakage check (leakage.py) |
+| `benches/` | the ngspice decks (density with its Python post-processing and a deck for the flat core, comparator with the decks of the model's comparator runs, clockgen, settling, standby, and the resume, start-up and transistor sine records with their post-processing and the Icarus bench that plays the resume's decisions into psdm_sinc3) and the coupling sum; the clocked leakage check (leakage.py); the power split (power_split.py) |
 | `model/` | the real-number model (psdm_model.sv) with its testbench, the block runs that make its parameters (blocks.py, comparator_runs.py), the model and agreement benches, the SNDR measurement (spectrum.py), and the model's run on the transistor sine record with the script that writes doc/sine_record.md (sine_model.py, sine_compare.py) |
 | `rtl/` | the decimator (psdm_sinc3.sv) with its two benches and the script that runs them |
 | `flow/` | the stock OpenROAD flow's configuration and the script that runs it and times the routed block |
 | `signoff/` | the locked limits, the four sign-off configurations and the pending list |
-| `records/` | the configurations of the crossings, mismatch, rails, quarter-rate, resume, start-up, leakage, coupling and transistor sine records, outside CI |
+| `records/` | the configurations of the crossings, mismatch, rails, quarter-rate, resume, start-up, leakage, coupling, transistor sine and power split records, outside CI |
 | `tests/` | tests of the measurements (density, coupling, spectrum, comparator runs, model benches, leakage check, decimator bench), their made-up inputs in tests/cases/, and the planted faults |
 | `doc/datasheet.md` | the datasheet, with doc/plots.py and doc/budget.py, which draw its plots and write doc/error_budget.md and doc/sndr_amplitude.md |
 | `doc/design_review.rst` | the reviews of the plan, the first cut and the built design, each case with the run that covers it |

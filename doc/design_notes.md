@@ -480,3 +480,105 @@ leaves, unless an entry says otherwise.
 - **The resume bench keeps the 10 ns step through the 1 ms stop.** The run is 8 min 50 s of CPU for
   640 clocked periods and the stop, so no longer step was needed, and none had to be shown to give
   the same decisions.
+
+## Power (design review D1 to D3)
+
+The power split is a record outside CI (`make power-split`, records/power_split.toml). It runs the
+density bench's deck at tt, 1.8 V on the extracted leaves with each leaf on its own supply source,
+and moves the PMOS of the FB driver and of the nine phase-line drivers to sources of their own, so
+the comparator and clock generator rows are their own nodes alone. It also reads how far the
+feedback plate first runs away from its new level at each change of decision. The sum of the five
+sources equals the density bench's power_uw of the same cells (3.6458 uW in both at 0.3 of VDD on
+the circuits of e11fdea).
+
+| Part, uW at 0.3 / 0.7 of VDD unless marked | Before (circuits of e11fdea) | After (revision 2bc0d4b) |
+|---|---|---|
+| FB driver, which charges the feedback plate | 1.609 / 0.969 | 1.369 / 0.596 |
+| psdm_comparator without its FB driver | 0.570 / 0.586 | 0.419 / 0.423 |
+| psdm_clkgen's own nodes | 1.074 / 1.074 | 0.923 / 0.922 |
+| the nine phase-line drivers | 0.392 / 0.392 | 0.357 / 0.358 |
+| psdm_loopfilter's VDD pin (wells only) | under 0.001 | under 0.001 |
+| total | 3.646 / 3.021 | 3.068 / 2.298 |
+| feedback plate's run the wrong way at a change of decision, mean, mV | 378 / 407 | 16 / 17 |
+| the same, largest, mV | 621 / 661 | 19 / 20 |
+| changes of decision in the 256 counted periods | 82 / 110 | 107 / 114 |
+
+- **The plan's split was off.** The plan put about 0.75 uW in the phase lines and 0.73 uW in the
+  clock generator's own nodes. The split measured 0.39 uW in the lines and 1.07 uW in the
+  generator. A switch gate whose channel sits near mid-supply takes only about 3 fF/um2 of its
+  swing, so the 18 um2 of gate on the lines carry less than a third of what was estimated, and the
+  generator's own extracted wiring (about 123 fF) adds about 0.42 uW over its schematic.
+- **The feedback plate ran the wrong way (D1).** Before the change the plate first ran 0.38 V on
+  average, 0.62 V at most, toward the last decision at each of the 82 changes of decision in the
+  256 counted periods at 0.3 of VDD. FB is now driven only by the decision in progress (the
+  comparator's note), and the run is 16 mV on average, 20 mV at most, the share of the FB net's own
+  31 fF of wire. The FB driver's supply fell from 1.61 to 1.37 uW against the plate's own floor
+  of 1.28 uW.
+- **The feedback gate's NMOS at 0.42/1 failed plate_settling once FB waited for the decision.**
+  The loop filter's lighter gates were sized while FB still followed the last decision from the start
+  of P1B, and a slow feedback NMOS then cut the wrong-way run. With the new comparator FB is undriven
+  until the decision, and the merged leaves (revision 8416227) read plate_settling 0.302 mV at ss_cold
+  and 45 % duty: the feedback plate at VIN = 0.57 V, FB low after a late decision. The NMOS went back
+  to 1.5/0.3, which has about the same gate area, and the row reads 0.061 mV (revision 2bc0d4b,
+  `signoff sim signoff/psdm.toml settling --corner ss_cold --at duty=0.45,0.55`).
+- **The comparator's first redraw shorted its tail to drain_in.** The narrower pair fingers of
+  0.9 um length moved the strip pitch under the latch NMOS straps. The latch NMOS moved to x = +-3.175
+  um. The move also took the DOUTB track off the strap that psdm_core drops 1.9 um in from the
+  cell's edge, and the core's LVS failed until the track was extended.
+- **A current-starved inverter gave no delay.** In the clock generator a minimum inverter with a
+  long series PMOS (2.5 to 8 um) gave less gap, 0.96 down to 0.76 ns at tt, because the long
+  channel's charge reaches the output as soon as the switch opens. The delay stages instead have
+  their long device on the one side whose edge sets a gap, and 9.0 um2 of long gate switch where 13.4
+  did.
+- **P1A's spread over the corners widened to 2.84 to 2.89** with the one-sided stages, because P1A
+  depends on the shape of the P1 chain's edge that starts the ramp. The stage that starts P1 went to
+  an NMOS of 3 um and the ramp to 12.2 um, which gives 2.78 and P1A of 41.8 to 116.2 ns.
+- **The core's LVS found VDD shorted to VSS** after the clock generator's risers moved. psdm_core
+  places its VSS strap 8.15 um from the generator's left edge, and it landed on the loop filter's VDD
+  riser. The generator's row now starts 3.6 um in, which puts the strap back on the VSS feed. The
+  strap's place still depends on that margin.
+- **Private settling runs disagreed with signoff's.** signoff runs ngspice with its own .spiceinit
+  (ngbehavior=hsa). Private runs copy it, and then agree exactly.
+- **Smaller switch gates saved little.** The P2 gates' PMOS at 3.5/1 saved 7 nW and took half the
+  margin of plate_settling at 55 % duty, at 3/1 it read 0.285 mV and at 2/1 0.93 mV, so they stay at
+  4/1. The R2 gates went to minimum width and the P2 NMOS to 4/0.3.
+
+### Attempts at 3.0 uW
+
+The project's own row power_lean holds the power at tt at 3.0 uW. Three attempts are recorded, each
+with the power split record on the extracted leaves at 0.3 of VDD:
+
+| Attempt | Total, uW | Run |
+|---|---|---|
+| the comparator with FB driven only after the decision, its pair at 7.2/0.9 and its latch at 1/0.5 and 2/0.5 | 3.242 | the comparator of revision b292299 on e11fdea's other leaves |
+| with the clock generator's one-sided delay stages and the loop filter's lighter gates | 3.068 | revision 2bc0d4b, signed off |
+| with the clock generator's long tracks planned on metal3 and metal4 and its ramp at 12.0 um | 3.033 | revision c4c3443, not merged |
+
+- The third attempt took the generator's own nodes from 0.923 to 0.902 uW. The rest of its 0.035 uW
+  was a different sequence of decisions in the comparator and feedback rows, and P1A at ff, 1.98 V,
+  -40 C went from 41.8 to 41.1 ns. It was not merged, and the row stays in signoff/pending.
+- Moving a track's capacitance only shifts it between nets. A 1.4 um track pitch saved 0.015 uW,
+  and the p1_any NAND next to the ramp raised the power. The generator's own wiring, about 0.4 uW
+  over its schematic, is what is left, by a floor plan that shortens the three tracks past the ramp.
+
+### Settling at both duties (D3)
+
+`signoff sim signoff/psdm.toml settling --corner C --at duty=0.45,0.55` on the extracted leaves, in
+mV. At 55 % duty and ss_cold plate_settling is all the P2 share, as the review found.
+
+| Corner | Duty | plate_settling, e11fdea | plate_settling, bde6e38 | input_linearity, e11fdea | input_linearity, bde6e38 | centred, e11fdea | centred, bde6e38 |
+|---|---|---|---|---|---|---|---|
+| tt | 0.45 | 0.0007 | 0.0006 | 0.151 | 0.135 | 0.140 | 0.122 |
+| tt | 0.55 | 0.0007 | 0.0006 | 0.148 | 0.107 | 0.131 | 0.105 |
+| ss_cold | 0.45 | 0.154 | 0.061 | 0.267 | 0.232 | 0.267 | 0.232 |
+| ss_cold | 0.55 | 0.071 | 0.049 | 0.189 | 0.201 | 0.189 | 0.201 |
+| ff_hot | 0.45 | 0.097 | 0.097 | 0.092 | 0.173 | 0.189 | 0.163 |
+| ff_hot | 0.55 | 0.097 | 0.097 | 0.124 | 0.223 | 0.092 | 0.095 |
+| ff_hot_low | 0.45 | 0.049 | 0.049 | 0.112 | 0.117 | 0.112 | 0.117 |
+| ff_hot_low | 0.55 | 0.049 | 0.049 | 0.087 | 0.100 | 0.087 | 0.100 |
+
+The e11fdea columns are the circuits before the power work, and the bde6e38 columns come from the
+whole sign-off run of that revision, whose leaves are those of 2bc0d4b. At ss_cold and 55 % duty the
+P2 share was 0.071 mV before, all of plate_settling there. The feedback plate's reading at ff_hot
+(0.097 mV) is the off P2 PMOS's leakage across the feedback gate, not settling. The row at
+ss_passives_low, a crossing, is missed (signoff/pending).
