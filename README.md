@@ -52,26 +52,25 @@ clean clone of revision bde6e38, on this 8-core machine, with an empty HOME. Its
 those of 2bc0d4b, and later revisions change only documents. `signoff/psdm.toml` simulates the three leaves from their own extractions, joined by
 spice/psdm_core.spice. `signoff/psdm_core.toml` simulates the whole drawn modulator extracted
 flat, and `psdm_comparator.toml` and `psdm_clkgen.toml` each hold their block alone. The schematic
-column is `make schematic` on the circuits of revision cdc0782, before the feedback gate went to
-half width, except the settling rows, which are from the schematic of revision f43aa62. Rows
+column is `make schematic` on revision 3e1719e, whose circuits are those of 2bc0d4b. Rows
 marked own are the project's, beside the specification's.
 
 | Row | Specification | Schematic | Extracted leaves | Extracted core or block | Corner of the worst figure |
 |---|---|---|---|---|---|
-| density_typical, distance of the ones density from VIN/VDD | at most 0.02 | S_DT | 0.0031 | 0.0031 | tt, both inputs |
-| density_corners, the same at every corner | at most 0.04 | S_DC | 0.0047 | | ff_hot, 0.7 VDD |
-| density_rails (own), the same at 0.1 and 0.9 of VDD | at most 0.04 | S_DR | 0.0023 | | ff_hot_low alone, both inputs |
-| power, VDD pin | at most 6 uW | S_PW | 3.07 uW | 3.26 uW | tt, 0.3 VDD |
+| density_typical, distance of the ones density from VIN/VDD | at most 0.02 | 0.0031 | 0.0031 | 0.0031 | tt, both inputs |
+| density_corners, the same at every corner | at most 0.04 | 0.0070 | 0.0047 | | ff_hot, 0.7 VDD |
+| density_rails (own), the same at 0.1 and 0.9 of VDD | at most 0.04 | 0.0016 | 0.0023 | | ff_hot_low alone, both inputs |
+| power, VDD pin | at most 6 uW | 2.15 uW | 3.07 uW | 3.26 uW | tt, 0.3 VDD |
 | power_lean (own), the same | at most 3.0 uW | | 3.07 uW, missed (signoff/pending) | | tt, 0.3 VDD |
-| comparator_resolution, slower decision at 5 mV either side of the trip point, 60 mismatch samples | at most 488 ns | S_CR | 8.50 ns | 8.50 ns | ss_cold |
-| comparator_resolution_2mv (stretch) | at most 488 ns | S_C2 | 10.23 ns | | ss_cold |
-| comparator_offset, untrimmed sigma of 30 samples (reported) | none | S_OF | 3.45 / 3.53 mV | | ss_cold, -40 / 85 C |
-| nonoverlap, least gap between clock lines that meet at a plate | at least 0.5 ns | S_NO | 2.22 ns | 2.22 ns | ff_hot |
-| plate_settling (own), plate error before its gate opens, 45 and 55 % duty | at most 0.3 mV | S_PS | 0.097 mV | | S_PSC |
-| input_linearity (own), input charge after the gates open against a straight line, 0.21 to 1.29 V, 45 and 55 % duty | at most 0.35 mV | S_IL | 0.232 mV | | S_ILC |
-| input_linearity_centred (own), the same over VDD/2 +- 0.54 V | at most 0.35 mV | S_ICE | 0.232 mV | | S_ICC |
+| comparator_resolution, slower decision at 5 mV either side of the trip point, 60 mismatch samples | at most 488 ns | 3.42 ns | 8.50 ns | 8.50 ns | ss_cold |
+| comparator_resolution_2mv (stretch) | at most 488 ns | 3.81 ns | 10.23 ns | | ss_cold |
+| comparator_offset, untrimmed sigma of 30 samples (reported) | none | 2.28 / 2.60 mV | 3.45 / 3.53 mV | | ss_cold, -40 / 85 C |
+| nonoverlap, least gap between clock lines that meet at a plate | at least 0.5 ns | 1.31 ns | 2.22 ns | 2.22 ns | ff_hot |
+| plate_settling (own), plate error before its gate opens, 45 and 55 % duty | at most 0.3 mV | 0.079 mV | 0.097 mV | | schematic ff_hot 45 %, extracted ff_hot 55 % |
+| input_linearity (own), input charge after the gates open against a straight line, 0.21 to 1.29 V, 45 and 55 % duty | at most 0.35 mV | 0.348 mV | 0.232 mV | | schematic ff_hot 55 %, extracted ss_cold 45 % |
+| input_linearity_centred (own), the same over VDD/2 +- 0.54 V | at most 0.35 mV | 0.239 mV | 0.232 mV | | schematic tt 45 %, extracted ss_cold 45 % |
 | r2_plate_coupling (own), sum of Cc(plate_r2, X)(X_P1A - X_P2)/VDD over every coupled net | at most 0.1 fF | 0 (no wiring) | 0.0858 fF | | tt, 0.3 VDD |
-| p1e_return (own), P1E rises after P1 and P1_N end | at least 0.5 ns | S_PE | 1.18 ns | | ff_hot |
+| p1e_return (own), P1E rises after P1 and P1_N end | at least 0.5 ns | 0.68 ns | 1.18 ns | | ff_hot |
 | sndr, model at 1.5 V, worst of four dead-zone fractions | at least 52 dB | | 56.88 dB (model) | | ff_hot and ff_hot_low; 57.27 at tt, 57.77 at ss_cold |
 | sndr_margin (own), the same | at least 55.5 dB | | 56.88 dB (model) | | ff_hot and ff_hot_low |
 | sndr_stretch (stretch) | at least 58 dB | | 56.88 dB, missed (model) | | ff_hot and ff_hot_low |
@@ -94,7 +93,7 @@ SIGNOFF OPEN for psdm, whose one failed row is the project's own power_lean: 3.0
 the specification passes, with zero DRC errors in Magic's full rules and the kit's KLayout deck, an
 LVS match for each drawn block, and the lef check of the core's LEF passed. Only SIGNOFF PASS is
 signed off, so psdm stays open until power_lean is met. signoff/pending also lists plate_settling
-at one crossing (ss_passives_low, a record outside CI), the schematic's input_linearity, the
+at one crossing (ss_passives_low, a record outside CI), the
 model's misses against the transistor sine record by its three-phase median, and the stretch SNDR.
 
 The power work of this revision took the modulator from 3.65 to 3.07 uW at tt and 0.3 of VDD
@@ -109,9 +108,9 @@ median of three phases it is within 0.19 dB at tt at 1.5 V and misses by 1.08 dB
 0.75 dB under the transistors at all three points. The comparator's dead zone now resolves to
 0.01 mV, the resolution of its ladder, at every corner.
 
-The schematic misses input_linearity at ff_hot, 0.355 mV against 0.35 mV, where the drawn and
-extracted loop filter, the product that is signed off, reads 0.092 mV. The schematic carries no wire
-loads, because the drawn cell's extraction supplies them. The miss is listed in signoff/pending.
+The schematic, which carries no wire loads, now meets input_linearity at 0.348 mV (ff_hot, 55 %
+duty) against 0.35 mV, where it read 0.355 mV before the loop filter's lighter gates, so that item
+left signoff/pending. Its P1A at ff, 1.98 V and -40 C was not run again.
 
 The whole of `.ci/run` took 1619 s on a clean clone of bde6e38 (188 CPU minutes): the spec check
 of psdm.toml took 1326 s and its four faults 272 s, while the other three configurations shared

@@ -543,6 +543,10 @@ the circuits of e11fdea).
   margin of plate_settling at 55 % duty, at 3/1 it read 0.285 mV and at 2/1 0.93 mV, so they stay at
   4/1. The R2 gates went to minimum width and the P2 NMOS to 4/0.3.
 
+- **The schematic met input_linearity again.** With the loop filter's lighter gates the schematic
+  reads 0.348 mV at ff_hot and 55 % duty, against 0.355 mV before and 0.35 mV allowed (`make
+  schematic` on revision 3e1719e), so the item left signoff/pending.
+
 ### Attempts at 3.0 uW
 
 The project's own row power_lean holds the power at tt at 3.0 uW. Three attempts are recorded, each
