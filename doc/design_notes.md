@@ -543,6 +543,14 @@ the circuits of e11fdea).
   margin of plate_settling at 55 % duty, at 3/1 it read 0.285 mV and at 2/1 0.93 mV, so they stay at
   4/1. The R2 gates went to minimum width and the P2 NMOS to 4/0.3.
 
+- **A late decision at a crossing leaves the input plate short of VIN.** At ss_passives_low and 45 %
+  duty (`make crossings-extracted` on 2bc0d4b) plate_settling read 0.626 mV. A private rerun of that
+  deck with the waveforms saved showed one decision at VIN = 0.75 V taking 146 ns, the noiseless
+  loop having put V2 almost on the trip point. FB, which now waits for the decision, then swung the
+  feedback plate late, and the 35 fF between the plates kicked the input plate by about 10 mV, which
+  was still 0.57 mV from VIN when P1 ended. Before, the plate swung late only at a change of
+  decision. Not yet mended: a faster input gate, less coupling between the plates, or FB on the last
+  decision only when it repeats are the ways open, and the item stands in signoff/pending.
 - **The schematic met input_linearity again.** With the loop filter's lighter gates the schematic
   reads 0.348 mV at ff_hot and 55 % duty, against 0.355 mV before and 0.35 mV allowed (`make
   schematic` on revision 3e1719e), so the item left signoff/pending.
