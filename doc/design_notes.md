@@ -549,8 +549,8 @@ the circuits of e11fdea).
   loop having put V2 almost on the trip point. FB, which now waits for the decision, then swung the
   feedback plate late, and the 35 fF between the plates kicked the input plate by about 10 mV, which
   was still 0.57 mV from VIN when P1 ended. Before, the plate swung late only at a change of
-  decision. Not yet mended: a faster input gate, less coupling between the plates, or FB on the last
-  decision only when it repeats are the ways open, and the item stands in signoff/pending.
+  decision. Not yet mended: a faster input gate or less coupling between the plates are the ways open, and
+  the item stands in signoff/pending.
 - **The schematic met input_linearity again.** With the loop filter's lighter gates the schematic
   reads 0.348 mV at ff_hot and 55 % duty, against 0.355 mV before and 0.35 mV allowed (`make
   schematic` on revision 3e1719e), so the item left signoff/pending.
