@@ -311,3 +311,9 @@ that follows. Where the rows from H1 to T1 say (run), the run is the whole sign-
      - The Walden figure P / (2^ENOB 2 BW) is worked from the tt power at 1.8 V and the worst
        corner's SNDR at 1.5 V of the same run, with ENOB = (SNDR - 1.76) / 6.02 and BW = 3 kHz.
      - the datasheet's figure of merit: 0.90 pJ per step from 3.068 uW at tt and 56.88 dB at ff_hot and ff_hot_low, against 1.15 pJ from 3.65 uW and 56.20 dB before (run)
+   * - DS1
+     - The datasheet timed DOUT to 130 ns at every corner, named 0.3 VDD the worst power input and
+       bounded no falling supply.
+     - minor
+     - Each now says only what runs hold.
+     - clockgen P1A, power split record; no falling-supply run

@@ -60,8 +60,8 @@ marked own are the project's, beside the specification's.
 | density_typical, distance of the ones density from VIN/VDD | at most 0.02 | 0.0031 | 0.0031 | 0.0031 | tt, both inputs |
 | density_corners, the same at every corner | at most 0.04 | 0.0070 | 0.0047 | | ff_hot, 0.7 VDD |
 | density_rails (own), the same at 0.1 and 0.9 of VDD | at most 0.04 | 0.0016 | 0.0023 | | ff_hot_low alone, both inputs |
-| power, VDD pin | at most 6 uW | 2.15 uW | 3.07 uW | 3.26 uW | tt, 0.3 VDD |
-| power_lean (own), the same | at most 3.0 uW | | 3.07 uW, missed (signoff/pending) | | tt, 0.3 VDD |
+| power, VDD pin | at most 6 uW | 2.15 uW | 3.07 uW | 3.26 uW | tt, 0.3 VDD, the lower of the two inputs run |
+| power_lean (own), the same | at most 3.0 uW | | 3.07 uW, missed (signoff/pending) | | tt, 0.3 VDD, the lower of the two inputs run |
 | comparator_resolution, slower decision at 5 mV either side of the trip point, 60 mismatch samples | at most 488 ns | 3.42 ns | 8.50 ns | 8.50 ns | ss_cold |
 | comparator_resolution_2mv (stretch) | at most 488 ns | 3.81 ns | 10.23 ns | | ss_cold |
 | comparator_offset, untrimmed sigma of 30 samples (reported) | none | 2.28 / 2.60 mV | 3.45 / 3.53 mV | | ss_cold, -40 / 85 C |
@@ -77,7 +77,7 @@ marked own are the project's, beside the specification's.
 | sndr_own_supply (own), the same at each corner's own supply | at least 52 dB | | 56.88 dB (model) | | ff_hot_low; 58.25 at tt (1.8 V), 58.59 at ff_hot (1.98 V) |
 | sndr_quarter (own), 100 Hz in 750 Hz at 256 kHz, 1.5 V | at least 52 dB | | 55.80 dB (model) | | ff_hot and ff_hot_low; 57.20 at tt, 57.80 at ss_cold |
 | density_quarter (own), density at 0.3 and 0.7 VDD at 256 kHz | at most 0.04 | | 0.0047 | | ff_hot_low alone, 0.3 VDD |
-| power_quarter (own), VDD pin at 256 kHz | at most 1.2 uW | | 0.763 uW | | tt, 0.3 VDD |
+| power_quarter (own), VDD pin at 256 kHz | at most 1.2 uW | | 0.763 uW | | tt, 0.3 VDD, the lower of the two inputs run |
 | nonoverlap_quarter and p1e_return_quarter (own), at 256 kHz | at least 0.5 ns | | 2.22 and 1.18 ns | | ff_hot |
 | standby_power (own), VDD pin with CLK held low | at most 6 uW | | 0.129 uW (71 nA) | | ff_hot; 0.0007 uW at tt |
 | model_agreement, model against the extracted leaves | at most 0.01 | | 0.0078 | | ff_hot, 0.7 VDD |
@@ -99,7 +99,9 @@ model's misses against the transistor sine record by its three-phase median, and
 The power work of this revision took the modulator from 3.65 to 3.07 uW at tt and 0.3 of VDD
 (datasheet, Power). psdm_comparator now drives FB only from the decision in progress, its sense
 amplifier is leaner, the clock generator's delay stages are long on one side only, and the loop
-filter's R2 and P2 gates are lighter. The settling rows run at 45 and 55 % duty.
+filter's R2 and P2 gates are lighter. The settling rows run at 45 and 55 % duty. The power rows
+run at 0.3 and 0.7 of VDD only, and a lower input draws more, because the FB driver's share grows
+with the fraction of periods in which DOUT is low.
 
 The sndr rows are the model's. On the circuits before the power work the model was also held against the extracted leaves on the sndr
 row's own sine, noiseless (`make sine`, `make sine-model`, the datasheet's SNDR section): by the
@@ -180,7 +182,7 @@ again.
 
 ## Modes
 
-| Mode | CLK | Band | Code | Power at tt, 1.8 V | SNDR, worst corner at 1.5 V | Run |
+| Mode | CLK | Band | Code | Power at tt, 1.8 V, 0.3 of VDD | SNDR, worst corner at 1.5 V | Run |
 |---|---|---|---|---|---|---|
 | full rate | 1.024 MHz | 3 kHz | 16 kS/s | 3.07 uW (extracted leaves) | 56.88 dB (model) | sign-off run of bde6e38 |
 | quarter rate | 256 kHz | 750 Hz | 4 kS/s | 0.76 uW (extracted leaves) | 55.80 dB (model) | sign-off run of bde6e38 |
@@ -210,7 +212,8 @@ and VREF by 0.1 to 2.3 um from where they stood before the power work.
 
 - The supply is 1.5 to 1.98 V, and VDD and VSS carry a few microamperes. The modulator is
   ratiometric, so VIN should come from a bridge or divider on the same VDD, through at most
-  10 kOhm.
+  10 kOhm. The density holds for a steady or slowly sagging supply, not through a fast droop
+  (datasheet, Operating conditions).
 - VREF must be VDD/2 from a source of at most 50 kOhm Thevenin, decoupled with 10 pF to VSS.
 - CLK is rail to rail at 1.024 MHz or 256 kHz, with a duty of 45 to 55 %. DOUT changes only
   inside P1B, so psdm_sinc3 captures it on the rising CLK edge.

@@ -4,8 +4,8 @@ tittle is a second-order passive switched-capacitor sigma-delta modulator for SK
 decimator. Its loop filter holds no amplifier: three transmission-gate switched-capacitor resistors
 and two MIM capacitors, closed by a clocked sense-amplifier comparator. It turns a slow sensor
 voltage into a 1-bit stream at 1.024 MHz and a 19-bit code at 16 kS/s, ratiometric to its 1.5 to
-1.98 V supply, at about 3 uW. It is meant for battery-powered sensor chips whose front end keeps
-converting as the cell sags.
+1.98 V supply, at about 3 uW with VIN at 0.3 of VDD. It is meant for battery-powered sensor chips
+whose front end keeps converting as the cell slowly sags.
 
 Every figure below names its source: the real-number model (psdm_model), the schematic, the
 extracted leaves (each leaf from its own extraction, joined by spice/psdm_core.spice), or the
@@ -23,7 +23,7 @@ half width, and say so.
 | VIN | psdm_core | input | 0.02 to 0.98 of VDD with the ones density within 0.04 of VIN/VDD at every corner (make rails), single-ended, source resistance up to 10 kOhm |
 | VREF | psdm_core | input | VDD/2 from the chip, 50 kOhm Thevenin, decoupled with 10 pF |
 | CLK | psdm_core, psdm_sinc3 | input | 1.024 MHz or 256 kHz, duty 45 to 55 %, rail to rail, may be held low (Modes) |
-| DOUT | psdm_core | output | bitstream, ones density VIN/VDD; changes only inside P1B, about 55 to 130 ns after the rising CLK edge (extracted) |
+| DOUT | psdm_core | output | bitstream, ones density VIN/VDD; changes only inside P1B, which begins when P1A ends, and before the falling CLK edge |
 | DOUTB | psdm_core | output | complement of DOUT |
 | VDD, VSS | psdm_core | supply | 1.5 to 1.98 V |
 | reset | psdm_sinc3 | input | synchronous, active high; held while CLK is stopped and through the first rising edge after it resumes |
@@ -37,7 +37,7 @@ The chip's DSP corrects the sinc3 droop. DOUT and DOUTB may each carry 20 fF.
 
 | Condition | Range |
 |---|---|
-| Supply VDD | 1.5 to 1.98 V |
+| Supply VDD | 1.5 to 1.98 V, steady or slowly sagging |
 | Temperature | -40 to 85 C |
 | Process | tt, ss and ff of the SKY130 models, with the resistor and capacitor corners |
 | Clock | 1.024 MHz, or 256 kHz in the quarter-rate mode, 45 to 55 % duty, 2 ns edges through 1 kOhm in the benches, or held low for standby |
@@ -47,6 +47,11 @@ The chip's DSP corrects the sinc3 droop. DOUT and DOUTB may each carry 20 fF.
 The sign-off corners are tt (1.8 V, 27 C), ss_cold (1.5 V, -40 C, resistors and capacitors high),
 ff_hot (1.98 V, 85 C, low) and ff_hot_low (1.5 V, 85 C, low).
 
+The density figures hold for a steady or slowly sagging supply. While VDD falls, V2 follows VREF
+only through the R2 plate, so the density moves away from VIN/VDD in proportion to the rate of the
+fall, past the 0.04 of density_corners for a fast droop. A droop under a load burst can
+therefore move the codes that span it. The response to supply steps and ripple has not been recorded.
+
 ## Performance
 
 | Row | Specification | Figure | Worst corner | Source |
@@ -55,9 +60,9 @@ ff_hot (1.98 V, 85 C, low) and ff_hot_low (1.5 V, 85 C, low).
 | density_typical on the drawn modulator | at most 0.02 | 0.0031 | tt, 0.3 VDD | extracted whole modulator |
 | density_corners, the same at every corner | at most 0.04 | 0.0047 | ff_hot, 0.7 VDD | extracted leaves |
 | density_rails (own row), the same at 0.1 and 0.9 VDD | at most 0.04 | 0.0023 | ff_hot_low alone, both inputs | extracted leaves |
-| power, VDD pin, decimator excluded | at most 6 uW | 3.07 uW | tt, 0.3 VDD | extracted leaves |
-| power_lean (own row) | at most 3.0 uW | 3.07 uW, missed (signoff/pending) | tt, 0.3 VDD | extracted leaves |
-| power on the drawn modulator | at most 6 uW | 3.26 uW | tt, 0.3 VDD | extracted whole modulator |
+| power, VDD pin, decimator excluded | at most 6 uW | 3.07 uW | tt, 0.3 VDD, the lower of the two inputs run | extracted leaves |
+| power_lean (own row) | at most 3.0 uW | 3.07 uW, missed (signoff/pending) | tt, 0.3 VDD, the lower of the two inputs run | extracted leaves |
+| power on the drawn modulator | at most 6 uW | 3.26 uW | tt, 0.3 VDD, the lower of the two inputs run | extracted whole modulator |
 | comparator_resolution, 5 mV either side of each sample's trip point, 30 samples at each temperature | at most 488 ns | 8.50 ns | ss_cold, -40 C | extracted leaves and extracted comparator |
 | comparator_resolution_2mv (stretch) | at most 488 ns | 10.23 ns | ss_cold, -40 C | extracted leaves |
 | comparator_offset, untrimmed sigma (reported) | none | 3.45 mV at -40 C, 3.53 mV at 85 C | ss_cold | extracted leaves |
@@ -76,7 +81,7 @@ ff_hot (1.98 V, 85 C, low) and ff_hot_low (1.5 V, 85 C, low).
 | plate_settling (own row), 45 and 55 % duty | at most 0.3 mV | 0.097 mV (0.061 mV at ss_cold) | ff_hot, 55 % | extracted leaves |
 | input_linearity (own row), 45 and 55 % duty | at most 0.35 mV | 0.232 mV | ss_cold, 45 % | extracted leaves |
 | input_linearity_centred (own row), over VDD/2 +- 0.54 V | at most 0.35 mV | 0.232 mV (0.163 at ff_hot) | ss_cold, 45 % | extracted leaves |
-| density_quarter, power_quarter, nonoverlap_quarter, p1e_return_quarter (own rows) | 0.04, 1.2 uW, 0.5 ns, 0.5 ns | 0.0047, 0.763 uW, 2.22 ns, 1.18 ns | ff_hot_low, tt, ff_hot, ff_hot | extracted leaves |
+| density_quarter, power_quarter, nonoverlap_quarter, p1e_return_quarter (own rows) | 0.04, 1.2 uW, 0.5 ns, 0.5 ns | 0.0047, 0.763 uW, 2.22 ns, 1.18 ns | ff_hot_low, tt at 0.3 VDD (the lower input run), ff_hot, ff_hot | extracted leaves |
 | standby_power (own row), CLK held low | at most 6 uW | 0.129 uW | ff_hot | extracted leaves |
 | r2_plate_coupling (own row), every net coupled to plate_r2, the input plate at 0.3 and 0.7 VDD | at most 0.1 fF | 0.0859 fF | tt, 0.3 VDD | extracted loop filter |
 | p1e_return (own row) | at least 0.5 ns | 1.18 ns | ff_hot | extracted leaves |
@@ -113,10 +118,12 @@ the FB driver and the nine phase-line drivers on their own sources:
 
 The feedback plate's own charge is the floor. The FB driver lifts the 1.10 pF plate from V1 to VDD
 whenever DOUT is low, which is 1.28 uW at 0.3 of VDD and 0.55 uW at 0.7. The rest is the
-comparator's and the clock generator's switching, which do not scale with VIN. The project's own
-row holds the power at 3.0 uW, and it is missed by 0.07 uW at 0.3 of VDD after three recorded
-attempts (signoff/pending). Before the power work (circuits of e11fdea) the same record gave 3.646
-and 3.021 uW.
+comparator's and the clock generator's switching, which do not scale with VIN. The power rows are
+run at 0.3 and 0.7 of VDD only. A lower input draws more, because the FB driver's share grows with
+the fraction of periods in which DOUT is low, so the figures at 0.3 of VDD are not a bound for lower
+inputs. The project's own row holds the power at 3.0 uW, and it is missed by 0.07 uW at 0.3 of VDD
+after three recorded attempts (signoff/pending). Before the power work (circuits of e11fdea) the
+same record gave 3.646 and 3.021 uW.
 
 The Walden figure of merit, P / (2^ENOB x 2 BW) with ENOB = (SNDR - 1.76) / 6.02 and BW = 3 kHz, is
 0.90 pJ per conversion step from the power at tt and 1.8 V (3.068 uW at 0.3 of VDD) and the SNDR
@@ -161,11 +168,11 @@ project's own, and their rows never ease a row of the specification.
 | quarter rate | 256 kHz | 750 Hz | 4 kS/s | 0.76 uW | 55.80 dB | power: extracted leaves; SNDR: model |
 | standby | held low | | none | 0.0007 uW | | extracted leaves |
 
-Each figure of the table comes from the whole sign-off run of the revision that this datasheet
-names above. Power is the VDD pin's at 0.3 and 0.7 of VDD, the higher of the two. The quarter-rate
-SNDR is for a 100 Hz, 0.54 V sine in 750 Hz, the same record and window as the full-rate one with
-the tone on the same bin, and the model's clocked block runs (the comparator's runs, the start
-charge, the settling sweep and P1A's length) are made at 256 kHz.
+Each figure of the table comes from the whole sign-off run of the revision that this datasheet names
+above. Power is the VDD pin's at 0.3 and 0.7 of VDD, the higher of the two, and a lower input draws
+more (Power). The quarter-rate SNDR is for a 100 Hz, 0.54 V sine in 750 Hz, the same record and
+window as the full-rate one with the tone on the same bin, and the model's clocked block runs (the
+comparator's runs, the start charge, the settling sweep and P1A's length) are made at 256 kHz.
 
 At 256 kHz each period leaks four times the charge into V1, and the density and power rows were
 also recorded at every corner (`make quarter-rate`, records/quarter_rate.toml, on the leaves of revision 2bc0d4b, which the
