@@ -23,7 +23,7 @@ half width, and say so.
 | VIN | psdm_core | input | 0.02 to 0.98 of VDD with the ones density within 0.04 of VIN/VDD at every corner (make rails), single-ended, source resistance up to 10 kOhm |
 | VREF | psdm_core | input | VDD/2 from the chip, 50 kOhm Thevenin, decoupled with 10 pF |
 | CLK | psdm_core, psdm_sinc3 | input | 1.024 MHz or 256 kHz, duty 45 to 55 %, rail to rail, may be held low (Modes) |
-| DOUT | psdm_core | output | bitstream, ones density VIN/VDD; changes only inside P1B, which begins when P1A ends, and before the falling CLK edge |
+| DOUT | psdm_core | output | bitstream, ones density VIN/VDD; changes only inside P1B, after P1A ends and before the falling CLK edge |
 | DOUTB | psdm_core | output | complement of DOUT |
 | VDD, VSS | psdm_core | supply | 1.5 to 1.98 V |
 | reset | psdm_sinc3 | input | synchronous, active high; held while CLK is stopped and through the first rising edge after it resumes |
@@ -49,8 +49,8 @@ ff_hot (1.98 V, 85 C, low) and ff_hot_low (1.5 V, 85 C, low).
 
 The density figures hold for a steady or slowly sagging supply. While VDD falls, V2 follows VREF
 only through the R2 plate, so the density moves away from VIN/VDD in proportion to the rate of the
-fall, past the 0.04 of density_corners for a fast droop. A droop under a load burst can
-therefore move the codes that span it. The response to supply steps and ripple has not been recorded.
+fall, past the 0.04 of density_corners for a fast droop. A droop under a load burst can therefore
+move the codes that span it. The response to supply steps and ripple has not been recorded.
 
 ## Performance
 
